@@ -1,0 +1,385 @@
+import re
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def real_array(values, name):
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise MeasureError(f"{name} is complex where a real vector is expected")
+    values = values.astype(float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"{name} needs at least two points")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def complex_array(values, name, length):
+    values = np.asarray(values, dtype=complex)
+    if values.shape != (length,):
+        raise MeasureError(f"{name} has {values.size} points where the scale has {length}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def matching_real(values, name, length):
+    values = real_array(values, name)
+    if values.size != length:
+        raise MeasureError(f"{name} has {values.size} points where the scale has {length}")
+    return values
+
+
+def frequency_scale(frequency):
+    frequency = real_array(frequency, "frequency")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    return frequency
+
+
+def unwrapped_phase_deg(response):
+    """Phase in degrees, unwrapped from the lowest frequency.
+
+    The first phase is taken in (-270, 90] rather than (-180, 180]. A response
+    that is negative at DC then starts at -180 and shows a margin near zero or
+    below, never one near 360.
+    """
+    phase = np.unwrap(np.angle(response))
+    if phase[0] > np.pi / 2:
+        phase -= 2 * np.pi
+    return np.degrees(phase)
+
+
+def loglog_at(frequency, values, target, name):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(
+            f"{name} is needed at {target:g} Hz, outside the data"
+            f" ({frequency[0]:g} Hz to {frequency[-1]:g} Hz)"
+        )
+    above = int(np.searchsorted(frequency, target))
+    if frequency[above] == target:
+        if values[above] <= 0:
+            raise MeasureError(f"{name} is not positive at {target:g} Hz")
+        return float(values[above])
+    below = above - 1
+    if values[below] <= 0 or values[above] <= 0:
+        raise MeasureError(f"{name} is not positive near {target:g} Hz")
+    fraction = np.log(target / frequency[below]) / np.log(frequency[above] / frequency[below])
+    return float(np.exp(np.log(values[below]) + fraction * np.log(values[above] / values[below])))
+
+
+def unity_crossings(frequency, magnitude, phase):
+    """Frequency and phase at every point where the magnitude falls through 1, in log-log."""
+    crossings = []
+    for index in np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1)):
+        upper = np.log(magnitude[index])
+        lower = np.log(magnitude[index + 1])
+        fraction = upper / (upper - lower)
+        log_frequency = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((float(np.exp(log_frequency)), float(crossing_phase)))
+    return crossings
+
+
+# step
+
+class Edge(NamedTuple):
+    time: float
+    rising: bool
+    start: int
+    end: int
+
+
+def input_edges(time, source, tolerance):
+    """Edges of the input, each with its 50 % time and the sample range around it.
+
+    start is the last sample before the edge with the input still within
+    tolerance of its old level, and end is the last sample within tolerance of
+    the new level before the next edge (or the last sample of the record).
+    """
+    low = source.min()
+    high = source.max()
+    middle = (low + high) / 2
+    above = source >= middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if crossings.size < 2:
+        raise MeasureError(f"found {crossings.size} input edges, at least two are needed")
+
+    edges = []
+    for number, index in enumerate(crossings):
+        rising = bool(above[index + 1])
+        old_level, new_level = (low, high) if rising else (high, low)
+        fraction = (middle - source[index]) / (source[index + 1] - source[index])
+        edge_time = time[index] + fraction * (time[index + 1] - time[index])
+
+        before = np.flatnonzero(np.abs(source[: index + 1] - old_level) <= tolerance)
+        if before.size == 0:
+            raise MeasureError(f"the input is not at its old level before the edge at {edge_time:.6g} s")
+
+        last = crossings[number + 1] if number + 1 < crossings.size else time.size - 1
+        after = np.flatnonzero(np.abs(source[index + 1 : last + 1] - new_level) <= tolerance)
+        if after.size == 0:
+            raise MeasureError(f"the input never reaches its new level after the edge at {edge_time:.6g} s")
+
+        edges.append(Edge(float(edge_time), rising, int(before[-1]), int(index + 1 + after[-1])))
+    return edges
+
+
+def settling_time(time, output, edge, band):
+    final = output[edge.end]
+    window = slice(edge.start, edge.end + 1)
+    deviation = output[window] - final
+    window_time = time[window]
+
+    tail = window_time >= window_time[-1] - 0.1 * (window_time[-1] - edge.time)
+    if np.any(np.abs(deviation[tail]) > band):
+        raise MeasureError(
+            f"output not settled in the last 10 % of the window after the edge at {edge.time:.6g} s"
+        )
+
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        raise MeasureError(f"output does not move at the edge at {edge.time:.6g} s")
+    last = outside[-1]
+    level = np.sign(deviation[last]) * band
+    fraction = (deviation[last] - level) / (deviation[last] - deviation[last + 1])
+    entry = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+    if entry < edge.time:
+        raise MeasureError(f"output settles before the input edge at {edge.time:.6g} s")
+    return float(entry - edge.time)
+
+
+def step_figures(time, output, source, band_fraction=1e-3):
+    """Settling of an inverting amplifier after each edge of an input step.
+
+    The band is band_fraction of each edge's input step, and settling is
+    measured from the input's 50 % time to the output's last entry into the
+    band around its value at the end of the window.
+    """
+    time = real_array(time, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be rising")
+    output = matching_real(output, "output", time.size)
+    source = matching_real(source, "input", time.size)
+
+    amplitude = source.max() - source.min()
+    if amplitude <= 0:
+        raise MeasureError("the input does not step")
+
+    # Plateaus are found within 1 % of the step, not within the band, because an
+    # input taken behind the source resistance carries the virtual ground's kick
+    # of a few tenths of a mV.
+    falls = []
+    rises = []
+    steps = []
+    for edge in input_edges(time, source, 0.01 * amplitude):
+        band = band_fraction * abs(source[edge.end] - source[edge.start])
+        step = output[edge.end] - output[edge.start]
+        if (step < 0) != edge.rising:
+            raise MeasureError(f"output does not step against the input at {edge.time:.6g} s")
+        steps.append(abs(step))
+        (falls if step < 0 else rises).append(settling_time(time, output, edge, band))
+
+    return {
+        "settle_ns": max(falls + rises) * 1e9,
+        "settle_fall_ns": max(falls) * 1e9,
+        "settle_rise_ns": max(rises) * 1e9,
+        "step_mv": steps[0] * 1e3,
+    }
+
+
+# ac
+
+def ac_figures(frequency, out, inp, inn):
+    """Open-loop gain v(out) / (v(inp) - v(inn)) taken from a closed-loop AC run."""
+    frequency = frequency_scale(frequency)
+    out = complex_array(out, "v(out)", frequency.size)
+    inp = complex_array(inp, "v(inp)", frequency.size)
+    inn = complex_array(inn, "v(inn)", frequency.size)
+    if frequency[0] > 1:
+        raise MeasureError(f"the lowest frequency is {frequency[0]:g} Hz, DC gain needs 1 Hz or below")
+
+    difference = inp - inn
+    if np.any(difference == 0):
+        raise MeasureError("v(inp) - v(inn) is zero")
+    gain = out / difference
+    magnitude = np.abs(gain)
+    phase = unwrapped_phase_deg(gain)
+
+    crossings = unity_crossings(frequency, magnitude, phase)
+    if not crossings:
+        raise MeasureError("the open-loop gain never falls through 1")
+    unity_frequency, unity_phase = crossings[0]
+
+    return {
+        "dc_gain_db": float(20 * np.log10(magnitude[0])),
+        "ugf_mhz": unity_frequency / 1e6,
+        "ugf_phase_deg": unity_phase,
+    }
+
+
+# loop
+
+class ProbeRun(NamedTuple):
+    inn: np.ndarray
+    fb: np.ndarray
+    probe: np.ndarray
+
+
+def loop_gain(voltage_inn, current_probe):
+    """Loop gain T of a loop broken at inn, from the two runs of the double injection.
+
+    The probe is vprobe from fb (+) to inn (-) and iprobe from ground into inn.
+    Run 1 has vprobe at AC 1, run 2 has iprobe at AC 1. With v1 = v(inn) of
+    run 1 and i2 = i(vprobe) of run 2,
+
+        T = (v1 - i2) / (1 + i2 - v1),
+
+    which is Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(fb)/v(inn)
+    and Ti = -i(vprobe) / (1 + i(vprobe)). T is positive at DC for negative
+    feedback.
+    """
+    return (voltage_inn - current_probe) / (1 + current_probe - voltage_inn)
+
+
+def check_injection(run, injected, name):
+    across = run.fb - run.inn
+    tolerance = 1e-6 * (1 + np.abs(run.fb) + np.abs(run.inn))
+    if np.any(np.abs(across - injected) > tolerance):
+        raise MeasureError(
+            f"{name} run does not have v(fb) - v(inn) = {injected} (probe orientation or runs swapped)"
+        )
+
+
+def probe_run(run, name, length):
+    fields = zip(ProbeRun._fields, run)
+    return ProbeRun(*(complex_array(values, f"{name} run {field}", length) for field, values in fields))
+
+
+def loop_figures(frequency, voltage_run, current_run):
+    frequency = frequency_scale(frequency)
+    voltage_run = probe_run(voltage_run, "voltage", frequency.size)
+    current_run = probe_run(current_run, "current", frequency.size)
+    check_injection(voltage_run, 1, "voltage")
+    check_injection(current_run, 0, "current")
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = loop_gain(voltage_run.inn, current_run.probe)
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain is not finite")
+    if gain[0].real == 0:
+        raise MeasureError("loop gain has no real part at the lowest frequency")
+    magnitude = np.abs(gain)
+    phase = unwrapped_phase_deg(gain)
+
+    if magnitude.max() < 1:
+        raise MeasureError("loop gain never reaches 1")
+    crossings = unity_crossings(frequency, magnitude, phase)
+    if not crossings:
+        raise MeasureError("loop gain does not fall through 1 within the sweep")
+    crossover, crossover_phase = min(crossings, key=lambda crossing: crossing[1])
+
+    return {
+        "pm_deg": 180 + crossover_phase,
+        "t_dc_sign": 1 if gain[0].real > 0 else -1,
+        "t_dc_db": float(20 * np.log10(magnitude[0])),
+        "crossover_mhz": crossover / 1e6,
+    }
+
+
+# linearity
+
+def linearity_figures(vout, gain, vdd, headroom=0.2, reach=0.02, middle=0.9):
+    """Incremental gain error over vout from headroom to vdd - headroom, against the gain at middle."""
+    vout = real_array(vout, "vout")
+    gain = matching_real(gain, "gain", vout.size)
+    if np.any(gain <= 0):
+        raise MeasureError("gain must be a positive magnitude")
+    low = headroom
+    high = vdd - headroom
+    if not low < middle < high:
+        raise MeasureError(f"{middle} V lies outside the output range {low:g} V to {high:g} V")
+    if vout.min() > low + reach or vout.max() < high - reach:
+        raise MeasureError(
+            f"points span {vout.min():.4g} V to {vout.max():.4g} V, short of {low:g} V to {high:g} V"
+        )
+
+    order = np.argsort(vout, kind="stable")
+    gain_middle = float(np.interp(middle, vout[order], gain[order]))
+    inside = (vout >= low) & (vout <= high)
+    error = np.abs(gain[inside] / gain_middle - 1)
+    return {"gain_error_pct": float(100 * error.max()), "gain_mid": gain_middle}
+
+
+# noise
+
+# ngspice names BSIM4 contributions onoise.<device> with parts such as
+# onoise.<device>.id, and resistors onoise_<device> with onoise_<device>_thermal.
+NOISE_VECTOR = re.compile(r"onoise[._](.+)")
+
+
+def device_noise(vectors):
+    """Whole-device output noise vectors by device name, leaving out their parts."""
+    devices = {}
+    for name, values in vectors.items():
+        match = NOISE_VECTOR.fullmatch(name)
+        if match and name != "onoise_spectrum":
+            devices[match.group(1)] = values
+    parts = {
+        name
+        for name in devices
+        for other in devices
+        if other != name and (name.startswith(other + "_") or name.startswith(other + "."))
+    }
+    return {name: values for name, values in devices.items() if name not in parts}
+
+
+def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
+    """Input-referred noise density at `at` Hz, in nV/rtHz.
+
+    vectors holds ngspice's noise1 vectors by name (onoise_spectrum and the
+    onoise_<device> vectors with their parts). exclude holds regular
+    expressions searched for in the whole-device names, and each must find one.
+    """
+    frequency = frequency_scale(frequency)
+    gain_frequency = frequency_scale(gain_frequency)
+    gain = complex_array(gain, "v(out)", gain_frequency.size)
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("no onoise_spectrum vector")
+    spectrum = matching_real(vectors["onoise_spectrum"], "onoise_spectrum", frequency.size)
+
+    devices = {
+        name: matching_real(values, f"noise of {name}", frequency.size)
+        for name, values in device_noise(vectors).items()
+    }
+    if not devices:
+        raise MeasureError("no device noise vectors (run .noise with pts_per_summary)")
+
+    # Contributions are densities in V/rtHz, as onoise_spectrum is, so they add in power.
+    total = sum(values**2 for values in devices.values())
+    if not np.allclose(np.sqrt(total), spectrum, rtol=1e-4, atol=0):
+        raise MeasureError("device noise does not add up to onoise_spectrum")
+
+    excluded = set()
+    for pattern in exclude:
+        matches = {name for name in devices if re.search(pattern, name, re.IGNORECASE)}
+        if not matches:
+            raise MeasureError(f"exclude pattern {pattern!r} matches no device")
+        excluded |= matches
+    own = [values**2 for name, values in devices.items() if name not in excluded]
+    if not own:
+        raise MeasureError("every device is excluded")
+
+    gain_at = loglog_at(gain_frequency, np.abs(gain), at, "gain")
+    own_at = loglog_at(frequency, sum(own), at, "noise power")
+    total_at = loglog_at(frequency, total, at, "noise power")
+    return {
+        "vn_nv": float(np.sqrt(own_at) / gain_at * 1e9),
+        "vn_total_nv": float(np.sqrt(total_at) / gain_at * 1e9),
+    }

@@ -1,0 +1,80 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sets the reference drain near
+0.24 v for the wide-swing
+cascode} 180 -455 0 0 0.25 0.25 {}
+T {10 ua reference cascode, l 1
+for output resistance of
+the copies} 250 -285 0 0 0.25 0.25 {}
+T {10 ua reference, l 1 for
+output resistance of the
+copies} 250 -125 0 0 0.25 0.25 {}
+T {cascoded copy of the
+reference feeding the
+pmos diode} 850 -285 0 0 0.25 0.25 {}
+T {copy of the reference
+feeding the pmos diode} 850 -125 0 0 0.25 0.25 {}
+T {pmos reference diode, lvt so
+pmos sources stay saturated
+at 1.62 v} 850 -445 0 0 0.25 0.25 {}
+N 100 -470 100 -450 {lab=ibias}
+N 100 -390 100 -370 {lab=vbn}
+N 120 -420 140 -420 {lab=vss}
+N 100 -370 100 -310 {lab=vbn}
+N 100 -310 100 -290 {lab=vbn}
+N 40 -260 60 -260 {lab=ibias}
+N 100 -230 100 -210 {lab=nc0}
+N 100 -260 180 -260 {lab=vss}
+N 100 -210 100 -150 {lab=nc0}
+N 100 -150 100 -130 {lab=nc0}
+N 40 -100 60 -100 {lab=vbn}
+N 100 -70 100 -50 {lab=vss}
+N 100 -100 180 -100 {lab=vss}
+N 700 -310 700 -290 {lab=vbp}
+N 640 -260 660 -260 {lab=ibias}
+N 700 -230 700 -210 {lab=nc1}
+N 700 -260 780 -260 {lab=vss}
+N 700 -210 700 -150 {lab=nc1}
+N 700 -150 700 -130 {lab=nc1}
+N 640 -100 660 -100 {lab=vbn}
+N 700 -70 700 -50 {lab=vss}
+N 700 -100 780 -100 {lab=vss}
+N 700 -390 700 -370 {lab=vbp}
+N 640 -420 660 -420 {lab=vbp}
+N 700 -470 700 -450 {lab=vdd}
+N 700 -420 780 -420 {lab=vdd}
+N 700 -370 700 -310 {lab=vbp}
+C {iopin.sym} -240 -580 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -240 80 0 0 {name=p2 lab=vss}
+C {ipin.sym} -240 -420 0 0 {name=p3 lab=ibias}
+C {opin.sym} 1260 -300 0 0 {name=p4 lab=vbn}
+C {opin.sym} 1260 -340 0 0 {name=p5 lab=vbp}
+C {sky130_fd_pr/res_high_po.sym} 100 -420 2 0 {name=Rb W=1 L=65 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -470 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=vbn}
+C {lab_pin.sym} 140 -420 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -260 0 0 {name=Mc0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -260 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 100 -210 0 1 {name=l5 lab=nc0}
+C {lab_pin.sym} 180 -260 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -100 0 0 {name=Mb0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -100 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} 100 -50 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -260 0 0 {name=Mc1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=nc1}
+C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=Mb1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -100 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 700 -50 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 780 -100 0 1 {name=l15 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -420 0 0 {name=Mp1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 -370 0 1 {name=l16 lab=vbp}
+C {lab_pin.sym} 640 -420 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 700 -470 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 780 -420 0 1 {name=l19 lab=vdd}

@@ -1,0 +1,122 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {short top half makes the
+split node a low-impedance
+node for the compensation} 250 -445 0 0 0.25 0.25 {}
+T {triode bottom half, total l 0.9
+and wl 23 um2 for offset and
+low input capacitance} 250 -285 0 0 0.25 0.25 {}
+T {short top half makes the
+split node a low-impedance
+node for the compensation} 850 -445 0 0 0.25 0.25 {}
+T {triode bottom half, total l 0.9
+and wl 23 um2 for offset and
+low input capacitance} 850 -285 0 0 0.25 0.25 {}
+T {wl 30 um2 at a gm below the
+pair's for offset, l 1 keeps the
+mirror pole high, weak inversion
+leaves stage 2 its headroom} 850 -605 0 0 0.25 0.25 {}
+T {wl 30 um2 at a gm below the
+pair's for offset, l 1 keeps the
+mirror pole high, weak inversion
+leaves stage 2 its headroom} 250 -605 0 0 0.25 0.25 {}
+T {30 ua tail, unit 1
+of 3 reference copies} 40 -30 0 0 0.25 0.25 {}
+T {30 ua tail, unit 2
+of 3 reference copies} 340 -30 0 0 0.25 0.25 {}
+T {30 ua tail, unit 3
+of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
+N 100 -470 100 -450 {lab=out1d}
+N 40 -420 60 -420 {lab=inp}
+N 100 -390 100 -370 {lab=fb_p}
+N 100 -420 180 -420 {lab=vss}
+N 100 -370 100 -310 {lab=fb_p}
+N 100 -310 100 -290 {lab=fb_p}
+N 40 -260 60 -260 {lab=inp}
+N 100 -230 100 -210 {lab=tail}
+N 100 -260 180 -260 {lab=vss}
+N 100 -210 100 -150 {lab=tail}
+N 700 -470 700 -450 {lab=out1}
+N 640 -420 660 -420 {lab=inn}
+N 700 -390 700 -370 {lab=fb_n}
+N 700 -420 780 -420 {lab=vss}
+N 700 -370 700 -310 {lab=fb_n}
+N 700 -310 700 -290 {lab=fb_n}
+N 640 -260 660 -260 {lab=inn}
+N 700 -230 700 -210 {lab=tail}
+N 700 -260 780 -260 {lab=vss}
+N 700 -210 700 -150 {lab=tail}
+N 700 -550 700 -530 {lab=out1}
+N 640 -580 660 -580 {lab=out1d}
+N 700 -630 700 -610 {lab=vdd}
+N 700 -580 780 -580 {lab=vdd}
+N 700 -530 700 -470 {lab=out1}
+N 100 -550 100 -530 {lab=out1d}
+N 40 -580 60 -580 {lab=out1d}
+N 100 -630 100 -610 {lab=vdd}
+N 100 -580 180 -580 {lab=vdd}
+N 100 -530 100 -470 {lab=out1d}
+N 100 -150 100 -130 {lab=tail}
+N 40 -100 60 -100 {lab=vbn}
+N 100 -70 100 -50 {lab=vss}
+N 100 -100 180 -100 {lab=vss}
+N 400 -150 400 -130 {lab=tail}
+N 340 -100 360 -100 {lab=vbn}
+N 400 -70 400 -50 {lab=vss}
+N 400 -100 480 -100 {lab=vss}
+N 700 -150 700 -130 {lab=tail}
+N 640 -100 660 -100 {lab=vbn}
+N 700 -70 700 -50 {lab=vss}
+N 700 -100 780 -100 {lab=vss}
+C {iopin.sym} -240 -740 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -240 -440 0 0 {name=p3 lab=inp}
+C {ipin.sym} -240 -400 0 0 {name=p4 lab=inn}
+C {opin.sym} 1260 -520 0 0 {name=p5 lab=out1}
+C {opin.sym} 1260 -480 0 0 {name=p6 lab=out1d}
+C {iopin.sym} 1260 -360 0 0 {name=p7 lab=fb_p}
+C {iopin.sym} 1260 -320 0 0 {name=p8 lab=fb_n}
+C {ipin.sym} -240 -100 0 0 {name=p9 lab=vbn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 40 -420 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=fb_p}
+C {lab_pin.sym} 180 -420 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=26 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 40 -260 0 0 {name=l4 lab=inp}
+C {lab_pin.sym} 100 -210 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} 180 -260 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 -420 0 0 {name=l7 lab=inn}
+C {lab_pin.sym} 700 -370 0 1 {name=l8 lab=fb_n}
+C {lab_pin.sym} 780 -420 0 1 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=26 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 -530 0 1 {name=l13 lab=out1}
+C {lab_pin.sym} 640 -580 0 0 {name=l14 lab=out1d}
+C {lab_pin.sym} 700 -630 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 780 -580 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -530 0 1 {name=l17 lab=out1d}
+C {lab_pin.sym} 40 -580 0 0 {name=l18 lab=out1d}
+C {lab_pin.sym} 100 -630 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 180 -580 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -100 0 0 {name=M1t0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -100 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} 100 -50 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l23 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=M1t1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -150 0 1 {name=l24 lab=tail}
+C {lab_pin.sym} 340 -100 0 0 {name=l25 lab=vbn}
+C {lab_pin.sym} 400 -50 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 480 -100 0 1 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M1t2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -100 0 0 {name=l28 lab=vbn}
+C {lab_pin.sym} 700 -50 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 780 -100 0 1 {name=l30 lab=vss}

@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {1 ua/um at quiescent so the p
+translinear loop fits in 1.62 v
+sources over 1 ma on a step} 2750 -765 0 0 0.25 0.25 {}
+T {2 ua/um at quiescent} 2750 -125 0 0 0.25 0.25 {}
+T {floating source pmos in its
+own well tied to gp, no
+body effect} 1250 -445 0 0 0.25 0.25 {}
+T {floating source nmos} 1750 -445 0 0 0.25 0.25 {}
+T {p loop copy of mop at 10 ua
+same flavour and length} 250 -765 0 0 0.25 0.25 {}
+T {p loop copy of mfp at 10 ua
+same flavour and length} 250 -605 0 0 0.25 0.25 {}
+T {10 ua sink of the p stack} 250 -125 0 0 0.25 0.25 {}
+T {10 ua source of the n stack} 750 -765 0 0 0.25 0.25 {}
+T {n loop copy of mfn at 10 ua
+same flavour and length} 750 -285 0 0 0.25 0.25 {}
+T {n loop copy of mon at 10 ua
+same flavour and length} 750 -125 0 0 0.25 0.25 {}
+T {30 ua into gp, unit 1 of 3} 1250 -765 0 0 0.25 0.25 {}
+T {30 ua into gp, unit 2 of 3} 1750 -765 0 0 0.25 0.25 {}
+T {30 ua into gp, unit 3 of 3} 2250 -765 0 0 0.25 0.25 {}
+T {cascode of 30 ua out of gn
+unit 1 of 3} 1250 -285 0 0 0.25 0.25 {}
+T {cascode of 30 ua out of gn
+unit 2 of 3} 1750 -285 0 0 0.25 0.25 {}
+T {cascode of 30 ua out of gn
+unit 3 of 3} 2250 -285 0 0 0.25 0.25 {}
+T {30 ua out of gn, unit 1 of 3} 1250 -125 0 0 0.25 0.25 {}
+T {30 ua out of gn, unit 2 of 3} 1750 -125 0 0 0.25 0.25 {}
+T {30 ua out of gn, unit 3 of 3} 2250 -125 0 0 0.25 0.25 {}
+N 2600 -710 2600 -690 {lab=out}
+N 2540 -740 2560 -740 {lab=gp}
+N 2600 -790 2600 -770 {lab=vdd}
+N 2600 -740 2680 -740 {lab=vdd}
+N 2600 -690 2600 -150 {lab=out}
+N 2600 -150 2600 -130 {lab=out}
+N 2540 -100 2560 -100 {lab=gn}
+N 2600 -70 2600 -50 {lab=vss}
+N 2600 -100 2680 -100 {lab=vss}
+N 1100 -390 1100 -370 {lab=gn}
+N 1040 -420 1060 -420 {lab=vpcas}
+N 1100 -470 1100 -450 {lab=gp}
+N 1100 -420 1180 -420 {lab=gp}
+N 1100 -370 1100 -310 {lab=gn}
+N 1600 -470 1600 -450 {lab=gp}
+N 1540 -420 1560 -420 {lab=vncas}
+N 1600 -390 1600 -370 {lab=gn}
+N 1600 -420 1680 -420 {lab=vss}
+N 1600 -370 1600 -310 {lab=gn}
+N 100 -710 100 -690 {lab=pa}
+N 40 -740 60 -740 {lab=pa}
+N 100 -790 100 -770 {lab=vdd}
+N 100 -740 180 -740 {lab=vdd}
+N 100 -690 100 -630 {lab=pa}
+N 100 -550 100 -530 {lab=vpcas}
+N 40 -580 60 -580 {lab=vpcas}
+N 100 -630 100 -610 {lab=pa}
+N 100 -580 180 -580 {lab=pa}
+N 100 -530 100 -150 {lab=vpcas}
+N 100 -150 100 -130 {lab=vpcas}
+N 40 -100 60 -100 {lab=vbn}
+N 100 -70 100 -50 {lab=vss}
+N 100 -100 180 -100 {lab=vss}
+N 600 -710 600 -690 {lab=vncas}
+N 540 -740 560 -740 {lab=vbp}
+N 600 -790 600 -770 {lab=vdd}
+N 600 -740 680 -740 {lab=vdd}
+N 600 -690 600 -310 {lab=vncas}
+N 600 -310 600 -290 {lab=vncas}
+N 540 -260 560 -260 {lab=vncas}
+N 600 -230 600 -210 {lab=na}
+N 600 -260 680 -260 {lab=vss}
+N 600 -210 600 -150 {lab=na}
+N 600 -150 600 -130 {lab=na}
+N 540 -100 560 -100 {lab=na}
+N 600 -70 600 -50 {lab=vss}
+N 600 -100 680 -100 {lab=vss}
+N 1100 -710 1100 -690 {lab=gp}
+N 1040 -740 1060 -740 {lab=vbp}
+N 1100 -790 1100 -770 {lab=vdd}
+N 1100 -740 1180 -740 {lab=vdd}
+N 1100 -690 1100 -470 {lab=gp}
+N 1600 -710 1600 -690 {lab=gp}
+N 1540 -740 1560 -740 {lab=vbp}
+N 1600 -790 1600 -770 {lab=vdd}
+N 1600 -740 1680 -740 {lab=vdd}
+N 1600 -690 1600 -470 {lab=gp}
+N 2100 -710 2100 -690 {lab=gp}
+N 2040 -740 2060 -740 {lab=vbp}
+N 2100 -790 2100 -770 {lab=vdd}
+N 2100 -740 2180 -740 {lab=vdd}
+N 1100 -310 1100 -290 {lab=gn}
+N 1040 -260 1060 -260 {lab=vbnc}
+N 1100 -230 1100 -210 {lab=nin0}
+N 1100 -260 1180 -260 {lab=vss}
+N 1100 -210 1100 -150 {lab=nin0}
+N 1600 -310 1600 -290 {lab=gn}
+N 1540 -260 1560 -260 {lab=vbnc}
+N 1600 -230 1600 -210 {lab=nin1}
+N 1600 -260 1680 -260 {lab=vss}
+N 1600 -210 1600 -150 {lab=nin1}
+N 2100 -310 2100 -290 {lab=gn}
+N 2040 -260 2060 -260 {lab=vbnc}
+N 2100 -230 2100 -210 {lab=nin2}
+N 2100 -260 2180 -260 {lab=vss}
+N 2100 -210 2100 -150 {lab=nin2}
+N 1100 -150 1100 -130 {lab=nin0}
+N 1040 -100 1060 -100 {lab=vbn}
+N 1100 -70 1100 -50 {lab=vss}
+N 1100 -100 1180 -100 {lab=vss}
+N 1600 -150 1600 -130 {lab=nin1}
+N 1540 -100 1560 -100 {lab=vbn}
+N 1600 -70 1600 -50 {lab=vss}
+N 1600 -100 1680 -100 {lab=vss}
+N 2100 -150 2100 -130 {lab=nin2}
+N 2040 -100 2060 -100 {lab=vbn}
+N 2100 -70 2100 -50 {lab=vss}
+N 2100 -100 2180 -100 {lab=vss}
+C {iopin.sym} -240 -900 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -240 -500 0 0 {name=p3 lab=gp}
+C {iopin.sym} 3100 -360 0 0 {name=p4 lab=gn}
+C {opin.sym} 3100 -420 0 0 {name=p5 lab=out}
+C {ipin.sym} -240 -180 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -240 -140 0 0 {name=p7 lab=vbnc}
+C {ipin.sym} -240 -100 0 0 {name=p8 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -740 0 0 {name=Mop W=150 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2600 -690 0 1 {name=l1 lab=out}
+C {lab_pin.sym} 2540 -740 0 0 {name=l2 lab=gp}
+C {lab_pin.sym} 2600 -790 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 2680 -740 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 -100 0 0 {name=Mon W=75 L=0.5 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2540 -100 0 0 {name=l5 lab=gn}
+C {lab_pin.sym} 2600 -50 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 2680 -100 0 1 {name=l7 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -420 0 0 {name=Mfp W=50 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -370 0 1 {name=l8 lab=gn}
+C {lab_pin.sym} 1040 -420 0 0 {name=l9 lab=vpcas}
+C {lab_pin.sym} 1180 -420 0 1 {name=l10 lab=gp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -420 0 0 {name=Mfn W=15 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1540 -420 0 0 {name=l11 lab=vncas}
+C {lab_pin.sym} 1600 -370 0 1 {name=l12 lab=gn}
+C {lab_pin.sym} 1680 -420 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -740 0 0 {name=Mdp1 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -690 0 1 {name=l14 lab=pa}
+C {lab_pin.sym} 40 -740 0 0 {name=l15 lab=pa}
+C {lab_pin.sym} 100 -790 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 180 -740 0 1 {name=l17 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=Mdp2 W=30 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -530 0 1 {name=l18 lab=vpcas}
+C {lab_pin.sym} 40 -580 0 0 {name=l19 lab=vpcas}
+C {lab_pin.sym} 180 -580 0 1 {name=l20 lab=pa}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -100 0 0 {name=Mps W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -100 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} 100 -50 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l23 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -740 0 0 {name=Mns W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 600 -690 0 1 {name=l24 lab=vncas}
+C {lab_pin.sym} 540 -740 0 0 {name=l25 lab=vbp}
+C {lab_pin.sym} 600 -790 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 680 -740 0 1 {name=l27 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -260 0 0 {name=Mdn2 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 -260 0 0 {name=l28 lab=vncas}
+C {lab_pin.sym} 600 -210 0 1 {name=l29 lab=na}
+C {lab_pin.sym} 680 -260 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=Mdn1 W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 -100 0 0 {name=l31 lab=na}
+C {lab_pin.sym} 600 -50 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 680 -100 0 1 {name=l33 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -690 0 1 {name=l34 lab=gp}
+C {lab_pin.sym} 1040 -740 0 0 {name=l35 lab=vbp}
+C {lab_pin.sym} 1100 -790 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 1180 -740 0 1 {name=l37 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -690 0 1 {name=l38 lab=gp}
+C {lab_pin.sym} 1540 -740 0 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 1600 -790 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1680 -740 0 1 {name=l41 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2100 -690 0 1 {name=l42 lab=gp}
+C {lab_pin.sym} 2040 -740 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 2100 -790 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 2180 -740 0 1 {name=l45 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -260 0 0 {name=Mic0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 -260 0 0 {name=l46 lab=vbnc}
+C {lab_pin.sym} 1100 -210 0 1 {name=l47 lab=nin0}
+C {lab_pin.sym} 1180 -260 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -260 0 0 {name=Mic1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 -260 0 0 {name=l49 lab=vbnc}
+C {lab_pin.sym} 1600 -210 0 1 {name=l50 lab=nin1}
+C {lab_pin.sym} 1680 -260 0 1 {name=l51 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -260 0 0 {name=Mic2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 -310 0 1 {name=l52 lab=gn}
+C {lab_pin.sym} 2040 -260 0 0 {name=l53 lab=vbnc}
+C {lab_pin.sym} 2100 -210 0 1 {name=l54 lab=nin2}
+C {lab_pin.sym} 2180 -260 0 1 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=Min0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 -100 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 1100 -50 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1180 -100 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=Min1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 -100 0 0 {name=l59 lab=vbn}
+C {lab_pin.sym} 1600 -50 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1680 -100 0 1 {name=l61 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -100 0 0 {name=Min2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2040 -100 0 0 {name=l62 lab=vbn}
+C {lab_pin.sym} 2100 -50 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2180 -100 0 1 {name=l64 lab=vss}

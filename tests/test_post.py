@@ -1,0 +1,215 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from railamp.wrdata import Wrdata, WrdataError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+def write_wrdata(path, vectors):
+    names = []
+    columns = []
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def post(*arguments, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    return subprocess.run(
+        [sys.executable, "-m", "railamp.post", *arguments], cwd=ROOT, env=env, capture_output=True, text=True
+    )
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def failed(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    return result.stderr
+
+
+def ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "case.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# reader
+
+def test_reader_sample():
+    data = Wrdata(CASES / "wrdata_sample.txt")
+    assert data.real("frequency").tolist() == [1, 10]
+    out = data.complex("v(out)")
+    assert out[1] == pytest.approx(9.99999996e-01 - 6.28318528e-05j)
+    assert np.array_equal(data.complex("out"), out)
+    assert data.complex("i(vin)")[0] == pytest.approx(-3.94784032e-14 - 6.28318531e-09j)
+    with pytest.raises(WrdataError, match="complex"):
+        data.real("v(out)")
+    with pytest.raises(WrdataError, match="no vector"):
+        data.vector("v(inp)")
+
+
+GARBLED = {
+    "empty": "",
+    "header only": " time v(out)\n",
+    "no header": " 0.0 1.0\n 1.0 2.0\n",
+    "short row": " time v(out)\n 0.0 1.0\n 1.0\n",
+    "long row": " time v(out)\n 0.0 1.0 2.0\n",
+    "word": " time v(out)\n 0.0 1.0\n 1.0 error\n",
+    "nan": " time v(out)\n 0.0 1.0\n 1.0 nan\n",
+    "inf": " time v(out)\n 0.0 1.0\n 1.0 -inf\n",
+    "three columns of one name": " frequency v(out) v(out) v(out)\n 1.0 1.0 0.0 2.0\n",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_reader_rejects_garbled(case, tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text(GARBLED[case])
+    with pytest.raises(WrdataError):
+        Wrdata(path).vector("v(out)")
+
+
+def test_reader_rejects_truncated_file():
+    with pytest.raises(WrdataError, match="columns"):
+        Wrdata(CASES / "wrdata_garbled.txt")
+
+
+# command line
+
+def step_file(folder, fall_tau, rise_tau):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    source = 0.7 + 0.4 * (np.clip((time - 0.2e-6) / 2e-9, 0, 1) - np.clip((time - 1e-6) / 2e-9, 0, 1))
+    output = np.full_like(time, 1.1)
+    for start, tau, sign in [(0.201e-6, fall_tau, -1), (1.001e-6, rise_tau, 1)]:
+        after = time >= start
+        output[after] += sign * 0.4 * (1 - np.exp(-(time[after] - start) / tau))
+    write_wrdata(folder / "step.txt", {"time": time, "v(out)": output, "v(vin_src)": source})
+
+
+def test_step_from_signoff_dir(tmp_path):
+    step_file(tmp_path, 10e-9, 20e-9)
+    values = figures(post("step", SIGNOFF_DIR=str(tmp_path)))
+    assert values["settle_fall_ns"] == pytest.approx(10 * np.log(1000), rel=2e-3)
+    assert values["settle_rise_ns"] == pytest.approx(20 * np.log(1000), rel=2e-3)
+    assert values["settle_ns"] == values["settle_rise_ns"]
+    assert values["step_mv"] == pytest.approx(400, rel=1e-5)
+
+
+def test_needs_a_run_folder():
+    assert "SIGNOFF_DIR" in failed(post("step"))
+
+
+def test_missing_file(tmp_path):
+    assert "step.txt" in failed(post("step", "--dir", str(tmp_path)))
+
+
+def test_garbled_file(tmp_path):
+    shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "step.txt")
+    failed(post("step", "--dir", str(tmp_path)))
+
+
+def test_missing_vector(tmp_path):
+    step_file(tmp_path, 10e-9, 20e-9)
+    text = (tmp_path / "step.txt").read_text()
+    (tmp_path / "step.txt").write_text(text.replace("v(vin_src)", "v(in_src) ", 1))
+    assert "v(vin_src)" in failed(post("step", "--dir", str(tmp_path)))
+
+
+def test_usage_errors(tmp_path):
+    failed(post("settle", "--dir", str(tmp_path)))
+    failed(post("step", "--dir", str(tmp_path), "--vdd", "1.8"))
+    failed(post("ac", "--dir", str(tmp_path), "--exclude", "rf"))
+
+
+def test_ac(tmp_path):
+    frequency = np.logspace(0, 9, 91)
+    gain = 1e5 / (1 + 1j * frequency / 100)
+    inp = np.full(frequency.size, 1e-3 + 0j)
+    out = -1 / (1 + 2 / gain)
+    nodes = {"frequency": frequency, "v(out)": out, "v(inp)": inp, "v(inn)": inp - out / gain}
+    write_wrdata(tmp_path / "ac.txt", nodes)
+    values = figures(post("ac", "--dir", str(tmp_path)))
+    assert values["dc_gain_db"] == pytest.approx(20 * np.log10(abs(gain[0])), abs=1e-4)
+    assert values["ugf_mhz"] == pytest.approx(10, rel=1e-4)
+    assert values["ugf_phase_deg"] == pytest.approx(-90, abs=0.01)
+
+
+def test_linearity_supply(tmp_path):
+    vout = np.linspace(0.15, 1.65, 31)
+    write_wrdata(tmp_path / "lin.txt", {"vout": vout, "gain": 1 + 0.002 * (vout - 0.9)})
+    by_option = figures(post("linearity", "--dir", str(tmp_path), "--vdd", "1.8"))
+    by_environment = figures(post("linearity", "--dir", str(tmp_path), SIGNOFF_VDD="1.8"))
+    assert by_option == by_environment
+    assert by_option["gain_error_pct"] == pytest.approx(0.2 * 0.7, rel=1e-5)
+    assert by_option["gain_mid"] == pytest.approx(1, rel=1e-6)
+    assert "SIGNOFF_VDD" in failed(post("linearity", "--dir", str(tmp_path)))
+    failed(post("linearity", "--dir", str(tmp_path), "--vdd", "1.98"))
+
+
+# ngspice
+
+GM, R1, C1, RIN, RF, RI, RO = 1e-3, 32e3, 50e-12, 10e3, 10e3, 10e3, 1e3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ngspice_onepole_loop(sign, tmp_path):
+    deck = (CASES / "loop_onepole.sp").read_text()
+    assert ".param loop_sign=1\n" in deck
+    ngspice(deck.replace(".param loop_sign=1\n", f".param loop_sign={sign}\n"), tmp_path)
+    values = figures(post("loop", "--dir", str(tmp_path)))
+
+    shunt = RIN * RI / (RIN + RI)
+    dc_gain = GM * R1 * shunt / (RO + RF + shunt)
+    pole = 1 / (2 * np.pi * R1 * C1)
+    crossover = pole * np.sqrt(dc_gain**2 - 1)
+    lag = np.degrees(np.arctan(crossover / pole))
+
+    assert dc_gain == pytest.approx(10)
+    assert values["t_dc_sign"] == sign
+    assert values["t_dc_db"] == pytest.approx(20, abs=1e-4)
+    assert values["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    assert values["pm_deg"] == pytest.approx((180 if sign > 0 else 0) - lag, abs=0.05)
+
+
+def test_ngspice_noise_is_a_density(tmp_path):
+    ngspice((CASES / "noise_two_resistors.sp").read_text(), tmp_path)
+    data = Wrdata(tmp_path / "noise.txt")
+    four_kt = 4 * BOLTZMANN * 300.15
+
+    # onoise_<device> is in V/rtHz: its square would be about 1e-17
+    np.testing.assert_allclose(data.real("onoise_r1"), np.sqrt(four_kt * 1e3) * 3 / 4, rtol=1e-5)
+    np.testing.assert_allclose(data.real("onoise_r2"), np.sqrt(four_kt * 3e3) / 4, rtol=1e-5)
+
+    values = figures(post("noise", "--dir", str(tmp_path), "--exclude", "r2"))
+    assert values["vn_nv"] == pytest.approx(np.sqrt(four_kt * 1e3) * 1e9, rel=1e-5)
+    assert values["vn_total_nv"] == pytest.approx(np.sqrt(four_kt * 750) / 0.75 * 1e9, rel=1e-5)
+    assert "matches no device" in failed(post("noise", "--dir", str(tmp_path), "--exclude", "vin"))
