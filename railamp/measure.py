@@ -137,11 +137,11 @@ def settling_time(time, output, edge, band):
     deviation = output[window] - final
     window_time = time[window]
 
+    # an output still outside the band near the end of its window has not
+    # settled, and the whole window is then the only bound that can be given
     tail = window_time >= window_time[-1] - 0.1 * (window_time[-1] - edge.time)
     if np.any(np.abs(deviation[tail]) > band):
-        raise MeasureError(
-            f"output not settled in the last 10 % of the window after the edge at {edge.time:.6g} s"
-        )
+        return float(window_time[-1] - edge.time), False
 
     outside = np.flatnonzero(np.abs(deviation) > band)
     if outside.size == 0:
@@ -152,7 +152,7 @@ def settling_time(time, output, edge, band):
     entry = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     if entry < edge.time:
         raise MeasureError(f"output settles before the input edge at {edge.time:.6g} s")
-    return float(entry - edge.time)
+    return float(entry - edge.time), True
 
 
 def step_figures(time, output, source, band_fraction=1e-3):
@@ -160,7 +160,9 @@ def step_figures(time, output, source, band_fraction=1e-3):
 
     The band is band_fraction of each edge's input step, and settling is
     measured from the input's 50 % time to the output's last entry into the
-    band around its value at the end of the window.
+    band around its value at the end of the window. An edge whose output is
+    still outside the band in the last 10 % of its window counts as unsettled
+    and is given the whole window.
     """
     time = real_array(time, "time")
     if np.any(np.diff(time) <= 0):
@@ -178,19 +180,25 @@ def step_figures(time, output, source, band_fraction=1e-3):
     falls = []
     rises = []
     steps = []
+    unsettled = 0
     for edge in input_edges(time, source, 0.01 * amplitude):
         band = band_fraction * abs(source[edge.end] - source[edge.start])
         step = output[edge.end] - output[edge.start]
-        if (step < 0) != edge.rising:
-            raise MeasureError(f"output does not step against the input at {edge.time:.6g} s")
         steps.append(abs(step))
-        (falls if step < 0 else rises).append(settling_time(time, output, edge, band))
+        if (step < 0) == edge.rising and abs(step) > band:
+            seconds, settled = settling_time(time, output, edge, band)
+        else:
+            # an output that does not follow the edge never settles to it
+            seconds, settled = float(time[edge.end] - edge.time), False
+        (falls if edge.rising else rises).append(seconds)
+        unsettled += not settled
 
     return {
         "settle_ns": max(falls + rises) * 1e9,
         "settle_fall_ns": max(falls) * 1e9,
         "settle_rise_ns": max(rises) * 1e9,
         "step_mv": steps[0] * 1e3,
+        "unsettled_edges": unsettled,
     }
 
 

@@ -89,8 +89,17 @@ def test_step_input_behind_source_resistance():
 
 
 def test_step_not_settled():
-    with pytest.raises(MeasureError, match="not settled"):
-        measure.step_figures(TIME, inverted_output(TIME, 10e-9, 300e-9), trapezoid(TIME))
+    figures = measure.step_figures(TIME, inverted_output(TIME, 10e-9, 300e-9), trapezoid(TIME))
+    assert figures["unsettled_edges"] == 1
+    assert figures["settle_rise_ns"] > 900
+    assert figures["settle_fall_ns"] < 100
+
+
+def test_step_stuck_output_is_unsettled():
+    stuck = np.full(TIME.size, 1.6)
+    figures = measure.step_figures(TIME, stuck, trapezoid(TIME))
+    assert figures["unsettled_edges"] == 2
+    assert figures["settle_ns"] > 1900
 
 
 def test_step_needs_two_edges():
@@ -100,10 +109,10 @@ def test_step_needs_two_edges():
         measure.step_figures(TIME, output, source)
 
 
-def test_step_output_must_invert():
+def test_step_output_that_does_not_invert_is_unsettled():
     output = 1.8 - inverted_output(TIME, 10e-9, 10e-9)
-    with pytest.raises(MeasureError, match="against the input"):
-        measure.step_figures(TIME, output, trapezoid(TIME))
+    figures = measure.step_figures(TIME, output, trapezoid(TIME))
+    assert figures["unsettled_edges"] == 2
 
 
 def test_step_rejects_garbled_arrays():
