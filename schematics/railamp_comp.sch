@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {series resistor that places
-the zero on the parasitic pole} 230 -425 0 0 0.25 0.25 {}
-T {outer compensation from
-out to fb_p} 230 -285 0 0 0.25 0.25 {}
-T {series resistor that places
-the zero on the parasitic pole} 730 -425 0 0 0.25 0.25 {}
-T {inner compensation from
-gp to fb_n} 730 -285 0 0 0.25 0.25 {}
+T {shortest resistor, as the zero
+must stay as high as r_a allows} 230 -425 0 0 0.25 0.25 {}
+T {3.6 pf outer compensation
+from out to fb_p} 230 -285 0 0 0.25 0.25 {}
+T {short, a longer one breaks the
+large step at ff_cold} 730 -425 0 0 0.25 0.25 {}
+T {1.9 pf inner compensation,
+smaller lets the outer local
+loop oscillate} 730 -285 0 0 0.25 0.25 {}
 N 100 -450 100 -430 {lab=out}
 N 100 -370 100 -350 {lab=n1}
 N 120 -400 140 -400 {lab=vss}
@@ -29,7 +30,7 @@ C {iopin.sym} -240 -440 0 0 {name=p2 lab=out}
 C {iopin.sym} -240 -400 0 0 {name=p3 lab=gp}
 C {iopin.sym} 1100 -260 0 0 {name=p4 lab=fb_p}
 C {iopin.sym} 1100 -220 0 0 {name=p5 lab=fb_n}
-C {sky130_fd_pr/res_high_po.sym} 100 -400 2 0 {name=Rc1 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -400 2 0 {name=Rc1 W=1 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -450 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 100 -350 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 140 -400 0 1 {name=l3 lab=vss}

@@ -7,15 +7,15 @@ E {}
 T {short top half makes the
 split node a low-impedance
 node for the compensation} 250 -445 0 0 0.25 0.25 {}
-T {triode bottom half, total l 0.9
-and wl 23 um2 for offset and
-low input capacitance} 250 -285 0 0 0.25 0.25 {}
+T {triode bottom half, total l 1.35
+and wl 22 um2 keep inn near 0.14 pf,
+moderate inversion for the margin} 250 -285 0 0 0.25 0.25 {}
 T {short top half makes the
 split node a low-impedance
 node for the compensation} 850 -445 0 0 0.25 0.25 {}
-T {triode bottom half, total l 0.9
-and wl 23 um2 for offset and
-low input capacitance} 850 -285 0 0 0.25 0.25 {}
+T {triode bottom half, total l 1.35
+and wl 22 um2 keep inn near 0.14 pf,
+moderate inversion for the margin} 850 -285 0 0 0.25 0.25 {}
 T {wl 30 um2 at a gm below the
 pair's for offset, l 1 keeps the
 mirror pole high, weak inversion
@@ -81,19 +81,19 @@ C {opin.sym} 1260 -480 0 0 {name=p6 lab=out1d}
 C {iopin.sym} 1260 -360 0 0 {name=p7 lab=fb_p}
 C {iopin.sym} 1260 -320 0 0 {name=p8 lab=fb_n}
 C {ipin.sym} -240 -100 0 0 {name=p9 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -420 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=fb_p}
 C {lab_pin.sym} 180 -420 0 1 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=26 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=16 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -260 0 0 {name=l4 lab=inp}
 C {lab_pin.sym} 100 -210 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 180 -260 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -420 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 700 -370 0 1 {name=l8 lab=fb_n}
 C {lab_pin.sym} 780 -420 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=26 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=16 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}

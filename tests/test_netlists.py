@@ -33,10 +33,10 @@ DEVICES = {
         ("XMp1", "vbp vbp vdd vdd", PFET_LVT, 10, 1, 1),
     ],
     "railamp_stage1": [
-        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 26, 0.15, 1),
-        ("XM1pb", "fb_p inp tail vss", NFET_LVT, 26, 0.75, 1),
-        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 26, 0.15, 1),
-        ("XM1nb", "fb_n inn tail vss", NFET_LVT, 26, 0.75, 1),
+        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 16, 0.15, 1),
+        ("XM1pb", "fb_p inp tail vss", NFET_LVT, 16, 1.2, 1),
+        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 16, 0.15, 1),
+        ("XM1nb", "fb_n inn tail vss", NFET_LVT, 16, 1.2, 1),
         ("XM1ld", "out1d out1d vdd vdd", PFET_LVT, 30, 1, 1),
         ("XM1lo", "out1 out1d vdd vdd", PFET_LVT, 30, 1, 1),
         ("XM1t0", "tail vbn vss vss", NFET, 10, 1, 1),
@@ -75,7 +75,7 @@ DEVICES = {
         ("XMin2", "nin2 vbn vss vss", NFET, 10, 1, 1),
     ],
     "railamp_comp": [
-        ("XRc1", "out n1 vss", RES, 1, 1, None),
+        ("XRc1", "out n1 vss", RES, 1, 0.5, None),
         ("XCc1", "n1 fb_p", CAP, 42, 42, None),
         ("XRc2", "gp n2 vss", RES, 1, 1, None),
         ("XCc2", "n2 fb_n", CAP, 30, 30, None),
@@ -215,8 +215,8 @@ def test_devices(netlist_dir, cell):
 
 @pytest.mark.parametrize("old, new", [
     ("XM1t2 tail vbn vss vss", "XM1t2 tail vbn tail vss"),
-    ("XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.75 W=26",
-     "XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.75 W=25"),
+    ("XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=16",
+     "XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=15"),
     ("XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8_lvt", "XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8"),
     ("mult=1 m=1", "mult=3 m=3"),
 ])
