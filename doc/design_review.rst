@@ -29,7 +29,7 @@ are in ``runs/``. A second reading of the plan added case S1.
      - Each loop (stack, floating-source device, output device) uses one
        flavour and L = 0.5 um.
      - ``quiescent`` at all five corners, ``runs/quiescent_corners.txt``;
-       ``loop`` at ff_hot and ss_cold
+       ``loop`` at every corner, ``runs/loop_corners.txt``
    * - R3
      - The PMOS stack leaves ``vpcas`` below ground at ss_cold when its upper
        device shares the n-well.
@@ -48,9 +48,10 @@ are in ``runs/``. A second reading of the plan added case S1.
      - The pole at ``inn`` (Rf || Rin with the pair's gate capacitance) was
        left out of the phase budget.
      - serious
-     - Pair WL of 23 um2 per half, about 0.14 pF at ``inn``.
-     - ``loop`` at ff_cold and ss_hot, ``runs/loop_ff_cold_ss_hot.txt``;
-       ``headroom`` prints ``c_inn_ff``
+     - Pair halves of W 16 um and L 1.35 um in all, 0.14 pF at ``inn``
+       (printed by ``headroom``).
+     - ``loop`` at every corner, ``runs/loop_corners.txt``; ``headroom``
+       prints ``c_inn_ff``
    * - R6
      - A compensation capacitor on the wrong split node turns a local loop
        positive, and 180 + phase of T is then no margin.
@@ -79,12 +80,13 @@ are in ``runs/``. A second reading of the plan added case S1.
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
-     - Load WL of 30 um2 at a gm below that of the pair; pair WL 23 um2.
+     - Load WL of 30 um2 at a gm below that of the pair, pair WL 22 um2;
+       2.8 mV from 30 samples.
      - ``offset`` (30 samples); the 300-sample run is not recorded yet
    * - R11
      - The worst corner keeps only about 0.63 of the typical f_un.
      - moderate
-     - Typical f_un well above 16 MHz.
+     - Typical f_un of 26 MHz, 21 MHz at ss_hot.
      - ``ac`` at ss_hot
    * - R12
      - The feedback current reaches 53 uA at the output limits at ff_cold.
@@ -114,7 +116,7 @@ are in ``runs/``. A second reading of the plan added case S1.
      - With a = 1/2 the plan's f_un formula divides where it should multiply,
        and the zero can only sit above f_un by a / (gm1 (Rc1 + R_A)).
      - serious
-     - Formula corrected; ``ac`` prints ``zero1_over_ugf``. The measured
-       ratio stays below 1 (see ``doc/failures.rst``), so the row stands
-       pending.
+     - Formula corrected; ``ac`` prints ``zero1_over_ugf``. After three
+       attempts the ratio is 0.39 at ff_hot and 1.07 at ss_cold (see
+       ``doc/failures.rst``), so the row stands pending.
      - ``ac`` at every corner, row ``zero1_beyond_ugf``
