@@ -82,7 +82,8 @@ are in ``runs/``. A second reading of the plan added case S1.
      - moderate
      - Load WL of 30 um2 at a gm below that of the pair, pair WL 22 um2;
        2.8 mV from 30 samples.
-     - ``offset`` (30 samples); the 300-sample run is not recorded yet
+     - ``offset`` (30 samples); 3.3 mV from 300 samples,
+       ``runs/offset_300.txt``
    * - R11
      - The worst corner keeps only about 0.63 of the typical f_un.
      - moderate

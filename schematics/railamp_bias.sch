@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {sets the reference drain near
-0.24 v for the wide-swing
+T {its ir drop sets the drain
+of mb0 for the wide-swing
 cascode} 180 -455 0 0 0.25 0.25 {}
 T {10 ua reference cascode, l 1
 for output resistance of

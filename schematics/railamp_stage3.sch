@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {1 ua/um at quiescent so the p
-translinear loop fits in 1.62 v
-sources over 1 ma on a step} 2750 -765 0 0 0.25 0.25 {}
-T {2 ua/um at quiescent} 2750 -125 0 0 0.25 0.25 {}
+T {about 1.4 ua/um at quiescent
+so the p translinear loop
+fits in 1.62 v} 2750 -765 0 0 0.25 0.25 {}
+T {about 2.7 ua/um at quiescent} 2750 -125 0 0 0.25 0.25 {}
 T {floating source pmos in its
 own well tied to gp, no
 body effect} 1250 -445 0 0 0.25 0.25 {}

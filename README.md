@@ -65,7 +65,8 @@ ff_cold and ff_hot (1.98 V, -40 C and 105 C, low R and C).
 | Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 16.6 nV/rtHz | 21.0 nV/rtHz, ss_hot | met |
 | Outer zero above the unity-gain frequency (own row) | >= 1 | 0.74 | 0.39, ff_hot | missed, pending |
 
-No row has been measured on an extracted layout yet, because the core is not
+A recorded run of 300 mismatch samples at tt (`runs/offset_300.txt`) gives an
+offset sigma of 3.29 mV. No row has been measured on an extracted layout yet, because the core is not
 drawn. The open items and their reasons are in `signoff/pending`.
 
 ## Sign-off
