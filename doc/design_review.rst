@@ -99,8 +99,8 @@ are in ``runs/``. A second reading of the plan added case S1.
      - moderate
      - The step bench runs at reltol 1e-5, and linearity takes an AC gain at
        each DC point.
-     - measurement tests on known waveforms; the 1e-4 against 1e-5 run is
-       not recorded yet
+     - measurement tests on known waveforms; settle_ns agrees within 0.1 %
+       between reltol 1e-4 and 1e-5, ``runs/reltol_check.txt``
    * - R14
      - Kind models runs no DRC, LVS or extraction.
      - moderate
