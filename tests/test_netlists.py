@@ -190,7 +190,7 @@ def device_problems(path, devices, expected):
     return problems
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def netlist_dir():
     result = run_make(ROOT)
     if result.returncode != 0:
