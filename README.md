@@ -63,6 +63,8 @@ ff_cold and ff_hot (1.98 V, -40 C and 105 C, low R and C).
 | Model unity-gain frequency against transistors | within 15 % | | | pending, no model yet |
 | PSRR at 1 MHz (stretch) | >= 30 dB | 28.7 dB | 26.8 dB, ff_hot | missed |
 | Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 16.6 nV/rtHz | 21.0 nV/rtHz, ss_hot | met |
+| Loop gain positive at DC (own row) | +1 | +1 | +1, every corner | met |
+| Step edges that do not settle (own row) | 0 | 0 | 0, every corner | met |
 | Outer zero above the unity-gain frequency (own row) | >= 1 | 0.74 | 0.39, ff_hot | missed, pending |
 
 A recorded run of 300 mismatch samples at tt (`runs/offset_300.txt`) gives an
