@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vinp inp_src 0 0.9
 rinp inp_src inp 1k
 rsrc vin_src vin 50
-xrin vin fb 0 sky130_fd_pr__res_high_po w=1 l=60.4 mult=1 m=1
-xrf fb out 0 sky130_fd_pr__res_high_po w=1 l=60.4 mult=1 m=1
+xrin vin fb 0 sky130_fd_pr__res_high_po w=1.41 l=85.6 mult=1 m=1
+xrf fb out 0 sky130_fd_pr__res_high_po w=1.41 l=85.6 mult=1 m=1
 cload out 0 50p
 ibias 0 ibias 10u
 rbias ibias 0 10meg

@@ -53,7 +53,7 @@ C {iopin.sym} -240 80 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -420 0 0 {name=p3 lab=ibias}
 C {opin.sym} 1260 -300 0 0 {name=p4 lab=vbn}
 C {opin.sym} 1260 -340 0 0 {name=p5 lab=vbp}
-C {sky130_fd_pr/res_high_po.sym} 100 -420 2 0 {name=Rb W=1 L=65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -420 2 0 {name=Rb W=1.41 L=92.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -470 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=vbn}
 C {lab_pin.sym} 140 -420 0 1 {name=l3 lab=vss}

@@ -30,13 +30,13 @@ C {iopin.sym} -240 -440 0 0 {name=p2 lab=out}
 C {iopin.sym} -240 -400 0 0 {name=p3 lab=gp}
 C {iopin.sym} 1100 -260 0 0 {name=p4 lab=fb_p}
 C {iopin.sym} 1100 -220 0 0 {name=p5 lab=fb_n}
-C {sky130_fd_pr/res_high_po.sym} 100 -400 2 0 {name=Rc1 W=1 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -400 2 0 {name=Rc1 W=1.41 L=1.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -450 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 100 -350 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 140 -400 0 1 {name=l3 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -260 0 0 {name=Cc1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -260 0 0 {name=Cc1 model=cap_mim_m3_1 W=21 L=21 MF=4 spiceprefix=X}
 C {lab_pin.sym} 100 -210 0 1 {name=l4 lab=fb_p}
-C {sky130_fd_pr/res_high_po.sym} 600 -400 2 0 {name=Rc2 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -400 2 0 {name=Rc2 W=1.41 L=1.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -450 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 600 -350 0 1 {name=l6 lab=n2}
 C {lab_pin.sym} 640 -400 0 1 {name=l7 lab=vss}
