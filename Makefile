@@ -60,6 +60,49 @@ BENCHES := ac loop step linearity quiescent offset psrr noise headroom
 typical: venv netlists
 	@for bench in $(BENCHES); do signoff sim signoff/railamp.toml $$bench --corner tt || exit 1; done
 
+# drawn core; magic exits with 0 after an error in its script, so the GDS,
+# which the script writes last, is the sign that every check in it passed
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/railamp.gds
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/railamp.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/railamp.tcl </dev/null
+	@test -s $@ || { echo "error: layout/railamp.tcl did not write $@" >&2; exit 1; }
+
+# records outside the sign-off, each written whole to runs/
+RECORDS := build/records
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo ", with uncommitted changes")
+LARGE_STEP_SIM := signoff sim sim/large_step.toml large_step -j 2 --at vstep=0.1,0.2,0.4,0.8 --at cload=20p,50p,200p --out $(RECORDS)/large_step
+CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step quiescent headroom -j 2 --out $(RECORDS)/crossings
+
+# a record with failed runs is still written, and the target then fails
+.PHONY: large-step
+large-step: venv netlists
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(LARGE_STEP_SIM) > $(RECORDS)/large_step.log || status=1; \
+	$(PYTHON) -m railamp.records large-step --config sim/large_step.toml --runs $(RECORDS)/large_step \
+	  --log $(RECORDS)/large_step.log --seconds $$(( $$(date +%s) - start )) \
+	  --command '$(LARGE_STEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/large_step.txt || status=1; \
+	if [ -s $(RECORDS)/large_step.txt ]; then cp $(RECORDS)/large_step.txt runs/large_step.txt; fi; \
+	exit $$status
+
+.PHONY: crossings
+crossings: venv netlists
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(CROSSINGS_SIM) > $(RECORDS)/crossings.log || status=1; \
+	$(PYTHON) -m railamp.records crossings --config sim/crossings.toml --runs $(RECORDS)/crossings \
+	  --log $(RECORDS)/crossings.log --seconds $$(( $$(date +%s) - start )) \
+	  --limits signoff/railamp.limits.toml --project signoff/railamp.toml \
+	  --command '$(CROSSINGS_SIM)' --commit '$(COMMIT)' > $(RECORDS)/crossings.txt || status=1; \
+	if [ -s $(RECORDS)/crossings.txt ]; then cp $(RECORDS)/crossings.txt runs/crossings.txt; fi; \
+	exit $$status
+
 # sign-off of every configuration, then the open items
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -9,8 +9,8 @@ vlink fb inn 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vin_src)
+save v(out) v(vin_src) v(xdut.out1) i(vload)
 tran 0.2n 2100n 0 0.2n
-wrdata step.txt v(out) v(vin_src)
+wrdata step.txt v(out) v(vin_src) v(xdut.out1) i(vload)
 .endc
 .end

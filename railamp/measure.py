@@ -202,6 +202,52 @@ def step_figures(time, output, source, band_fraction=1e-3):
     }
 
 
+def excursion_figures(time, output, source):
+    """Largest excursion of an inverting amplifier's output beyond its final value, for each edge.
+
+    After each input edge the output of an inverting amplifier moves the other
+    way, and the excursion is how far it goes past the value at the end of the
+    window in that direction (undershoot when it falls, overshoot when it
+    rises), from the input's 50 % time to the end of the window, in percent of
+    the input step. An output that never gets past its final value reads 0.
+    """
+    time = real_array(time, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be rising")
+    output = matching_real(output, "output", time.size)
+    source = matching_real(source, "input", time.size)
+    amplitude = source.max() - source.min()
+    if amplitude <= 0:
+        raise MeasureError("the input does not step")
+
+    falls = []
+    rises = []
+    for edge in input_edges(time, source, 0.01 * amplitude):
+        step = abs(source[edge.end] - source[edge.start])
+        final = output[edge.end]
+        after = output[(time >= edge.time) & (np.arange(time.size) <= edge.end)]
+        beyond = final - after.min() if edge.rising else after.max() - final
+        (falls if edge.rising else rises).append(100 * max(beyond, 0.0) / step)
+
+    return {
+        "excursion_pct": max(falls + rises),
+        "excursion_fall_pct": max(falls),
+        "excursion_rise_pct": max(rises),
+    }
+
+
+def extremes_figures(time, out1, load_current):
+    """Range of the stage 1 output and the peak load current over a whole step record."""
+    time = real_array(time, "time")
+    out1 = matching_real(out1, "v(xdut.out1)", time.size)
+    load_current = matching_real(load_current, "load current", time.size)
+    return {
+        "out1_min_v": float(out1.min()),
+        "out1_max_v": float(out1.max()),
+        "load_peak_ma": float(np.abs(load_current).max() * 1e3),
+    }
+
+
 # ac
 
 def ac_figures(frequency, out, inp, inn):
@@ -270,7 +316,7 @@ def probe_run(run, name, length):
     return ProbeRun(*(complex_array(values, f"{name} run {field}", length) for field, values in fields))
 
 
-def loop_figures(frequency, voltage_run, current_run):
+def loop_response(frequency, voltage_run, current_run):
     frequency = frequency_scale(frequency)
     voltage_run = probe_run(voltage_run, "voltage", frequency.size)
     current_run = probe_run(current_run, "current", frequency.size)
@@ -281,13 +327,37 @@ def loop_figures(frequency, voltage_run, current_run):
         gain = loop_gain(voltage_run.inn, current_run.probe)
     if not np.all(np.isfinite(gain)):
         raise MeasureError("loop gain is not finite")
+    if np.abs(gain).max() < 1:
+        raise MeasureError("loop gain never reaches 1")
+    return frequency, gain
+
+
+def hf_peak_db(frequency, gain, factor=4):
+    """Highest |T| in dB from factor times the first unity crossing to the end of the sweep.
+
+    The first crossing is the lowest frequency at which |T| falls through 1, so
+    that a shelf which rises above 1 again further up stays inside the window.
+    """
+    magnitude = np.abs(gain)
+    crossings = unity_crossings(frequency, magnitude, np.zeros(frequency.size))
+    if not crossings:
+        raise MeasureError("loop gain does not fall through 1 within the sweep")
+    start = factor * crossings[0][0]
+    if start >= frequency[-1]:
+        raise MeasureError(
+            f"the sweep ends at {frequency[-1]:g} Hz, below {factor} times the crossover ({start:g} Hz)"
+        )
+    peak = max(loglog_at(frequency, magnitude, start, "|T|"), magnitude[frequency > start].max())
+    return float(20 * np.log10(peak))
+
+
+def loop_figures(frequency, voltage_run, current_run):
+    frequency, gain = loop_response(frequency, voltage_run, current_run)
     if gain[0].real == 0:
         raise MeasureError("loop gain has no real part at the lowest frequency")
     magnitude = np.abs(gain)
     phase = unwrapped_phase_deg(gain)
 
-    if magnitude.max() < 1:
-        raise MeasureError("loop gain never reaches 1")
     crossings = unity_crossings(frequency, magnitude, phase)
     if not crossings:
         raise MeasureError("loop gain does not fall through 1 within the sweep")
@@ -298,7 +368,23 @@ def loop_figures(frequency, voltage_run, current_run):
         "t_dc_sign": 1 if gain[0].real > 0 else -1,
         "t_dc_db": float(20 * np.log10(magnitude[0])),
         "crossover_mhz": crossover / 1e6,
+        "hf_peak_db": hf_peak_db(frequency, gain),
     }
+
+
+def branch_figures(frequency, voltage_run, current_run):
+    """Margin of a local loop broken inside the amplifier, at its least-margin crossover.
+
+    A loop through a capacitor has no DC gain to take the sign from, so the
+    margin is 180 degrees plus the phase at the crossover, wrapped into
+    (-180, 180].
+    """
+    frequency, gain = loop_response(frequency, voltage_run, current_run)
+    crossings = unity_crossings(frequency, np.abs(gain), np.degrees(np.unwrap(np.angle(gain))))
+    if not crossings:
+        raise MeasureError("loop gain does not fall through 1 within the sweep")
+    margin, crossover = min((180 - (-phase) % 360, crossover) for crossover, phase in crossings)
+    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6}
 
 
 # linearity
@@ -390,4 +476,42 @@ def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
     return {
         "vn_nv": float(np.sqrt(own_at) / gain_at * 1e9),
         "vn_total_nv": float(np.sqrt(total_at) / gain_at * 1e9),
+    }
+
+
+# split node
+
+def mim_capacitance(width, length, multiplier=1, area_cap=2e-15, width_offset=0.15):
+    """Capacitance in F of multiplier units of sky130_fd_pr__cap_mim_m3_1, each width by length um.
+
+    The kit model gives a unit area_cap (W + dw) (L + dw), with area_cap in
+    F/um2 and the width offset dw in um. Nominal values are the defaults.
+    """
+    if not (width > 0 and length > 0):
+        raise MeasureError(f"MIM unit of {width} um by {length} um has no area")
+    if not (np.isfinite(multiplier) and multiplier >= 1 and multiplier == int(multiplier)):
+        raise MeasureError(f"MIM multiplier {multiplier} is not a whole number of units")
+    if not (area_cap > 0 and width + width_offset > 0):
+        raise MeasureError(f"MIM constants {area_cap} F/um2 and {width_offset} um give no capacitance")
+    return multiplier * area_cap * (width + width_offset) * (length + width_offset)
+
+
+def zero_hz(resistance, capacitance):
+    if not (resistance > 0 and capacitance > 0):
+        raise MeasureError(f"a zero needs a positive R and C, not {resistance} Ohm and {capacitance} F")
+    return 1 / (2 * np.pi * resistance * capacitance)
+
+
+def split_figures(ratio_a, r_a, rc1, cc1, ugf_hz):
+    """Outer compensation zero 1 / (2 pi (Rc1 + R_A) Cc1) against the open-loop unity-gain frequency."""
+    if not 0 < ratio_a < 1:
+        raise MeasureError(f"split ratio {ratio_a} lies outside (0, 1)")
+    fz1 = zero_hz(rc1 + r_a, cc1)
+    return {
+        "split_ratio_a": float(ratio_a),
+        "r_a_kohm": r_a / 1e3,
+        "rc1_kohm": rc1 / 1e3,
+        "cc1_pf": cc1 * 1e12,
+        "fz1_mhz": fz1 / 1e6,
+        "zero1_over_ugf": fz1 / ugf_hz,
     }

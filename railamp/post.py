@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,7 +21,13 @@ class Parser(argparse.ArgumentParser):
 
 def step(directory, options):
     data = Wrdata(directory / "step.txt")
-    return measure.step_figures(data.real("time"), data.real("v(out)"), data.real("v(vin_src)"))
+    time = data.real("time")
+    output = data.real("v(out)")
+    source = data.real("v(vin_src)")
+    figures = measure.step_figures(time, output, source)
+    figures.update(measure.excursion_figures(time, output, source))
+    figures.update(measure.extremes_figures(time, data.real("v(xdut.out1)"), data.real("i(vload)")))
+    return figures
 
 
 def ac(directory, options):
@@ -30,15 +37,51 @@ def ac(directory, options):
     )
 
 
-def loop(directory, options):
-    voltage = Wrdata(directory / "loop_v.txt")
-    current = Wrdata(directory / "loop_i.txt")
+def probe_runs(directory, stem, vectors):
+    voltage = Wrdata(directory / f"{stem}_v.txt")
+    current = Wrdata(directory / f"{stem}_i.txt")
     frequency = voltage.real("frequency")
     if not np.array_equal(current.real("frequency"), frequency):
-        raise measure.MeasureError("loop_v.txt and loop_i.txt have different frequencies")
-    runs = [measure.ProbeRun(data.complex("v(inn)"), data.complex("v(fb)"), data.complex("i(vprobe)"))
-            for data in (voltage, current)]
-    return measure.loop_figures(frequency, *runs)
+        raise measure.MeasureError(f"{stem}_v.txt and {stem}_i.txt have different frequencies")
+    runs = [measure.ProbeRun(*(data.complex(name) for name in vectors)) for data in (voltage, current)]
+    return frequency, runs
+
+
+LOOP_VECTORS = ("v(inn)", "v(fb)", "i(vprobe)")
+
+
+def loop(directory, options):
+    frequency, runs = probe_runs(directory, "loop", LOOP_VECTORS)
+    figures = measure.loop_figures(frequency, *runs)
+
+    # boosted points and lighter loads, each from its own pair of runs
+    for load in [""] + [f"_{tag}" for tag in options.load]:
+        if load:
+            frequency, runs = probe_runs(directory, f"loop{load}", LOOP_VECTORS)
+            figures[f"hf_peak_db{load}"] = measure.hf_peak_db(*measure.loop_response(frequency, *runs))
+        peaks = []
+        for point in options.boost:
+            frequency, runs = probe_runs(directory, f"loop_{point}{load}", LOOP_VECTORS)
+            peak = measure.hf_peak_db(*measure.loop_response(frequency, *runs))
+            figures[f"hf_peak_{point}_db{load}"] = peak
+            peaks.append(peak)
+        if peaks:
+            figures[f"hf_peak_boost_db{load}"] = max(peaks)
+    return figures
+
+
+# each compensation branch is broken where it leaves the node that drives it
+BRANCHES = {"cc1": ("v(xdut.cc1_in)", "v(out)"), "cc2": ("v(xdut.cc2_in)", "v(xdut.gp)")}
+
+
+def branch(directory, options):
+    figures = {}
+    for name, (branch_side, driven_side) in BRANCHES.items():
+        vectors = (branch_side, driven_side, f"i(v.xdut.v{name})")
+        frequency, runs = probe_runs(directory, f"branch_{name}", vectors)
+        for figure, value in measure.branch_figures(frequency, *runs).items():
+            figures[figure.replace("_", f"_{name}_", 1)] = value
+    return figures
 
 
 def linearity(directory, options):
@@ -66,7 +109,93 @@ def noise(directory, options):
     )
 
 
-BENCHES = {"step": step, "ac": ac, "loop": loop, "linearity": linearity, "noise": noise}
+# split node
+
+KIT_CAPACITORS = "sky130A/libs.tech/combined/continuous/parameters_cap_{}.spice"
+CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}
+
+
+def corner_parameter(text, name, path):
+    """Value of a kit parameter written as {nominal+corner_factor*shift}, at corner_factor 1."""
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", text, re.MULTILINE)
+    if not match:
+        raise UsageError(f"{path}: no parameter {name}")
+    terms = re.fullmatch(r"\s*([-+.\deE]+)\s*\+\s*corner_factor\s*\*\s*([-+.\deE]+)\s*", match.group(1))
+    if not terms:
+        raise UsageError(f"{path}: {name} is not written as nominal+corner_factor*shift")
+    return float(terms.group(1)) + float(terms.group(2))
+
+
+def mim_constants(corner):
+    """Area capacitance in F/um2 and width offset in um of cap_mim_m3_1 at a cap corner of signoff."""
+    if corner not in CAP_CORNERS:
+        raise UsageError(f"cap corner {corner!r} is not one of {', '.join(CAP_CORNERS)}")
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CAPACITORS.format(CAP_CORNERS[corner])
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UsageError(f"{path}: cannot read ({error.strerror})") from None
+    return corner_parameter(text, "sw_cap_mim_ca", path), corner_parameter(text, "sw_cap_mim_dw", path) * 1e6
+
+
+def instance_sizes(path, cell, instance):
+    """W, L and m of one instance in a subcircuit of a SPICE netlist, m being 1 when absent."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise UsageError(f"{path}: cannot read ({error.strerror})") from None
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise UsageError(f"{path}: no subcircuit {cell}")
+    line = re.search(rf"^{instance}\s.*$", body.group(0), re.MULTILINE | re.IGNORECASE)
+    if not line:
+        raise UsageError(f"{path}: no instance {instance} in {cell}")
+    values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line.group(0))}
+    sizes = []
+    for key, default in (("w", None), ("l", None), ("m", "1")):
+        value = values.get(key, default)
+        if value is None:
+            raise UsageError(f"{path}: {instance} in {cell} has no {key.upper()}")
+        try:
+            sizes.append(float(value))
+        except ValueError:
+            raise UsageError(f"{path}: {key.upper()} of {instance} in {cell} is not a number: {value}") from None
+    return sizes
+
+
+def split(directory, options):
+    netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST", "")
+    corner = options.cap or os.environ.get("SIGNOFF_CAP", "")
+    if not netlist:
+        raise UsageError("split needs --netlist or SIGNOFF_NETLIST")
+    if not corner:
+        raise UsageError("split needs --cap or SIGNOFF_CAP")
+    width, length, multiplier = instance_sizes(netlist, "railamp_comp", "xcc1")
+    area_cap, width_offset = mim_constants(corner)
+    cc1 = measure.mim_capacitance(width, length, multiplier, area_cap, width_offset)
+
+    point = Wrdata(directory / "split_op.txt")
+    values = {}
+    for name in ("ratio_a", "r_a", "rc1"):
+        vector = point.real(name)
+        if vector.size != 1:
+            raise measure.MeasureError(f"split_op.txt: {name} has {vector.size} values where one is expected")
+        values[name] = float(vector[0])
+
+    gain = ac(directory, options)
+    return measure.split_figures(values["ratio_a"], values["r_a"], values["rc1"], cc1, gain["ugf_mhz"] * 1e6)
+
+
+BENCHES = {
+    "step": step,
+    "ac": ac,
+    "loop": loop,
+    "branch": branch,
+    "split": split,
+    "linearity": linearity,
+    "noise": noise,
+}
 
 
 def parser():
@@ -83,6 +212,22 @@ def parser():
         metavar="PATTERN",
         help="noise: leave out the devices whose names this regular expression finds (repeatable)",
     )
+    result.add_argument(
+        "--boost",
+        action="append",
+        default=[],
+        metavar="POINT",
+        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point (repeatable)",
+    )
+    result.add_argument(
+        "--load",
+        action="append",
+        default=[],
+        metavar="TAG",
+        help="loop: also read the runs named with _TAG at each point, another load (repeatable)",
+    )
+    result.add_argument("--netlist", help="split: netlist with railamp_comp (default: $SIGNOFF_NETLIST)")
+    result.add_argument("--cap", help="split: kit cap corner typ, high or low (default: $SIGNOFF_CAP)")
     return result
 
 
@@ -92,6 +237,13 @@ def run(argv):
         raise UsageError("--vdd applies to linearity only")
     if options.exclude and options.bench != "noise":
         raise UsageError("--exclude applies to noise only")
+    if (options.boost or options.load) and options.bench != "loop":
+        raise UsageError("--boost and --load apply to loop only")
+    if (options.netlist or options.cap) and options.bench != "split":
+        raise UsageError("--netlist and --cap apply to split only")
+    for name in options.boost + options.load:
+        if not re.fullmatch(r"[a-z0-9]+", name) or name == "boost":
+            raise UsageError(f"{name!r} is not a plain lower-case name other than boost")
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR", "")
     if not folder:

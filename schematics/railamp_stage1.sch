@@ -29,6 +29,10 @@ of 3 reference copies} 40 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 2
 of 3 reference copies} 340 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 3
+T {10 ua bleed keeps fb_p
+T {10 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
+low impedance when the
+pair is overdriven} 1050 -125 0 0 0.25 0.25 {}
 of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
 N 100 -470 100 -450 {lab=out1d}
 N 40 -420 60 -420 {lab=inp}
@@ -72,6 +76,14 @@ N 700 -150 700 -130 {lab=tail}
 N 640 -100 660 -100 {lab=vbn}
 N 700 -70 700 -50 {lab=vss}
 N 700 -100 780 -100 {lab=vss}
+N 1000 -150 1000 -130 {lab=fb_p}
+N 940 -100 960 -100 {lab=vbn}
+N 1000 -70 1000 -50 {lab=vss}
+N 1000 -100 1080 -100 {lab=vss}
+N 1300 -150 1300 -130 {lab=fb_n}
+N 1240 -100 1260 -100 {lab=vbn}
+N 1300 -70 1300 -50 {lab=vss}
+N 1300 -100 1380 -100 {lab=vss}
 C {iopin.sym} -240 -740 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -440 0 0 {name=p3 lab=inp}
@@ -120,3 +132,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M1t2 W=10 L=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 640 -100 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 700 -50 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 780 -100 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbp W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -150 0 1 {name=l31 lab=fb_p}
+C {lab_pin.sym} 940 -100 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 1000 -50 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1080 -100 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -150 0 1 {name=l35 lab=fb_n}
+C {lab_pin.sym} 1240 -100 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 1300 -50 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1380 -100 0 1 {name=l38 lab=vss}

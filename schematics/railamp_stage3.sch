@@ -12,7 +12,7 @@ T {floating source pmos in its
 own well tied to gp, no
 body effect} 1250 -445 0 0 0.25 0.25 {}
 T {floating source nmos} 1750 -445 0 0 0.25 0.25 {}
-T {p loop copy of mop at 10 ua
+T {p loop copy of one mop finger at 10 ua
 same flavour and length} 250 -765 0 0 0.25 0.25 {}
 T {p loop copy of mfp at 10 ua
 same flavour and length} 250 -605 0 0 0.25 0.25 {}
@@ -22,18 +22,24 @@ T {n loop copy of mfn at 10 ua
 same flavour and length} 750 -285 0 0 0.25 0.25 {}
 T {n loop copy of mon at 10 ua
 same flavour and length} 750 -125 0 0 0.25 0.25 {}
-T {30 ua into gp, unit 1 of 3} 1250 -765 0 0 0.25 0.25 {}
-T {30 ua into gp, unit 2 of 3} 1750 -765 0 0 0.25 0.25 {}
-T {30 ua into gp, unit 3 of 3} 2250 -765 0 0 0.25 0.25 {}
-T {cascode of 30 ua out of gn
-unit 1 of 3} 1250 -285 0 0 0.25 0.25 {}
-T {cascode of 30 ua out of gn
-unit 2 of 3} 1750 -285 0 0 0.25 0.25 {}
-T {cascode of 30 ua out of gn
-unit 3 of 3} 2250 -285 0 0 0.25 0.25 {}
-T {30 ua out of gn, unit 1 of 3} 1250 -125 0 0 0.25 0.25 {}
-T {30 ua out of gn, unit 2 of 3} 1750 -125 0 0 0.25 0.25 {}
-T {30 ua out of gn, unit 3 of 3} 2250 -125 0 0 0.25 0.25 {}
+T {60 ua into gp, unit 1 of 6} 1250 -765 0 0 0.25 0.25 {}
+T {60 ua into gp, unit 2 of 6} 1750 -765 0 0 0.25 0.25 {}
+T {60 ua into gp, unit 3 of 6} 2250 -765 0 0 0.25 0.25 {}
+T {cascode of 60 ua out of gn
+unit 1 of 6} 1250 -285 0 0 0.25 0.25 {}
+T {cascode of 60 ua out of gn
+unit 2 of 6} 1750 -285 0 0 0.25 0.25 {}
+T {cascode of 60 ua out of gn
+unit 3 of 6} 2250 -285 0 0 0.25 0.25 {}
+T {60 ua out of gn, unit 1 of 6} 1250 -125 0 0 0.25 0.25 {}
+T {60 ua out of gn, unit 2 of 6} 1750 -125 0 0 0.25 0.25 {}
+T {60 ua out of gn, unit 3 of 6} 2250 -125 0 0 0.25 0.25 {}
+T {l 2 keeps the output
+T {60 ua into gn and gp
+slews the output gates
+back after a large step} 3150 -800 0 0 0.25 0.25 {}
+resistance at gp with
+twice the current} 1250 -700 0 0 0.25 0.25 {}
 N 2600 -710 2600 -690 {lab=out}
 N 2540 -740 2560 -740 {lab=gp}
 N 2600 -790 2600 -770 {lab=vdd}
@@ -122,6 +128,42 @@ N 2100 -150 2100 -130 {lab=nin2}
 N 2040 -100 2060 -100 {lab=vbn}
 N 2100 -70 2100 -50 {lab=vss}
 N 2100 -100 2180 -100 {lab=vss}
+N 3100 -790 3100 -770 {lab=vdd}
+N 3040 -740 3060 -740 {lab=vbp}
+N 3100 -710 3100 -690 {lab=gp}
+N 3100 -740 3180 -740 {lab=vdd}
+N 3100 -310 3100 -290 {lab=gn}
+N 3040 -260 3060 -260 {lab=vbnc}
+N 3100 -230 3100 -210 {lab=nin3}
+N 3100 -260 3180 -260 {lab=vss}
+N 3100 -150 3100 -130 {lab=nin3}
+N 3040 -100 3060 -100 {lab=vbn}
+N 3100 -70 3100 -50 {lab=vss}
+N 3100 -100 3180 -100 {lab=vss}
+N 3600 -790 3600 -770 {lab=vdd}
+N 3540 -740 3560 -740 {lab=vbp}
+N 3600 -710 3600 -690 {lab=gp}
+N 3600 -740 3680 -740 {lab=vdd}
+N 3600 -310 3600 -290 {lab=gn}
+N 3540 -260 3560 -260 {lab=vbnc}
+N 3600 -230 3600 -210 {lab=nin4}
+N 3600 -260 3680 -260 {lab=vss}
+N 3600 -150 3600 -130 {lab=nin4}
+N 3540 -100 3560 -100 {lab=vbn}
+N 3600 -70 3600 -50 {lab=vss}
+N 3600 -100 3680 -100 {lab=vss}
+N 4100 -790 4100 -770 {lab=vdd}
+N 4040 -740 4060 -740 {lab=vbp}
+N 4100 -710 4100 -690 {lab=gp}
+N 4100 -740 4180 -740 {lab=vdd}
+N 4100 -310 4100 -290 {lab=gn}
+N 4040 -260 4060 -260 {lab=vbnc}
+N 4100 -230 4100 -210 {lab=nin5}
+N 4100 -260 4180 -260 {lab=vss}
+N 4100 -150 4100 -130 {lab=nin5}
+N 4040 -100 4060 -100 {lab=vbn}
+N 4100 -70 4100 -50 {lab=vss}
+N 4100 -100 4180 -100 {lab=vss}
 C {iopin.sym} -240 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -500 0 0 {name=p3 lab=gp}
@@ -147,7 +189,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -420 0 0 {name=Mfn W=15 L=0.5 nf=3 mult=
 C {lab_pin.sym} 1540 -420 0 0 {name=l11 lab=vncas}
 C {lab_pin.sym} 1600 -370 0 1 {name=l12 lab=gn}
 C {lab_pin.sym} 1680 -420 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -740 0 0 {name=Mdp1 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -740 0 0 {name=Mdp1 W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -690 0 1 {name=l14 lab=pa}
 C {lab_pin.sym} 40 -740 0 0 {name=l15 lab=pa}
 C {lab_pin.sym} 100 -790 0 1 {name=l16 lab=vdd}
@@ -169,21 +211,21 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -260 0 0 {name=Mdn2 W=10 L=0.5 nf=2 mult=
 C {lab_pin.sym} 540 -260 0 0 {name=l28 lab=vncas}
 C {lab_pin.sym} 600 -210 0 1 {name=l29 lab=na}
 C {lab_pin.sym} 680 -260 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=Mdn1 W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=Mdn1 W=2.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -100 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 600 -50 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 680 -100 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -690 0 1 {name=l34 lab=gp}
 C {lab_pin.sym} 1040 -740 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 1100 -790 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1180 -740 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -690 0 1 {name=l38 lab=gp}
 C {lab_pin.sym} 1540 -740 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 1600 -790 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1680 -740 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 -690 0 1 {name=l42 lab=gp}
 C {lab_pin.sym} 2040 -740 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 2100 -790 0 1 {name=l44 lab=vdd}
@@ -213,3 +255,48 @@ C {sky130_fd_pr/nfet_01v8.sym} 2080 -100 0 0 {name=Min2 W=10 L=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 2040 -100 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 2100 -50 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2180 -100 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -740 0 0 {name=Mip3 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3100 -790 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 3040 -740 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 3100 -690 0 1 {name=l67 lab=gp}
+C {lab_pin.sym} 3180 -740 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -260 0 0 {name=Mic3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -310 0 1 {name=l69 lab=gn}
+C {lab_pin.sym} 3040 -260 0 0 {name=l70 lab=vbnc}
+C {lab_pin.sym} 3100 -210 0 1 {name=l71 lab=nin3}
+C {lab_pin.sym} 3180 -260 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Min3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 -150 0 1 {name=l73 lab=nin3}
+C {lab_pin.sym} 3040 -100 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 3100 -50 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 3180 -100 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -740 0 0 {name=Mip4 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3600 -790 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 3540 -740 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 3600 -690 0 1 {name=l79 lab=gp}
+C {lab_pin.sym} 3680 -740 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 -260 0 0 {name=Mic4 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3600 -310 0 1 {name=l81 lab=gn}
+C {lab_pin.sym} 3540 -260 0 0 {name=l82 lab=vbnc}
+C {lab_pin.sym} 3600 -210 0 1 {name=l83 lab=nin4}
+C {lab_pin.sym} 3680 -260 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 -100 0 0 {name=Min4 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3600 -150 0 1 {name=l85 lab=nin4}
+C {lab_pin.sym} 3540 -100 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 3600 -50 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3680 -100 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 -740 0 0 {name=Mip5 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4100 -790 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 4040 -740 0 0 {name=l90 lab=vbp}
+C {lab_pin.sym} 4100 -690 0 1 {name=l91 lab=gp}
+C {lab_pin.sym} 4180 -740 0 1 {name=l92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 -260 0 0 {name=Mic5 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 -310 0 1 {name=l93 lab=gn}
+C {lab_pin.sym} 4040 -260 0 0 {name=l94 lab=vbnc}
+C {lab_pin.sym} 4100 -210 0 1 {name=l95 lab=nin5}
+C {lab_pin.sym} 4180 -260 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 -100 0 0 {name=Min5 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4100 -150 0 1 {name=l97 lab=nin5}
+C {lab_pin.sym} 4040 -100 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 4100 -50 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 4180 -100 0 1 {name=l100 lab=vss}

@@ -124,6 +124,76 @@ def test_step_rejects_garbled_arrays():
         measure.step_figures(TIME, output[:-1], trapezoid(TIME))
 
 
+def test_step_sustained_oscillation_is_unsettled():
+    output = inverted_output(TIME, 10e-9, 10e-9)
+    ringing = TIME >= 3e-6 + 1e-9
+    output[ringing] += 0.02 * np.sin(2 * np.pi * 45e6 * (TIME[ringing] - 3e-6))
+    figures = measure.step_figures(TIME, output, trapezoid(TIME))
+    assert figures["unsettled_edges"] == 1
+    assert figures["settle_rise_ns"] > 1900
+    assert figures["settle_fall_ns"] == pytest.approx(10 * BAND_RATIO, rel=1e-3)
+
+
+def second_order(time, start, overshoot, natural=2 * np.pi * 20e6):
+    """Unit step response with the given peak overshoot, zero before start."""
+    damping = -np.log(overshoot) / np.sqrt(np.pi**2 + np.log(overshoot) ** 2)
+    damped = natural * np.sqrt(1 - damping**2)
+    elapsed = np.maximum(time - start, 0)
+    response = 1 - np.exp(-damping * natural * elapsed) / np.sqrt(1 - damping**2) * np.sin(
+        damped * elapsed + np.arccos(damping)
+    )
+    return np.where(time >= start, response, 0.0)
+
+
+def overshooting_output(fall_overshoot, rise_overshoot):
+    falling = second_order(TIME, 1e-6 + 1e-9, fall_overshoot)
+    rising = second_order(TIME, 3e-6 + 1e-9, rise_overshoot)
+    return 1.1 - 0.4 * falling + 0.4 * rising
+
+
+@pytest.mark.parametrize("fall, rise", [(0.20, 0.05), (0.05, 0.20)])
+def test_excursion_worse_edge_both_orders(fall, rise):
+    figures = measure.excursion_figures(TIME, overshooting_output(fall, rise), trapezoid(TIME))
+    assert figures["excursion_fall_pct"] == pytest.approx(100 * fall, rel=1e-3)
+    assert figures["excursion_rise_pct"] == pytest.approx(100 * rise, rel=1e-3)
+    assert figures["excursion_pct"] == pytest.approx(20, rel=1e-3)
+
+
+def test_excursion_of_a_clean_edge_is_zero():
+    figures = measure.excursion_figures(TIME, inverted_output(TIME, 10e-9, 30e-9), trapezoid(TIME))
+    assert figures["excursion_pct"] == 0
+
+
+def test_excursion_is_taken_beyond_the_final_value():
+    """An output that first kicks the wrong way, away from its final value, has no excursion."""
+    output = inverted_output(TIME, 10e-9, 10e-9)
+    kick = (TIME > 1.001e-6) & (TIME < 1.003e-6)
+    output[kick] += 0.1
+    figures = measure.excursion_figures(TIME, output, trapezoid(TIME))
+    assert figures["excursion_pct"] == 0
+
+
+def test_excursion_rejects_garbled_arrays():
+    output = overshooting_output(0.2, 0.05)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.excursion_figures(TIME, np.where(TIME > 2e-6, np.nan, output), trapezoid(TIME))
+    with pytest.raises(MeasureError, match="points"):
+        measure.excursion_figures(TIME, output[:-1], trapezoid(TIME))
+    with pytest.raises(MeasureError, match="does not step"):
+        measure.excursion_figures(TIME, output, np.full(TIME.size, 0.9))
+
+
+def test_extremes():
+    out1 = 1.2 + 0.3 * np.sin(2 * np.pi * TIME / 1e-6)
+    load = np.where(TIME < 2e-6, 2e-3, -5e-3) * np.exp(-TIME / 3e-6)
+    figures = measure.extremes_figures(TIME, out1, load)
+    assert figures["out1_min_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["out1_max_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["load_peak_ma"] == pytest.approx(5 * np.exp(-2 / 3), rel=1e-4)
+    with pytest.raises(MeasureError, match="load current"):
+        measure.extremes_figures(TIME, out1, load[:10])
+
+
 # ac
 
 def two_pole(frequency, dc_gain, first_pole, second_pole):
@@ -301,6 +371,71 @@ def test_loop_least_margin_over_crossings(first_margin, second_margin):
     assert figures["crossover_mhz"] == pytest.approx(10**crossing / 1e6, rel=1e-6)
 
 
+DECADES = np.linspace(0, 9, 91)
+
+
+def piecewise_gain(points_db, phase_deg=-100.0):
+    """Loop gain straight in log-log between (decade, dB) points, with |T| = 1 at 1 MHz."""
+    decades, levels = zip(*points_db)
+    magnitude = 10 ** (np.interp(DECADES, decades, levels) / 20)
+    return magnitude * np.exp(1j * np.radians(phase_deg))
+
+
+def test_hf_peak_on_a_shelf():
+    gain = piecewise_gain([(0, 60), (3, 60), (6, 0), (7, -20), (8, -5), (9, -30)])
+    assert measure.hf_peak_db(10**DECADES, gain) == pytest.approx(-5, abs=1e-9)
+    figures = measure.loop_figures(10**DECADES, *runs_for(gain))
+    assert figures["hf_peak_db"] == pytest.approx(-5, abs=1e-6)
+    assert figures["crossover_mhz"] == pytest.approx(1, rel=1e-9)
+
+
+def test_hf_peak_at_the_window_start():
+    # -40 dB a decade above 1 MHz reads -40 log10(4) dB at 4 MHz, between grid points
+    gain = piecewise_gain([(0, 60), (3, 60), (6, 0), (9, -120)])
+    assert measure.hf_peak_db(10**DECADES, gain) == pytest.approx(-40 * np.log10(4), abs=1e-9)
+
+
+def test_hf_peak_window_starts_at_the_first_crossover():
+    # the shelf climbs back above 1 near 100 MHz, which must stay in the window
+    gain = piecewise_gain([(0, 60), (3, 60), (6, 0), (7, -10), (8, 3), (9, -30)])
+    assert measure.hf_peak_db(10**DECADES, gain) == pytest.approx(3, abs=1e-9)
+
+
+def test_hf_peak_needs_the_window_in_the_sweep():
+    gain = piecewise_gain([(0, 60), (8.5, 0), (9, -10)])
+    with pytest.raises(MeasureError, match="below 4 times"):
+        measure.hf_peak_db(10**DECADES, gain)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.hf_peak_db(10**DECADES, piecewise_gain([(0, 60), (9, 10)]))
+
+
+def branch_gain(phases):
+    """A loop through a capacitor: |T| rises, peaks and falls through 1 at 1 MHz and 10 MHz."""
+    magnitude = 10 ** (np.interp(DECADES, [0, 5, 6.1, 6.5, 7.1, 9], [-120, 20, -2, 10, -2, -40]) / 20)
+    phase = np.interp(DECADES, [0, 4, 6, 7, 9], [90, 90, phases[0], phases[1], -300])
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(-120, -160), (-160, -120)])
+def test_branch_least_margin_both_orders(first, second):
+    figures = measure.branch_figures(10**DECADES, *runs_for(branch_gain((first, second))))
+    assert figures["pm_deg"] == pytest.approx(20, abs=1e-6)
+    assert figures["crossover_mhz"] == pytest.approx(1 if first < second else 10, rel=1e-9)
+
+
+def test_branch_margin_is_wrapped():
+    # a phase of -250 degrees at the crossover is +110, so the margin is -70 and not 290
+    figures = measure.branch_figures(10**DECADES, *runs_for(branch_gain((-250, -60))))
+    assert figures["pm_deg"] == pytest.approx(-70, abs=1e-6)
+    assert figures["crossover_mhz"] == pytest.approx(1, rel=1e-9)
+
+
+def test_branch_rejects_swapped_runs():
+    voltage_run, current_run = runs_for(branch_gain((-120, -120)))
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.branch_figures(10**DECADES, current_run, voltage_run)
+
+
 # linearity
 
 def linear_gain(vout, slope):
@@ -392,3 +527,39 @@ def test_noise_needs_one_megahertz_in_range():
     frequency = np.logspace(3, 5.9, 8)
     with pytest.raises(MeasureError, match="outside the data"):
         measure.noise_figures(frequency, noise_vectors(frequency), GAIN_FREQUENCY, GAIN, BENCH_DEVICES)
+
+
+# split node
+
+def test_mim_units_of_one_size():
+    # Cc1 as four 21 um units against one 42 um square, with Rc1 + R_A of 2.3 kOhm
+    array = measure.mim_capacitance(21, 21, 4)
+    square = measure.mim_capacitance(42, 42)
+    assert array == pytest.approx(4 * 2e-15 * 21.15**2, rel=1e-12)
+    assert square == pytest.approx(2e-15 * 42.15**2, rel=1e-12)
+    assert measure.zero_hz(2.3e3, array) == pytest.approx(measure.zero_hz(2.3e3, square), rel=0.02)
+
+    # one unit alone, as a device probe reads it, is four times off
+    assert measure.zero_hz(2.3e3, measure.mim_capacitance(21, 21)) > 3.5 * measure.zero_hz(2.3e3, square)
+
+
+def test_mim_corner_constants():
+    assert measure.mim_capacitance(30, 30, 1, 2.23e-15, 0.245) == pytest.approx(2.23e-15 * 30.245**2, rel=1e-12)
+
+
+@pytest.mark.parametrize("sizes", [(0, 21, 1), (21, -1, 1), (21, 21, 0), (21, 21, 2.5), (21, 21, float("nan"))])
+def test_mim_rejects_bad_sizes(sizes):
+    with pytest.raises(MeasureError):
+        measure.mim_capacitance(*sizes)
+
+
+def test_split_zero():
+    cc1 = measure.mim_capacitance(21, 21, 4)
+    figures = measure.split_figures(0.7, 1.7e3, 0.55e3, cc1, 25e6)
+    zero = 1 / (2 * np.pi * 2.25e3 * cc1)
+    assert figures["fz1_mhz"] == pytest.approx(zero / 1e6, rel=1e-12)
+    assert figures["zero1_over_ugf"] == pytest.approx(zero / 25e6, rel=1e-12)
+    assert figures["cc1_pf"] == pytest.approx(3.5786, rel=1e-4)
+    assert figures["r_a_kohm"] == pytest.approx(1.7)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.split_figures(1.2, 1.7e3, 0.55e3, cc1, 25e6)

@@ -25,7 +25,7 @@ CAP = "sky130_fd_pr__cap_mim_m3_1"
 # name, nodes, model, W, L, nf (None for resistors and capacitors)
 DEVICES = {
     "railamp_bias": [
-        ("XRb", "ibias vbn vss", RES, 1, 65, None),
+        ("XRb", "ibias vbn vss", RES, 1.41, 92.1, None),
         ("XMc0", "vbn ibias nc0 vss", NFET, 10, 1, 1),
         ("XMb0", "nc0 vbn vss vss", NFET, 10, 1, 1),
         ("XMc1", "vbp ibias nc1 vss", NFET, 10, 1, 1),
@@ -42,6 +42,8 @@ DEVICES = {
         ("XM1t0", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t1", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t2", "tail vbn vss vss", NFET, 10, 1, 1),
+        ("XMbp", "fb_p vbn vss vss", NFET, 10, 1, 1),
+        ("XMbn", "fb_n vbn vss vss", NFET, 10, 1, 1),
     ],
     "railamp_stage2": [
         ("XM2a", "x2 out1d tail2 vss", NFET_LVT, 20, 0.5, 1),
@@ -58,29 +60,41 @@ DEVICES = {
         ("XMon", "out gn vss vss", NFET_LVT, 75, 0.5, 15),
         ("XMfp", "gn vpcas gp gp", PFET_LVT, 50, 0.5, 10),
         ("XMfn", "gp vncas gn vss", NFET_LVT, 15, 0.5, 3),
-        ("XMdp1", "pa pa vdd vdd", PFET_LVT, 10, 0.5, 2),
+        ("XMdp1", "pa pa vdd vdd", PFET_LVT, 5, 0.5, 1),
         ("XMdp2", "vpcas vpcas pa pa", PFET_LVT, 30, 0.5, 6),
         ("XMps", "vpcas vbn vss vss", NFET, 10, 1, 1),
         ("XMns", "vncas vbp vdd vdd", PFET_LVT, 10, 1, 1),
         ("XMdn2", "vncas vncas na vss", NFET_LVT, 10, 0.5, 2),
-        ("XMdn1", "na na vss vss", NFET_LVT, 5, 0.5, 1),
-        ("XMip0", "gp vbp vdd vdd", PFET_LVT, 10, 1, 1),
-        ("XMip1", "gp vbp vdd vdd", PFET_LVT, 10, 1, 1),
-        ("XMip2", "gp vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMdn1", "na na vss vss", NFET_LVT, 2.5, 0.5, 1),
+        ("XMip0", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip1", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip2", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
         ("XMic0", "gn vbnc nin0 vss", NFET, 10, 1, 1),
         ("XMic1", "gn vbnc nin1 vss", NFET, 10, 1, 1),
         ("XMic2", "gn vbnc nin2 vss", NFET, 10, 1, 1),
         ("XMin0", "nin0 vbn vss vss", NFET, 10, 1, 1),
         ("XMin1", "nin1 vbn vss vss", NFET, 10, 1, 1),
         ("XMin2", "nin2 vbn vss vss", NFET, 10, 1, 1),
+        ("XMip3", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMic3", "gn vbnc nin3 vss", NFET, 10, 1, 1),
+        ("XMin3", "nin3 vbn vss vss", NFET, 10, 1, 1),
+        ("XMip4", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMic4", "gn vbnc nin4 vss", NFET, 10, 1, 1),
+        ("XMin4", "nin4 vbn vss vss", NFET, 10, 1, 1),
+        ("XMip5", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMic5", "gn vbnc nin5 vss", NFET, 10, 1, 1),
+        ("XMin5", "nin5 vbn vss vss", NFET, 10, 1, 1),
     ],
     "railamp_comp": [
-        ("XRc1", "out n1 vss", RES, 1, 0.5, None),
-        ("XCc1", "n1 fb_p", CAP, 42, 42, None),
-        ("XRc2", "gp n2 vss", RES, 1, 1, None),
+        ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
+        ("XCc1", "n1 fb_p", CAP, 21, 21, None),
+        ("XRc2", "gp n2 vss", RES, 1.41, 1.85, None),
         ("XCc2", "n2 fb_n", CAP, 30, 30, None),
     ],
 }
+
+# kit devices drawn as arrays of equal units, with m on the device
+ARRAYS = {"XCc1": 4}
 
 JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps", "nrd", "nrs")
 PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")
@@ -184,9 +198,10 @@ def device_problems(path, devices, expected):
             target.append(want_fingers)
         if actual != target:
             problems.append(f"{name}: W L nf {actual}, expected {target}")
+        units = ARRAYS.get(name, 1)
         for key in ("m", "mult", "mf"):
-            if key in parameters and number(path, name, key, parameters[key]) != 1:
-                problems.append(f"{name}: {key}={parameters[key]}, expected 1")
+            if key in parameters and number(path, name, key, parameters[key]) != units:
+                problems.append(f"{name}: {key}={parameters[key]}, expected {units}")
     return problems
 
 

@@ -112,7 +112,10 @@ def step_file(folder, fall_tau, rise_tau):
     for start, tau, sign in [(0.201e-6, fall_tau, -1), (1.001e-6, rise_tau, 1)]:
         after = time >= start
         output[after] += sign * 0.4 * (1 - np.exp(-(time[after] - start) / tau))
-    write_wrdata(folder / "step.txt", {"time": time, "v(out)": output, "v(vin_src)": source})
+    out1 = 1.2 - 0.5 * np.sin(2 * np.pi * time / 2e-6)
+    load = 50e-12 * np.gradient(output, time)
+    vectors = {"time": time, "v(out)": output, "v(vin_src)": source, "v(xdut.out1)": out1, "i(vload)": load}
+    write_wrdata(folder / "step.txt", vectors)
 
 
 def test_step_from_signoff_dir(tmp_path):
@@ -122,6 +125,12 @@ def test_step_from_signoff_dir(tmp_path):
     assert values["settle_rise_ns"] == pytest.approx(20 * np.log(1000), rel=2e-3)
     assert values["settle_ns"] == values["settle_rise_ns"]
     assert values["step_mv"] == pytest.approx(400, rel=1e-5)
+    assert values["excursion_pct"] == 0
+    assert values["out1_min_v"] == pytest.approx(0.7, abs=1e-6)
+    assert values["out1_max_v"] == pytest.approx(1.7, abs=1e-6)
+
+    # the falling edge is the faster one, 0.4 V / 10 ns into 50 pF
+    assert values["load_peak_ma"] == pytest.approx(2, rel=0.01)
 
 
 def test_needs_a_run_folder():
@@ -144,10 +153,22 @@ def test_missing_vector(tmp_path):
     assert "v(vin_src)" in failed(post("step", "--dir", str(tmp_path)))
 
 
+@pytest.mark.parametrize("vector", ["v(xdut.out1)", "i(vload)"])
+def test_step_needs_out1_and_load_current(vector, tmp_path):
+    step_file(tmp_path, 10e-9, 20e-9)
+    text = (tmp_path / "step.txt").read_text()
+    (tmp_path / "step.txt").write_text(text.replace(vector, "v(other)" + " " * (len(vector) - 8), 1))
+    assert vector in failed(post("step", "--dir", str(tmp_path)))
+
+
 def test_usage_errors(tmp_path):
     failed(post("settle", "--dir", str(tmp_path)))
     failed(post("step", "--dir", str(tmp_path), "--vdd", "1.8"))
     failed(post("ac", "--dir", str(tmp_path), "--exclude", "rf"))
+    failed(post("step", "--dir", str(tmp_path), "--boost", "sink"))
+    failed(post("loop", "--dir", str(tmp_path), "--boost", "boost"))
+    failed(post("loop", "--dir", str(tmp_path), "--load", "../20p"))
+    failed(post("ac", "--dir", str(tmp_path), "--cap", "typ"))
 
 
 def test_ac(tmp_path):
@@ -161,6 +182,117 @@ def test_ac(tmp_path):
     assert values["dc_gain_db"] == pytest.approx(20 * np.log10(abs(gain[0])), abs=1e-4)
     assert values["ugf_mhz"] == pytest.approx(10, rel=1e-4)
     assert values["ugf_phase_deg"] == pytest.approx(-90, abs=0.01)
+
+
+LOOP_FREQUENCY = np.logspace(0, 9, 181)
+
+
+def write_loop(folder, stem, peak_db, names=("v(inn)", "v(fb)", "i(vprobe)")):
+    """Probe runs of a loop with |T| = 1 at 1 MHz and a shelf of peak_db at 100 MHz."""
+    decades = np.log10(LOOP_FREQUENCY)
+    level = np.interp(decades, [0, 3, 6, 7, 8, 9], [60, 60, 0, -20, peak_db, -40])
+    gain = 10 ** (level / 20) * np.exp(1j * np.radians(np.interp(decades, [0, 6, 9], [0, -110, -250])))
+    inn = -1 / (1 + gain)
+    ones = np.ones_like(gain)
+    runs = {"v": (inn, inn + 1, 0 * ones), "i": (ones, ones, -ones)}
+    for run, vectors in runs.items():
+        write_wrdata(folder / f"{stem}_{run}.txt", {"frequency": LOOP_FREQUENCY, **dict(zip(names, vectors))})
+
+
+LOOP_OPTIONS = ["--boost", "sink", "--boost", "source", "--load", "20p"]
+
+
+@pytest.mark.parametrize("sink, source", [(-3, -9), (-9, -3)])
+def test_loop_boosted_points(sink, source, tmp_path):
+    peaks = {"loop": -10, "loop_sink": sink, "loop_source": source}
+    for stem, peak in peaks.items():
+        write_loop(tmp_path, stem, peak)
+        write_loop(tmp_path, f"{stem}_20p", peak + 2)
+    values = figures(post("loop", "--dir", str(tmp_path), *LOOP_OPTIONS))
+
+    assert values["crossover_mhz"] == pytest.approx(1, rel=1e-6)
+    assert values["pm_deg"] == pytest.approx(70, abs=1e-6)
+    assert values["hf_peak_db"] == pytest.approx(-10, abs=1e-6)
+    assert values["hf_peak_sink_db"] == pytest.approx(sink, abs=1e-6)
+    assert values["hf_peak_source_db"] == pytest.approx(source, abs=1e-6)
+    assert values["hf_peak_boost_db"] == pytest.approx(-3, abs=1e-6)
+    assert values["hf_peak_db_20p"] == pytest.approx(-8, abs=1e-6)
+    assert values["hf_peak_sink_db_20p"] == pytest.approx(sink + 2, abs=1e-6)
+    assert values["hf_peak_boost_db_20p"] == pytest.approx(-1, abs=1e-6)
+
+
+def test_loop_boosted_file_missing(tmp_path):
+    for stem in ["loop", "loop_sink", "loop_source", "loop_20p", "loop_sink_20p"]:
+        write_loop(tmp_path, stem, -10)
+    assert "loop_source_20p_v.txt" in failed(post("loop", "--dir", str(tmp_path), *LOOP_OPTIONS))
+
+
+def test_branch(tmp_path):
+    for name, driven in [("cc1", "v(out)"), ("cc2", "v(xdut.gp)")]:
+        names = (f"v(xdut.{name}_in)", driven, f"i(v.xdut.v{name})")
+        write_loop(tmp_path, f"branch_{name}", -10, names)
+    values = figures(post("branch", "--dir", str(tmp_path)))
+    assert values["pm_cc1_deg"] == pytest.approx(70, abs=1e-6)
+    assert values["crossover_cc2_mhz"] == pytest.approx(1, rel=1e-6)
+    (tmp_path / "branch_cc2_i.txt").unlink()
+    assert "branch_cc2_i.txt" in failed(post("branch", "--dir", str(tmp_path)))
+
+
+COMP = """* railamp_comp
+.subckt railamp_comp vss out gp fb_p fb_n
+XRc1 out n1 vss sky130_fd_pr__res_high_po w=1.41 l=1.15 mult=1 m=1
+XCc1 n1 fb_p sky130_fd_pr__cap_mim_m3_1 w=21 l=21
++ mf=4 m=4
+XCc2 n2 fb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1
+.ends railamp_comp
+"""
+
+
+def split_files(folder, comp=COMP):
+    op = " vdd ratio_a r_a rc1\n 1.8 0.7 1.7e3 0.55e3\n"
+    (folder / "split_op.txt").write_text(op)
+    frequency = np.logspace(0, 9, 91)
+    gain = 1e5 / (1 + 1j * frequency / 100)
+    inp = np.full(frequency.size, 1e-3 + 0j)
+    out = -1 / (1 + 2 / gain)
+    write_wrdata(folder / "ac.txt", {"frequency": frequency, "v(out)": out, "v(inp)": inp, "v(inn)": inp - out / gain})
+    (folder / "cells.spice").write_text(comp)
+    return str(folder / "cells.spice")
+
+
+def test_split_at_each_cap_corner(tmp_path):
+    netlist = split_files(tmp_path)
+    values = figures(post("split", "--dir", str(tmp_path), SIGNOFF_NETLIST=netlist, SIGNOFF_CAP="typ"))
+    cc1 = 4 * 2e-15 * 21.15**2
+    assert values["cc1_pf"] == pytest.approx(cc1 * 1e12, rel=1e-5)
+    assert values["fz1_mhz"] == pytest.approx(1 / (2 * np.pi * 2.25e3 * cc1) / 1e6, rel=1e-5)
+    assert values["zero1_over_ugf"] == pytest.approx(values["fz1_mhz"] / 10, rel=1e-4)
+
+    # the kit's high corner: 2.23 fF/um2 and a width offset of 0.245 um
+    high = figures(post("split", "--dir", str(tmp_path), "--netlist", netlist, "--cap", "high"))
+    assert high["cc1_pf"] == pytest.approx(4 * 2.23e-3 * 21.245**2, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "comp, message",
+    [
+        (COMP.replace("XCc1", "XCcx"), "no instance xcc1"),
+        (COMP.replace("w=21", "w=wide"), "not a number"),
+        (COMP.replace("w=21 ", ""), "has no W"),
+        (COMP.replace("railamp_comp", "railamp_other"), "no subcircuit"),
+    ],
+)
+def test_split_garbled_netlist(comp, message, tmp_path):
+    netlist = split_files(tmp_path, comp)
+    assert message in failed(post("split", "--dir", str(tmp_path), SIGNOFF_NETLIST=netlist, SIGNOFF_CAP="typ"))
+
+
+def test_split_needs_corner_and_kit(tmp_path):
+    netlist = split_files(tmp_path)
+    assert "SIGNOFF_CAP" in failed(post("split", "--dir", str(tmp_path), SIGNOFF_NETLIST=netlist))
+    assert "cap corner" in failed(post("split", "--dir", str(tmp_path), "--netlist", netlist, "--cap", "nom"))
+    missing = failed(post("split", "--dir", str(tmp_path), "--netlist", netlist, "--cap", "typ", PDK_ROOT=str(tmp_path)))
+    assert "cannot read" in missing
 
 
 def test_linearity_supply(tmp_path):
@@ -198,6 +330,9 @@ def test_ngspice_onepole_loop(sign, tmp_path):
     assert values["t_dc_db"] == pytest.approx(20, abs=1e-4)
     assert values["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
     assert values["pm_deg"] == pytest.approx((180 if sign > 0 else 0) - lag, abs=0.05)
+
+    # one pole, so the highest gain past 4 times the crossover is at its start
+    assert values["hf_peak_db"] == pytest.approx(20 * np.log10(dc_gain / np.hypot(1, 4 * crossover / pole)), abs=0.01)
 
 
 def test_ngspice_noise_is_a_density(tmp_path):

@@ -1,0 +1,404 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+from railamp import large_step
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
+RUN_LINE = re.compile(r"^(\w+) (\S+)((?: [\w.]+=\S+)*): (.*)$")
+SUMMARY = re.compile(r"\w+=\S+?(?:, \w+=\S+?)*(?: and \d+ more)?")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class RecordError(ValueError):
+    pass
+
+
+class Run(NamedTuple):
+    bench: str
+    corner: str
+    changes: dict
+    fault: str
+    values: dict
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise RecordError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def folder_values(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise RecordError(f"{log} is missing")
+    values = printed_values(log.read_text(errors="replace"))
+    post = folder / "post.log"
+    if post.is_file():
+        values |= printed_values(post.read_text(errors="replace"))
+    return values
+
+
+def agrees(shown, value):
+    if shown == "none":
+        return False
+    try:
+        number = float(shown)
+    except ValueError:
+        return False
+    return abs(number - value) <= 1e-4 * max(abs(number), abs(value)) + 1e-12
+
+
+def read_runs(log_path, runs_folder):
+    """Every run that signoff sim reported, with its figures read in full from its run folder.
+
+    signoff prints figures to five digits, so they serve only to check that
+    the folder belongs to the line.
+    """
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise RecordError(f"{log_path}: cannot read ({error.strerror})") from None
+
+    runs = []
+    for line in text.splitlines():
+        match = RUN_LINE.match(line)
+        if not match:
+            continue
+        bench, corner, changes_text, summary = match.groups()
+        point = " ".join([corner, *changes_text.split()])
+        changes = dict(word.split("=", 1) for word in changes_text.split())
+        if not SUMMARY.fullmatch(summary):
+            runs.append(Run(bench, corner, changes, summary, {}))
+            continue
+        folder = Path(runs_folder) / "spec" / bench / re.sub(r"[^\w.+-]", "_", point)
+        values = folder_values(folder)
+        for pair in summary.split(", "):
+            name, shown = pair.split(" and ")[0].split("=", 1)
+            if name not in values or not agrees(shown, values[name]):
+                raise RecordError(f"{folder}: {name} does not agree with the line '{line}'")
+        runs.append(Run(bench, corner, changes, "", values))
+    if not runs:
+        raise RecordError(f"{log_path}: no run reported")
+    return runs
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+
+def corner_names(config):
+    names = [corner["name"] for corner in config.get("corner", [])]
+    if not names:
+        raise RecordError("the configuration has no [[corner]] entries")
+    return names
+
+
+def table(header, rows):
+    """Aligned columns. A row shorter than the header ends in one cell that spans the rest."""
+    rows = [header, *rows]
+    widths = [0] * len(header)
+    for row in rows:
+        for column, cell in enumerate(row if len(row) == len(header) else row[:-1]):
+            widths[column] = max(widths[column], len(cell))
+    return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def minutes(seconds):
+    return f"{seconds // 60} min {seconds % 60} s"
+
+
+def heading(options, runs):
+    lines = [f"command: {options.command}"]
+    if options.commit:
+        lines.append(f"commit: {options.commit}")
+    lines.append(f"time: {minutes(options.seconds)} for {len(runs)} runs, at most two ngspice runs at a time")
+    return lines + [""]
+
+
+# large steps
+
+class Case(NamedTuple):
+    corner: str
+    load: float
+    step: float
+    run: Run
+
+    @property
+    def settles(self):
+        values = self.run.values
+        return (
+            not self.run.fault
+            and values.get("fall_settled") == 1
+            and values.get("rise_settled") == 1
+            and values.get("oscillating_plateaus") == 0
+        )
+
+
+LARGE_STEP_FIGURES = [
+    "excursion_pct", "fall_settled", "settle_fall_ns", "rise_settled", "settle_rise_ns",
+    "oscillating_plateaus", "tail_pp_mv", "out1_min_v", "out1_max_v",
+]
+
+
+def large_step_cases(runs, corners):
+    cases = []
+    for run in runs:
+        if run.bench != "large_step":
+            raise RecordError(f"unexpected bench {run.bench}")
+        if run.corner not in corners:
+            raise RecordError(f"corner {run.corner} is not in the configuration")
+        if set(run.changes) != {"cload", "vstep"}:
+            raise RecordError(f"run at {run.corner} sets {sorted(run.changes)}, not cload and vstep")
+        if not run.fault:
+            missing = [name for name in LARGE_STEP_FIGURES if name not in run.values]
+            if missing:
+                run = run._replace(fault=f"no figure {', '.join(missing)}")
+        cases.append(Case(run.corner, spice_number(run.changes["cload"]), spice_number(run.changes["vstep"]), run))
+    cases.sort(key=lambda case: (corners.index(case.corner), case.load, case.step))
+    return cases
+
+
+def picofarads(load):
+    return f"{load * 1e12:g} pF"
+
+
+def edge_text(values, name):
+    if values[f"{name}_settled"] != 1:
+        return "no"
+    return f"{values[f'settle_{name}_ns']:.0f} ns"
+
+
+def load_range(cases):
+    loads = sorted({case.load for case in cases})
+    good = [load for load in loads if all(case.settles for case in cases if case.load == load)]
+    if not good:
+        return "no load settles every step at every corner"
+    first, last = loads.index(good[0]), loads.index(good[-1])
+    if loads[first : last + 1] != good:
+        return "every step settles at every corner at " + ", ".join(map(picofarads, good)) + " only, not between them"
+    if good[0] == good[-1]:
+        return f"every step settles at every corner at {picofarads(good[0])} only"
+    return f"every step settles at every corner from {picofarads(good[0])} to {picofarads(good[-1])}"
+
+
+def large_step_record(options):
+    config = read_toml(options.config)
+    corners = corner_names(config)
+    cases = large_step_cases(read_runs(options.log, options.runs), corners)
+
+    lines = heading(options, cases)
+    band = large_step.BAND_FRACTION * 100
+    tail = large_step.TAIL_SECONDS * 1e6
+    lines += [
+        "Every case is a 20 us transient of benches/large_step.sp in the gain of -1, with the output centred",
+        "on 0.9 V. The output falls at 1 us and rises at 10.5 us. An edge settles when the output stays",
+        f"within {band:g} % of the step around its final value, the mean of the last {tail:g} us of the plateau,",
+        "and the time runs from the input's 50 % point. The excursion is that of the worse edge beyond its",
+        "final value, in percent of the step. A sustained oscillation is an output peak-to-peak above",
+        f"{large_step.OSCILLATION_VOLTS * 1e3:g} mV over the last {tail:g} us of a plateau, with at least "
+        f"{large_step.OSCILLATION_CROSSINGS} crossings of its mean.",
+        "",
+    ]
+
+    rows = []
+    for case in cases:
+        prefix = [case.corner, picofarads(case.load), f"{case.step * 1e3:g} mV"]
+        values = case.run.values
+        if case.run.fault:
+            rows.append(prefix + ["run failed: " + case.run.fault])
+            continue
+        rows.append(prefix + [
+            f"{values['excursion_pct']:.1f} %",
+            edge_text(values, "fall"),
+            edge_text(values, "rise"),
+            f"{values['tail_pp_mv']:.3g} mV",
+            "yes" if values["oscillating_plateaus"] else "no",
+            f"{values['out1_min_v']:.2f} to {values['out1_max_v']:.2f} V",
+        ])
+    header = ["corner", "load", "step", "excursion", "fall", "rise", "tail p-p", "oscillation", "out1"]
+    lines += table(header, rows) + [""]
+
+    rows = []
+    for load in sorted({case.load for case in cases}):
+        chosen = [case for case in cases if case.load == load]
+        failing = [case for case in chosen if not case.settles]
+        oscillating = [case for case in chosen if not case.run.fault and case.run.values["oscillating_plateaus"]]
+        failed = [case for case in chosen if case.run.fault]
+        corners_failing = [name for name in corners if any(case.corner == name for case in failing)]
+        rows.append([
+            picofarads(load), str(len(chosen)), str(len(chosen) - len(failing)), str(len(oscillating)),
+            str(len(failed)), ", ".join(corners_failing) or "none",
+        ])
+    lines += table(["load", "cases", "settled", "oscillating", "failed runs", "corners with a case that does not settle"], rows)
+    lines += ["", f"load range: {load_range(cases)}"]
+    return lines, any(case.run.fault for case in cases)
+
+
+# crossings
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    if "max" in row:
+        return f"<= {row['max']:g}{unit}"
+    raise RecordError(f"row {row.get('name')} has neither min nor max")
+
+
+def meets(row, value):
+    if "min" in row and value < row["min"]:
+        return False
+    if "max" in row and value > row["max"]:
+        return False
+    # a lone max met only by a negative figure is a sign error, not a pass
+    return not ("max" in row and "min" not in row and value < 0)
+
+
+def row_cells(row, runs_by_point, benches, corners):
+    bench, _, figure = row["figure"].partition(".")
+    if row.get("samples"):
+        return ["mismatch row, not run at the crossings"], False
+    if bench not in benches:
+        return [f"bench {bench} is not run at the crossings"], False
+    cells = []
+    missing = False
+    for corner in corners:
+        run = runs_by_point.get((bench, corner))
+        if run is None or run.fault:
+            cells.append("run failed")
+            missing = True
+        elif figure not in run.values:
+            cells.append("no figure")
+            missing = True
+        else:
+            value = run.values[figure]
+            if row.get("corners"):
+                cells.append(f"{value:.4g} ({', '.join(row['corners'])} only)")
+            else:
+                cells.append(f"{value:.4g} {'met' if meets(row, value) else 'missed'}")
+    return cells, missing
+
+
+def rows_table(rows, runs_by_point, benches, corners):
+    lines = []
+    missing = False
+    for row in rows:
+        name = row["name"] + " (stretch)" * bool(row.get("stretch"))
+        cells, row_missing = row_cells(row, runs_by_point, benches, corners)
+        missing |= row_missing
+        lines.append([name, row["figure"], limit_text(row), *cells])
+    return table(["row", "figure", "limit", *corners], lines), missing
+
+
+def crossings_record(options):
+    config = read_toml(options.config)
+    corners = corner_names(config)
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    limits = read_toml(options.limits).get("spec", [])
+    project = read_toml(options.project).get("spec", []) if options.project else []
+    if not limits:
+        raise RecordError(f"{options.limits} has no [[spec]] rows")
+    runs = read_runs(options.log, options.runs)
+    runs_by_point = {}
+    for run in runs:
+        if run.changes:
+            raise RecordError(f"run {run.bench} at {run.corner} changes {sorted(run.changes)}")
+        if run.corner not in corners or run.bench not in benches:
+            raise RecordError(f"run {run.bench} at {run.corner} is not in {options.config}")
+        runs_by_point[(run.bench, run.corner)] = run
+    absent = [f"{bench} at {corner}" for bench in benches for corner in corners if (bench, corner) not in runs_by_point]
+    if absent:
+        raise RecordError(f"no run of {', '.join(absent)}")
+
+    lines = heading(options, runs)
+    rows = []
+    for corner in config["corner"]:
+        passives = corner.get("res", "nominal")
+        if corner.get("cap", passives) != passives:
+            passives = f"res {corner.get('res')}, cap {corner.get('cap')}"
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives])
+    lines += table(["crossing", "process", "vdd", "temp", "passives"], rows) + [""]
+
+    lines += [f"Rows of {options.limits}", ""]
+    limit_lines, missing = rows_table(limits, runs_by_point, benches, corners)
+    lines += limit_lines + [""]
+    if project:
+        lines += [f"Rows of {options.project} (a missing figure here does not fail the record)", ""]
+        lines += rows_table(project, runs_by_point, benches, corners)[0] + [""]
+
+    lines += ["Figures", ""]
+    rows = []
+    for bench in benches:
+        names = list(dict.fromkeys(name for corner in corners for name in runs_by_point[(bench, corner)].values))
+        for name in names:
+            cells = []
+            for corner in corners:
+                run = runs_by_point[(bench, corner)]
+                cells.append("run failed" if run.fault else f"{run.values[name]:.4g}" if name in run.values else "-")
+            rows.append([f"{bench}.{name}", *cells])
+    lines += table(["figure", *corners], rows)
+
+    faults = [f"{run.bench} at {run.corner}: {run.fault}" for run in runs if run.fault]
+    if faults:
+        lines += ["", "Failed runs", *faults]
+    return lines, bool(faults) or missing
+
+
+def parser():
+    result = argparse.ArgumentParser(prog="python3 -m railamp.records", description="Write a record of signoff sim runs.")
+    result.add_argument("record", choices=["large-step", "crossings"])
+    result.add_argument("--config", required=True, help="the configuration that signoff sim ran")
+    result.add_argument("--runs", required=True, help="the --out folder of signoff sim")
+    result.add_argument("--log", required=True, help="what signoff sim printed")
+    result.add_argument("--seconds", required=True, type=int, help="time the runs took")
+    result.add_argument("--command", required=True, help="the command to name in the record")
+    result.add_argument("--commit", default="", help="the commit and state of the tree")
+    result.add_argument("--limits", help="crossings: the locked limits")
+    result.add_argument("--project", help="crossings: the configuration with the project's own rows")
+    return result
+
+
+def main(argv=None):
+    try:
+        options = parser().parse_args(sys.argv[1:] if argv is None else argv)
+        if options.record == "crossings":
+            if not options.limits:
+                raise RecordError("crossings needs --limits")
+            lines, failed = crossings_record(options)
+        else:
+            lines, failed = large_step_record(options)
+    except (ValueError, OSError) as error:
+        message = " ".join(str(error).split())
+        print(f"railamp.records: {message}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    if failed:
+        print("railamp.records: some runs failed or printed no figure, see the record", file=sys.stderr)
+    return int(failed)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,315 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from railamp import large_step, records
+from railamp.large_step import LargeStepError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "records"
+BAND_RATIO = np.log(1000)
+
+TIME = np.arange(0, 20e-6, 1e-9)
+FALL_EDGE = 1e-6 + 1e-9
+RISE_EDGE = 10.5e-6 + 1e-9
+
+
+def source(step=0.4):
+    rising = np.clip((TIME - 1e-6) / 2e-9, 0, 1)
+    falling = np.clip((TIME - 10.5e-6) / 2e-9, 0, 1)
+    return 0.9 - step / 2 + step * (rising - falling)
+
+
+def output(fall_tau, rise_tau, step=0.4):
+    """Inverting first-order response, falling at the first input edge and rising at the second."""
+    falling = 1 - np.exp(-np.maximum(TIME - FALL_EDGE, 0) / fall_tau)
+    rising = 1 - np.exp(-np.maximum(TIME - RISE_EDGE, 0) / rise_tau)
+    return 0.9 + step / 2 - step * falling + step * rising
+
+
+def bump(start, width, height):
+    """Raised-cosine pulse of the given height, peaking at start + width / 2."""
+    phase = np.clip((TIME - start) / width, 0, 1)
+    return height * np.sin(np.pi * phase) ** 2
+
+
+# settling and oscillation
+
+@pytest.mark.parametrize("fall_tau, rise_tau", [(10e-9, 40e-9), (40e-9, 10e-9)])
+def test_damped_step_both_orders(fall_tau, rise_tau):
+    figures = large_step.large_step_figures(TIME, output(fall_tau, rise_tau), source())
+    assert figures["settle_fall_ns"] == pytest.approx(fall_tau * BAND_RATIO * 1e9, rel=5e-3)
+    assert figures["settle_rise_ns"] == pytest.approx(rise_tau * BAND_RATIO * 1e9, rel=5e-3)
+    assert figures["fall_settled"] == figures["rise_settled"] == 1
+    assert figures["unsettled_edges"] == figures["oscillating_plateaus"] == 0
+    assert figures["excursion_pct"] < 1e-6
+    assert figures["step_mv"] == pytest.approx(400)
+
+
+def test_band_follows_the_step():
+    figures = large_step.large_step_figures(TIME, output(20e-9, 20e-9, step=0.1), source(step=0.1))
+    assert figures["settle_fall_ns"] == pytest.approx(20 * BAND_RATIO, rel=5e-3)
+    assert figures["step_mv"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("fall_share, rise_share", [(0.2, 0.05), (0.05, 0.2)])
+def test_unequal_excursions_both_orders(fall_share, rise_share):
+    shaped = output(5e-9, 5e-9)
+    shaped -= bump(FALL_EDGE + 100e-9, 100e-9, fall_share * 0.4)
+    shaped += bump(RISE_EDGE + 100e-9, 100e-9, rise_share * 0.4)
+    figures = large_step.large_step_figures(TIME, shaped, source())
+    assert figures["excursion_fall_pct"] == pytest.approx(100 * fall_share, rel=1e-3)
+    assert figures["excursion_rise_pct"] == pytest.approx(100 * rise_share, rel=1e-3)
+    assert figures["excursion_pct"] == pytest.approx(20, rel=1e-3)
+    assert figures["unsettled_edges"] == 0
+
+
+def test_bump_sets_the_settling_time():
+    shaped = output(5e-9, 5e-9) + bump(RISE_EDGE + 300e-9, 200e-9, 0.1)
+    figures = large_step.large_step_figures(TIME, shaped, source())
+    # the bump leaves the 0.4 mV band where sin^2 falls to 0.4e-3 / 0.1 on its way down
+    leave = RISE_EDGE + 300e-9 + 200e-9 * (1 - np.arcsin(np.sqrt(0.004)) / np.pi)
+    assert figures["settle_rise_ns"] == pytest.approx((leave - RISE_EDGE) * 1e9, rel=1e-3)
+    assert figures["settle_fall_ns"] == pytest.approx(5 * BAND_RATIO, rel=2e-2)
+
+
+def test_sustained_sine_at_the_end():
+    shaped = output(10e-9, 10e-9)
+    ringing = TIME >= RISE_EDGE + 200e-9
+    shaped[ringing] += 2e-3 * np.sin(2 * np.pi * 45e6 * TIME[ringing])
+    figures = large_step.large_step_figures(TIME, shaped, source())
+    assert figures["oscillating_plateaus"] == 1
+    assert figures["rise_settled"] == 0
+    assert figures["fall_settled"] == 1
+    assert figures["unsettled_edges"] == 1
+    assert figures["tail_pp_mv"] == pytest.approx(4, rel=1e-2)
+    assert figures["settle_rise_ns"] == pytest.approx((TIME[-1] - RISE_EDGE) * 1e9, rel=1e-3)
+
+
+def test_small_ripple_is_no_oscillation():
+    shaped = output(10e-9, 10e-9)
+    shaped += 0.1e-3 * np.sin(2 * np.pi * 45e6 * TIME)
+    figures = large_step.large_step_figures(TIME, shaped, source())
+    assert figures["oscillating_plateaus"] == 0
+    assert figures["unsettled_edges"] == 0
+
+
+def test_slow_drift_is_unsettled_but_no_oscillation():
+    shaped = output(10e-9, 10e-9)
+    late = TIME >= RISE_EDGE + 1e-6
+    shaped[late] += 6e-3 * (TIME[late] - RISE_EDGE - 1e-6) / 8.5e-6
+    figures = large_step.large_step_figures(TIME, shaped, source())
+    assert figures["tail_pp_mv"] == pytest.approx(6 * 2 / 8.5, rel=1e-2)
+    assert figures["rise_settled"] == 0
+    assert figures["oscillating_plateaus"] == 0
+
+
+def test_output_that_does_not_follow_is_unsettled():
+    stuck = output(10e-9, 10e-9)
+    stuck[TIME >= RISE_EDGE] = stuck[TIME < RISE_EDGE][-1]
+    figures = large_step.large_step_figures(TIME, stuck, source())
+    assert figures["rise_settled"] == 0
+    assert figures["fall_settled"] == 1
+
+
+def test_non_inverting_output_is_unsettled():
+    figures = large_step.large_step_figures(TIME, 1.8 - output(10e-9, 10e-9), source())
+    assert figures["unsettled_edges"] == 2
+
+
+GARBLED = {
+    "short": (TIME[:1], TIME[:1], TIME[:1], "two points"),
+    "lengths": (TIME, output(1e-8, 1e-8)[:-1], source(), "points where time has"),
+    "nan": (TIME, np.where(TIME > 5e-6, np.nan, output(1e-8, 1e-8)), source(), "NaN"),
+    "time": (TIME[::-1], output(1e-8, 1e-8), source(), "rising"),
+    "flat input": (TIME, output(1e-8, 1e-8), np.full(TIME.size, 0.9), "does not step"),
+    "one edge": (TIME, output(1e-8, 1e-8), np.where(TIME < 10e-6, source(), 1.1), "rising and a falling"),
+    "short plateau": (TIME[:12000], output(1e-8, 1e-8)[:12000], source()[:12000], "shorter than twice"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_input_fails(case):
+    time, out, inp, message = GARBLED[case]
+    with pytest.raises(LargeStepError, match=message):
+        large_step.large_step_figures(time, out, inp)
+
+
+def run_module(module, *arguments, env=None):
+    return subprocess.run(
+        [sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True, env=env
+    )
+
+
+def write_run(folder, out, inp):
+    rows = [" time v(out) v(vin_src)"] + [f" {t:.9e} {o:.9e} {i:.9e}" for t, o, i in zip(TIME, out, inp)]
+    (folder / "large_step.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_post_prints_figures(tmp_path):
+    write_run(tmp_path, output(10e-9, 40e-9), source())
+    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["settle_rise_ns"]) == pytest.approx(40 * BAND_RATIO, rel=5e-3)
+    assert values["oscillating_plateaus"] == "0"
+
+
+def test_post_fails_on_missing_and_garbled_files(tmp_path):
+    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    assert result.returncode != 0 and "large_step.txt" in result.stderr and result.stdout == ""
+    (tmp_path / "large_step.txt").write_text(" time v(out) v(vin_src)\n 0 0.9 0.9\n 1e-9 oops 0.9\n")
+    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    assert result.returncode != 0 and "not a number" in result.stderr and result.stdout == ""
+    result = run_module("railamp.large_step", env={"PATH": ""})
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# records
+
+def record(kind, folder, *extra):
+    return run_module(
+        "railamp.records", kind,
+        "--config", str(folder / f"{kind.replace('-', '_')}.toml"),
+        "--runs", str(folder / kind.replace("-", "_")),
+        "--log", str(folder / f"{kind.replace('-', '_')}.log"),
+        "--seconds", "754", "--command", "make " + kind, *extra,
+    )
+
+
+def test_large_step_record():
+    result = record("large-step", CASES)
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert "time: 12 min 34 s for 4 runs" in text
+    assert "1 mV over the last 2 us" in text
+    lines = {tuple(line.split()[:3]): line for line in text.splitlines() if line.startswith(("tt ", "ss_cold "))}
+    assert lines[("tt", "20", "pF")].split()[3:9] == ["100", "mV", "12.5", "%", "150", "ns"]
+    assert lines[("ss_cold", "20", "pF")].split()[5:11] == ["240.5", "%", "no", "no", "972", "mV"]
+    assert lines[("ss_cold", "20", "pF")].split()[11] == "yes"
+    assert "load range: every step settles at every corner at 200 pF only" in text
+
+
+def test_load_range_both_orders(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    log = tmp_path / "cases" / "large_step.log"
+    text = log.read_text()
+    # move the failing case from 20 pF to 200 pF
+    swapped = text.replace("ss_cold cload=20p", "ss_cold cload=swap").replace("ss_cold cload=200p", "ss_cold cload=20p")
+    log.write_text(swapped.replace("ss_cold cload=swap", "ss_cold cload=200p"))
+    spec = tmp_path / "cases" / "large_step" / "spec" / "large_step"
+    (spec / "ss_cold_cload_20p_vstep_0.1").rename(spec / "swap")
+    (spec / "ss_cold_cload_200p_vstep_0.1").rename(spec / "ss_cold_cload_20p_vstep_0.1")
+    (spec / "swap").rename(spec / "ss_cold_cload_200p_vstep_0.1")
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode == 0, result.stderr
+    assert "at 20 pF only" in result.stdout
+
+
+def test_load_range_text():
+    def case(load, settles):
+        values = {"fall_settled": 1, "rise_settled": int(settles), "oscillating_plateaus": 0}
+        return records.Case("tt", load, 0.1, records.Run("large_step", "tt", {}, "", values))
+
+    assert records.load_range([case(20e-12, True), case(50e-12, True), case(200e-12, True)]).endswith(
+        "from 20 pF to 200 pF"
+    )
+    assert records.load_range([case(20e-12, False), case(50e-12, True), case(200e-12, True)]).endswith(
+        "from 50 pF to 200 pF"
+    )
+    assert "not between them" in records.load_range([case(20e-12, True), case(50e-12, False), case(200e-12, True)])
+    assert records.load_range([case(20e-12, False)]).startswith("no load")
+
+
+def test_failed_run_is_recorded_and_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    log = tmp_path / "cases" / "large_step.log"
+    lines = log.read_text().splitlines()
+    lines[0] = "large_step tt cload=20p vstep=0.1: ngspice: timestep too small; see run.log"
+    log.write_text("\n".join(lines) + "\n")
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode != 0
+    assert "run failed: ngspice: timestep too small" in result.stdout
+    assert "load range: every step settles at every corner at 200 pF only" in result.stdout
+
+
+def test_folder_that_disagrees_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    log = tmp_path / "cases" / "large_step.log"
+    log.write_text(log.read_text().replace("excursion_pct=12.5,", "excursion_pct=13.5,", 1))
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode != 0 and "does not agree" in result.stderr and result.stdout == ""
+
+
+def test_missing_log_and_folder_fail(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    (tmp_path / "cases" / "large_step.log").write_text("")
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode != 0 and "no run reported" in result.stderr
+    shutil.rmtree(tmp_path / "cases" / "large_step")
+    shutil.copy(CASES / "large_step.log", tmp_path / "cases" / "large_step.log")
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode != 0 and "run.log is missing" in result.stderr
+
+
+def crossings(folder=CASES):
+    return record(
+        "crossings", folder, "--limits", str(folder / "limits.toml"), "--project", str(folder / "project.toml")
+    )
+
+
+def row_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name + " "))
+
+
+def test_crossings_record():
+    result = crossings()
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert row_line(text, "dc_gain").split()[-4:] == ["84.25", "met", "79.5", "missed"]
+    assert row_line(text, "settling").split()[-4:] == ["240.5", "met", "612", "missed"]
+    assert "240.5 (tt only)" in row_line(text, "settling_typical")
+    assert "mismatch row, not run" in row_line(text, "offset_sigma")
+    assert "bench psrr is not run" in row_line(text, "psrr (stretch)")
+    assert row_line(text, "step_settled").split()[-4:] == ["0", "met", "1", "missed"]
+    assert row_line(text, "zero1_beyond_ugf").split()[-4:] == ["no", "figure", "no", "figure"]
+    assert row_line(text, "ac.ugf_mhz").split()[1:] == ["21.5", "30.25"]
+    assert row_line(text, "ss_cold_rc_low").split()[1:] == ["ss", "1.62", "V", "-40", "C", "low"]
+
+
+def test_crossings_missing_figure_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    post = tmp_path / "cases" / "crossings" / "spec" / "ac" / "ff_hot_rc_high" / "post.log"
+    post.write_text("ugf_mhz = 30.25\n")
+    log = tmp_path / "cases" / "crossings.log"
+    log.write_text(log.read_text().replace("ac ff_hot_rc_high: dc_gain_db=79.5, ", "ac ff_hot_rc_high: "))
+    result = crossings(tmp_path / "cases")
+    assert result.returncode != 0
+    assert row_line(result.stdout, "dc_gain").split()[-2:] == ["no", "figure"]
+
+
+def test_crossings_absent_run_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    log = tmp_path / "cases" / "crossings.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("step ff_hot")))
+    result = crossings(tmp_path / "cases")
+    assert result.returncode != 0 and "no run of step at ff_hot_rc_high" in result.stderr
+
+
+def test_meets():
+    assert records.meets({"min": 80}, 80)
+    assert not records.meets({"min": 80}, 79.9)
+    assert records.meets({"min": -2, "max": 2}, -1.5)
+    assert not records.meets({"min": -2, "max": 2}, 2.5)
+    assert not records.meets({"max": 500}, -1)
+
+
+def test_spice_number():
+    assert records.spice_number("20p") == pytest.approx(20e-12)
+    assert records.spice_number("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(records.RecordError):
+        records.spice_number("20 pF")
