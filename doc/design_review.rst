@@ -5,7 +5,9 @@ The plan of the amplifier was reviewed before the circuit was designed, by
 reading and hand calculation against the specification. Each case below is a
 fault that was shown in the plan, with the change made and the bench or run
 that covers it. Benches are those of ``signoff/railamp.toml``; recorded runs
-are in ``runs/``. A second reading of the plan added case S1.
+are in ``runs/``. A second reading of the plan added case S1, and the review
+of the first circuit added N1 to N14. Benches of ``sim/schematic.toml`` run on
+the schematic only, because they read device parameters.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +82,8 @@ are in ``runs/``. A second reading of the plan added case S1.
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
-     - Load WL of 30 um2 at a gm below that of the pair, pair WL 22 um2;
-       2.8 mV from 30 samples.
+     - Load WL of 60 um2 a device, pair WL 22 um2; 3.5 mV from 30 samples
+       with the bleed current.
      - ``offset`` (30 samples); 3.3 mV from 300 samples,
        ``runs/offset_300.txt``
    * - R11
@@ -104,8 +106,9 @@ are in ``runs/``. A second reading of the plan added case S1.
    * - R14
      - Kind models runs no DRC, LVS or extraction.
      - moderate
-     - A configuration of kind analog follows the drawn core.
-     - not built yet (on the pending list)
+     - ``signoff/railamp_core.toml`` (kind analog) judges the drawn core, and
+       ``railamp`` carries its layout in ``signoff/railamp.toml``.
+     - DRC, LVS and extraction of ``signoff/railamp_core.toml``
    * - R15
      - The stage 1 mirror pole stays near 100 MHz while f_un rises at
        ff_cold.
@@ -121,3 +124,93 @@ are in ``runs/``. A second reading of the plan added case S1.
        attempts the ratio is 0.39 at ff_hot and 1.07 at ss_cold (see
        ``doc/failures.rst``), so the row stands pending.
      - ``ac`` at every corner, row ``zero1_beyond_ugf``
+   * - N1
+     - The falling edge of the 400 mV step undershoots by 70 % at ff_cold.
+     - serious
+     - Bleed sinks and a stronger floating-source bias were fitted. A drive
+       guard removed most of the undershoot in recorded attempts but is not
+       fitted, so the excursion is still missed (``doc/failures.rst``).
+     - row ``step_excursion`` (pending); ``runs/stability_attempts.txt``
+   * - N2
+     - The failures note said a stronger-inversion pair cannot fit.
+     - moderate
+     - Note corrected: it fits, and was rejected for offset.
+     - ``doc/failures.rst``
+   * - N3
+     - Resistors 1 um wide and a 42 um Cc1 cannot be drawn.
+     - serious
+     - Every res_high_po is 1.41 um wide, Cc1 is four 21 um units (m = 4).
+     - LVS of ``signoff/railamp_core.toml``
+   * - N4
+     - The output slews faster than stage 1 can follow.
+     - serious
+     - Bleed sinks keep both split nodes biased when the pair is overdriven;
+       the drive bound was tried and not adopted (N13).
+     - rows ``step_excursion`` and ``step800_settled``; ``step`` prints
+       ``out1`` extremes and the peak load current
+   * - N5
+     - A stronger-inversion pair breaks offset and still misses the zero.
+     - serious
+     - The pair stays as it was. The mirror load grew to 60 um2 a device
+       against the offset of the bleed current.
+     - ``offset`` (30 samples); ``runs/offset_300.txt``
+   * - N6
+     - Device probes mislead on arrays and vanish on the extracted netlist.
+     - serious
+     - Cc1 is computed from W, L and m (``railamp.measure.mim_capacitance``);
+       benches of ``signoff/railamp.toml`` read nets and source currents only.
+     - ``tests/test_measure.py`` (one 42 um square against four 21 um units);
+       ``sim/schematic.toml``
+   * - N7
+     - The PMOS translinear loop cannot be interdigitated as planned.
+     - serious
+     - ``XMdp2`` and ``XMfp`` are drawn from one two-finger unit in n-wells of
+       identical size, every gate 2.5 um from the well edge, checked by the
+       layout script.
+     - ``make layout``; quiescent supply current on the extracted netlist at
+       five corners; rows ``supply_current_spread`` and
+       ``supply_current_samples``
+   * - N8
+     - Resizing Rc2 for drawability can bring back the large-step failure.
+     - serious
+     - Rc1 and Rc2 keep their resistance at the drawable width.
+     - ``loop_branch`` of ``sim/schematic.toml``; ``runs/large_step.txt``
+   * - N9
+     - The amplifier oscillates after large steps.
+     - serious
+     - Bleed sinks on both split nodes; the 800 mV step settles at five
+       corners. The boosted loop gain peak is still missed.
+     - rows ``step800_settled`` and ``hf_peak_boost`` (pending);
+       ``runs/large_step.txt``
+   * - N10
+     - A positive series resistor cannot put the zeros on p2 and p3.
+     - serious
+     - The bleed current raises g_top over gm1, which raises the zeros through
+       the node.
+     - ``split`` of ``sim/schematic.toml``; the fitted doublets come with the
+       model (pending)
+   * - N11
+     - Fixed zeros cannot follow p2 and p3 over the load range.
+     - serious
+     - The load range over which every step settles is recorded.
+     - ``runs/large_step.txt``
+   * - N12
+     - A 0.7 mA drive clamp still outruns stage 1 at 20 pF.
+     - serious
+     - No clamp at 0.7 mA. The bleed sinks hold the split nodes instead.
+     - ``step`` (``out1`` extremes, excursion); ``runs/large_step.txt`` at
+       20 pF
+   * - N13
+     - A clamp near 0.7 mA conducts in normal operation and costs DC gain.
+     - serious
+     - A guard near 3 mA was tried. Its clamp devices conduct a fraction of
+       a uA at the quiescent point and cost about 1 dB. No guard is fitted
+       yet (``doc/failures.rst``).
+     - ``runs/stability_attempts.txt``; ``dc_gain`` at ff_hot
+   * - N14
+     - A loop figure held at the quiescent point does not guard the failing
+       case.
+     - serious
+     - ``loop`` prints ``hf_peak_db`` at the quiescent point and with either
+       output device at 1.2 mA, at 50 pF and 20 pF.
+     - row ``hf_peak_boost`` (pending)

@@ -59,7 +59,76 @@ crossing moves up past it. The row ``zero1_beyond_ugf`` was missed after
 three attempts, recorded in ``runs/zero_ratio_attempts.txt`` (shortest Rc1, a
 stronger-inversion pair of W 12 um, a longer pair of W 26 um and L 2.65 um).
 The best worst-corner figure was 0.40 at ff_hot, and the best figure at any
-corner 1.12 at ss_cold. A larger Cc1 made it worse (0.26). A strong-inversion
-pair does not fit with ``inp`` at 0.9 V and 1.62 V supply, so the row stays
-pending until another low-impedance node (a split-length load, for one) has
-been tried.
+corner 1.12 at ss_cold. A larger Cc1 made it worse (0.26). A
+stronger-inversion pair does fit the headroom: with W/L near 4.4 the tail
+node stays at 0.20 V at ss and -40 C. It was not taken because it lowers gm1
+against the mirror load's mismatch, which raises the offset sigma to about
+4.3 mV, and it moved the ratio only from 0.74 to 0.80 at tt. The row stays
+pending, and its figure now comes from the ``split`` bench of
+``sim/schematic.toml``.
+
+Sustained oscillation after large steps
+---------------------------------------
+
+With the first top level and its estimated wire loads, an 800 mV step at
+50 pF left a sustained oscillation near 40 MHz at tt and ff_cold, and a
+200 mV step at 20 pF did the same, while the small-signal margin read 76 to
+104 degrees. During such a step the differential input exceeds the linear
+range of the weak-inversion pair, so one half turns off. Its split node then
+has no current, loses its low impedance and swings over 0.6 V (``fb_n`` from
+0.03 V to 0.66 V), and the compensation branch that feeds it stops working
+while the output stage runs at several mA. A 10 uA bleed sink on each split
+node (``XMbp``, ``XMbn``) keeps both top devices conducting when the pair is
+overdriven. The floating-source bias went from 30 uA to 60 uA (sources at
+L 2 um to keep the resistance at ``gp``) to slew the output gates back
+faster, and the translinear copies were halved (``XMdp1`` W 5 um, ``XMdn1``
+W 2.5 um) to hold the output quiescent current near 250 uA at tt. The bleed
+current raised the offset sigma through the mirror load, so the load grew
+from 30 um2 to 60 um2 a device.
+
+Note that the records in ``runs/stability_attempts.txt`` were taken after
+the wire loads were removed from the top level, and there the first circuit
+settles the 800 mV step at 50 pF as well, so that record does not separate
+the effect of the bleed on this case. The drawn core is judged by the
+``step800`` bench on its extracted netlist, and ``runs/large_step.txt``
+holds the steps at 20 pF and 200 pF.
+
+Excursion of the 400 mV step
+----------------------------
+
+The falling output edge undershoots because the output NMOS gate ``gn`` is
+discharged only by its 60 uA sink while the output NMOS carries 4 mA to
+5 mA. The project row holds the excursion to 10 %. Attempts, recorded in
+``runs/stability_attempts.txt`` with the ``step`` and ``ac`` benches at the
+five corners:
+
+#. Bleed sinks of 30 uA and floating-source bias of 60 uA: 62 % at ff_cold,
+   and the DC gain fell to 70.2 dB at ff_hot.
+#. A drive guard on both output gates (a replica of each output device at
+   1/178 and 1/150 of its size biased at 20 uA, so the limit sits near
+   3.6 mA and 3 mA, a level shift and a clamp device): 16 % worst, with the
+   DC gain at 69.8 dB at ff_hot.
+#. The same guard with the output quiescent current restored: 11 % worst,
+   DC gain 74.9 dB at ff_hot.
+
+The guard removes most of the excursion. The DC gain of these sizings was
+lost mainly through the floating-source sources at L 1 um, which load
+``gp`` (attempt 1 has no guard and reads 70.2 dB), and the guard's clamp
+devices, which already conduct a fraction of a uA at the quiescent point,
+take about 1 dB more. The adopted circuit keeps the sources at L 2 um and
+has no guard, because the guard was not tried on those sizes in a recorded
+run and its layout is not drawn. Its worst excursion is 96 % at ff_cold and
+the row stays pending.
+
+Loop gain peak at the boosted point
+-----------------------------------
+
+The project row holds the highest loop gain from four times the crossover
+upward to -6 dB with one output device at about 1.2 mA. The first circuit
+read -3.0 dB to +2.0 dB over the corners, the circuit with 30 uA bleed sinks
+-3.9 dB to +3.1 dB, the one with 60 uA floating-source bias -4.5 dB to
++1.1 dB, and the adopted circuit -4.5 dB to +3.7 dB, worst at ss_cold with
+the output NMOS boosted. The boost raises the output stage's gm by five to
+six times, which moves p2 and p3 away from the fixed compensation zeros, so
+the zeros' lift is no longer cancelled. The row stays pending after these
+attempts.

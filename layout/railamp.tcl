@@ -8,8 +8,10 @@ set device_table {
     M1t0  nfet_01v8      10   1    1
     M1t1  nfet_01v8      10   1    1
     M1t2  nfet_01v8      10   1    1
-    M1ld  pfet_01v8_lvt  30   1    4
-    M1lo  pfet_01v8_lvt  30   1    4
+    Mbp   nfet_01v8      10   1    1
+    Mbn   nfet_01v8      10   1    1
+    M1ld  pfet_01v8_lvt  60   1    8
+    M1lo  pfet_01v8_lvt  60   1    8
     M2a   nfet_01v8_lvt  20   0.5  4
     M2b   nfet_01v8_lvt  20   0.5  4
     M2d   pfet_01v8_lvt  20   1    4
@@ -22,21 +24,30 @@ set device_table {
     Mon   nfet_01v8_lvt  75   0.5  15
     Mfp   pfet_01v8_lvt  50   0.5  10
     Mfn   nfet_01v8_lvt  15   0.5  3
-    Mdp1  pfet_01v8_lvt  10   0.5  2
+    Mdp1  pfet_01v8_lvt  5    0.5  1
     Mdp2  pfet_01v8_lvt  30   0.5  6
     Mps   nfet_01v8      10   1    1
     Mns   pfet_01v8_lvt  10   1    1
     Mdn2  nfet_01v8_lvt  10   0.5  2
-    Mdn1  nfet_01v8_lvt  5    0.5  1
-    Mip0  pfet_01v8_lvt  10   1    1
-    Mip1  pfet_01v8_lvt  10   1    1
-    Mip2  pfet_01v8_lvt  10   1    1
+    Mdn1  nfet_01v8_lvt  2.5  0.5  1
+    Mip0  pfet_01v8_lvt  20   2    2
+    Mip1  pfet_01v8_lvt  20   2    2
+    Mip2  pfet_01v8_lvt  20   2    2
+    Mip3  pfet_01v8_lvt  20   2    2
+    Mip4  pfet_01v8_lvt  20   2    2
+    Mip5  pfet_01v8_lvt  20   2    2
     Mic0  nfet_01v8      10   1    1
     Mic1  nfet_01v8      10   1    1
     Mic2  nfet_01v8      10   1    1
+    Mic3  nfet_01v8      10   1    1
+    Mic4  nfet_01v8      10   1    1
+    Mic5  nfet_01v8      10   1    1
     Min0  nfet_01v8      10   1    1
     Min1  nfet_01v8      10   1    1
     Min2  nfet_01v8      10   1    1
+    Min3  nfet_01v8      10   1    1
+    Min4  nfet_01v8      10   1    1
+    Min5  nfet_01v8      10   1    1
     Mc0   nfet_01v8      10   1    1
     Mb0   nfet_01v8      10   1    1
     Mc1   nfet_01v8      10   1    1
@@ -256,9 +267,11 @@ set load2 [chain \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] [run M2o x2 [fingers M2o] vdd gp] \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] \
     [list vdd [list dummy vdd 1] vdd]]
-set pbias [chain \
-    [list vncas {Mns vbp} vdd {Mip0 vbp} gp {Mip1 vbp} vdd {Mip2 vbp} gp] \
-    [list vbp {Mp1 vbp} vdd]]
+set pbias [list vncas {Mns vbp} vdd]
+for {set i 0} {$i < 6} {incr i} {
+    lappend pbias [list Mip$i vbp] gp [list Mip$i vbp] vdd
+}
+lappend pbias {Mp1 vbp} vbp
 
 set op_left [expr {[fingers Mop] / 4 * 2}]
 set output_p [chain \
@@ -272,11 +285,13 @@ set on_left [expr {([fingers Mon] + 1) / 4 * 2}]
 set output_n [chain \
     [list vss [list dummy vss 0.5] vss] \
     [run Mon gn $on_left vss out] \
-    [run Mdn1 na [fingers Mdn1] vss na] \
     [run Mdn2 vncas [fingers Mdn2] na vncas] \
     [run Mfn vncas [fingers Mfn] gp gn] \
     [run Mon gn [expr {[fingers Mon] - $on_left}] out vss] \
     [list vss [list dummy vss 0.5] vss]]
+
+# Mdn1 is too narrow for the 5 um diffusion and gets its own row, centred under Mdn2 at the same L and orientation
+set diode_n [list vss {dummy vss 0.5} vss {Mdn1 na} na | vss {dummy vss 0.5} vss]
 
 # the two isolated wells hold the same number of two-finger units
 proc unit_row {name gate bulk drain units real} {
@@ -305,21 +320,26 @@ set pair2 [chain \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] [run M2b out1 [fingers M2b] tail2 gp] \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] \
     [list vss [list dummy vss 0.5] vss]]
-set tail1 [list vss {M1t0 vbn} tail {M1t1 vbn} vss {M1t2 vbn} tail]
+set tail1 [list fb_p {Mbp vbn} vss | tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss | vss {Mbn vbn} fb_n]
 set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp]
-set sink_n [list gn {Mic0 ibias} nin0 {Min0 vbn} vss {Min1 vbn} nin1 {Mic1 ibias} gn {Mic2 ibias} nin2 {Min2 vbn} vss {Mps vbn} vpcas]
+set sink_n [list vpcas {Mps vbn} vss]
+for {set i 0} {$i < 6} {incr i 2} {
+    set j [expr {$i + 1}]
+    lappend sink_n [list Min$i vbn] nin$i [list Mic$i ibias] gn [list Mic$j ibias] nin$j [list Min$j vbn] vss
+}
 
-# groups from the top down on the right of the channel, as name, ring net, well (none, ring or gates) and rows
+# groups from the top down on the right of the channel, as name, ring net, well (none, ring or gates),
+# rows and row placement (left, centre, or align ROW DEVICE REFERENCE to put DEVICE under the first row's REFERENCE)
 set groups [list \
-    [list loads vdd ring [list $load1 $load2 $pbias]] \
-    [list output_p vdd ring [list $output_p]] \
-    [list floating_p gp gates [list $floating_p]] \
-    [list upper_p pa gates [list $upper_p]] \
-    [list output_n vss none [list $output_n]] \
-    [list stage2 vss none [list $pair2 $tail2]] \
+    [list loads vdd ring [list $load1 $load2 $pbias] left] \
+    [list output_p vdd ring [list $output_p] left] \
+    [list floating_p gp gates [list $floating_p] left] \
+    [list upper_p pa gates [list $upper_p] left] \
+    [list output_n vss none [list $output_n $diode_n] {align 1 Mdn1 Mdn2}] \
+    [list stage2 vss none [list $pair2 $tail2] left] \
     [list stage1 vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
-        [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1]] \
-    [list bias_n vss none [list $bias_n $sink_n]] \
+        [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1] centre] \
+    [list bias_n vss none [list $bias_n $sink_n] left] \
 ]
 
 # nets that reach more than one terminal get a trunk
@@ -511,6 +531,27 @@ proc row_nets {tokens} {
     return [list $sd $gate]
 }
 
+proc finger_centre {tokens name} {
+    global contact_pitch break_gap
+    set x 0
+    set sum 0.0
+    set count 0
+    foreach token $tokens {
+        if {$token eq "|"} {
+            set x [expr {$x + $break_gap}]
+        } elseif {[is_finger $token]} {
+            set length [finger_length $token]
+            if {[lindex $token 0] eq $name} {
+                set sum [expr {$sum + $x + ($length + $contact_pitch) / 2.0}]
+                incr count
+            }
+            set x [expr {$x + $length + $contact_pitch}]
+        }
+    }
+    if {$count == 0} {error "$name is not in row $tokens"}
+    return [expr {$sum / $count}]
+}
+
 proc row_span {tokens} {
     global contact_pitch break_gap
     set x 0
@@ -528,7 +569,17 @@ proc row_span {tokens} {
 set y_cursor 0.0
 set well_checks {}
 foreach group $groups {
-    lassign $group name ring_net mode rows
+    lassign $group name ring_net mode rows placement
+    set spans [lmap tokens $rows {row_span $tokens}]
+    set widest [tcl::mathfunc::max {*}$spans]
+    set shifts [lmap tokens $rows {expr {0.0}}]
+    if {$placement eq "centre"} {
+        set shifts [lmap span $spans {grid [expr {($widest - $span) / 2.0}]}]
+    } elseif {[lindex $placement 0] eq "align"} {
+        lassign $placement -> row device_name reference
+        lset shifts $row [grid [expr {[finger_centre [lindex $rows 0] $reference] \
+            - [finger_centre [lindex $rows $row] $device_name]}]]
+    }
     set ring_type [expr {$mode eq "none" ? "p" : "n"}]
     set x0 [expr {$column_left + ($mode eq "gates" ? $well_gate_distance + 0.5 : 2.0)}]
     set first_top {}
@@ -536,7 +587,8 @@ foreach group $groups {
     set span 0
     set row_results {}
     set y $y_cursor
-    foreach tokens $rows {
+    foreach tokens $rows shift $shifts {
+        if {$shift < 0} {error "$name: a row would start left of the group"}
         lassign [row_nets $tokens] sd_nets gate_nets
         set width [row_width_of $tokens]
         set model [row_model_of $tokens]
@@ -559,10 +611,10 @@ foreach group $groups {
             dict set gate_tracks $net [expr {$pad - 0.6 - $k * $track_pitch}]
             incr k
         }
-        lappend row_results [draw_row $tokens $x0 $yc $sd_tracks $gate_tracks]
+        lappend row_results [draw_row $tokens [expr {$x0 + $shift}] $yc $sd_tracks $gate_tracks]
         if {$first_top eq ""} {set first_top $top}
         set last_pad $pad
-        set span [expr {max($span, [row_span $tokens])}]
+        set span [expr {max($span, $shift + [row_span $tokens])}]
         set y [expr {$pad - 0.6 - ([llength $gate_nets] - 1) * $track_pitch - 0.7}]
     }
 

@@ -111,7 +111,7 @@ def edge_result(time, output, edge_time, input_step, start, end, band_fraction, 
 
     after = window_time >= edge_time
     beyond = direction * (window_output[after] - final)
-    excursion_pct = 100 * max(float(beyond.max()), 0.0) / abs(input_step)
+    excursion_pct = 100 * max(0.0, float(beyond.max())) / abs(input_step)
 
     band = band_fraction * abs(input_step)
     deviation = window_output - final

@@ -54,8 +54,6 @@ def folder_values(folder):
 
 
 def agrees(shown, value):
-    if shown == "none":
-        return False
     try:
         number = float(shown)
     except ValueError:
@@ -89,7 +87,9 @@ def read_runs(log_path, runs_folder):
         values = folder_values(folder)
         for pair in summary.split(", "):
             name, shown = pair.split(" and ")[0].split("=", 1)
-            if name not in values or not agrees(shown, values[name]):
+            if shown == "none":
+                values.pop(name, None)
+            elif name not in values or not agrees(shown, values[name]):
                 raise RecordError(f"{folder}: {name} does not agree with the line '{line}'")
         runs.append(Run(bench, corner, changes, "", values))
     if not runs:
@@ -132,7 +132,9 @@ def heading(options, runs):
     lines = [f"command: {options.command}"]
     if options.commit:
         lines.append(f"commit: {options.commit}")
-    lines.append(f"time: {minutes(options.seconds)} for {len(runs)} runs, at most two ngspice runs at a time")
+    cores = re.search(r"(?:^|\s)-j\s*(\d+)", options.command)
+    parallel = f", at most {cores[1]} ngspice runs at a time" if cores else ""
+    lines.append(f"time: {minutes(options.seconds)} for {len(runs)} runs{parallel}")
     return lines + [""]
 
 
@@ -211,8 +213,8 @@ def large_step_record(options):
     band = large_step.BAND_FRACTION * 100
     tail = large_step.TAIL_SECONDS * 1e6
     lines += [
-        "Every case is a 20 us transient of benches/large_step.sp in the gain of -1, with the output centred",
-        "on 0.9 V. The output falls at 1 us and rises at 10.5 us. An edge settles when the output stays",
+        "Every case is a 20 us transient of benches/large_step.sp in the gain of -1, with the output",
+        "centred on 0.9 V, a falling and then a rising output edge. An edge settles when the output stays",
         f"within {band:g} % of the step around its final value, the mean of the last {tail:g} us of the plateau,",
         "and the time runs from the input's 50 % point. The excursion is that of the worse edge beyond its",
         "final value, in percent of the step. A sustained oscillation is an output peak-to-peak above",
@@ -232,7 +234,7 @@ def large_step_record(options):
             f"{values['excursion_pct']:.1f} %",
             edge_text(values, "fall"),
             edge_text(values, "rise"),
-            f"{values['tail_pp_mv']:.3g} mV",
+            f"{values['tail_pp_mv']:.3f} mV",
             "yes" if values["oscillating_plateaus"] else "no",
             f"{values['out1_min_v']:.2f} to {values['out1_max_v']:.2f} V",
         ])

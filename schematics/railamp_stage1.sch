@@ -16,12 +16,12 @@ node for the compensation} 850 -445 0 0 0.25 0.25 {}
 T {triode bottom half, total l 1.35
 and wl 22 um2 keep inn near 0.14 pf,
 moderate inversion for the margin} 850 -285 0 0 0.25 0.25 {}
-T {wl 30 um2 at a gm below the
-pair's for offset, l 1 keeps the
+T {wl 60 um2 against its offset at
+the bleed current, l 1 keeps the
 mirror pole high, weak inversion
 leaves stage 2 its headroom} 850 -605 0 0 0.25 0.25 {}
-T {wl 30 um2 at a gm below the
-pair's for offset, l 1 keeps the
+T {wl 60 um2 against its offset at
+the bleed current, l 1 keeps the
 mirror pole high, weak inversion
 leaves stage 2 its headroom} 250 -605 0 0 0.25 0.25 {}
 T {30 ua tail, unit 1
@@ -109,12 +109,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=16 L=1.2 nf=1 mult=
 C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=60 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 640 -580 0 0 {name=l14 lab=out1d}
 C {lab_pin.sym} 700 -630 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 780 -580 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=60 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -530 0 1 {name=l17 lab=out1d}
 C {lab_pin.sym} 40 -580 0 0 {name=l18 lab=out1d}
 C {lab_pin.sym} 100 -630 0 1 {name=l19 lab=vdd}

@@ -177,7 +177,7 @@ def record(kind, folder, *extra):
         "--config", str(folder / f"{kind.replace('-', '_')}.toml"),
         "--runs", str(folder / kind.replace("-", "_")),
         "--log", str(folder / f"{kind.replace('-', '_')}.log"),
-        "--seconds", "754", "--command", "make " + kind, *extra,
+        "--seconds", "754", "--command", "signoff sim -j 2", *extra,
     )
 
 
@@ -185,11 +185,11 @@ def test_large_step_record():
     result = record("large-step", CASES)
     assert result.returncode == 0, result.stderr
     text = result.stdout
-    assert "time: 12 min 34 s for 4 runs" in text
+    assert "time: 12 min 34 s for 4 runs, at most 2 ngspice runs at a time" in text
     assert "1 mV over the last 2 us" in text
     lines = {tuple(line.split()[:3]): line for line in text.splitlines() if line.startswith(("tt ", "ss_cold "))}
     assert lines[("tt", "20", "pF")].split()[3:9] == ["100", "mV", "12.5", "%", "150", "ns"]
-    assert lines[("ss_cold", "20", "pF")].split()[5:11] == ["240.5", "%", "no", "no", "972", "mV"]
+    assert lines[("ss_cold", "20", "pF")].split()[5:11] == ["240.5", "%", "no", "no", "971.500", "mV"]
     assert lines[("ss_cold", "20", "pF")].split()[11] == "yes"
     assert "load range: every step settles at every corner at 200 pF only" in text
 
@@ -313,3 +313,12 @@ def test_spice_number():
     assert records.spice_number("1.5meg") == pytest.approx(1.5e6)
     with pytest.raises(records.RecordError):
         records.spice_number("20 pF")
+
+
+def test_figure_without_a_number_is_missing(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    log = tmp_path / "cases" / "large_step.log"
+    log.write_text(log.read_text().replace("tail_pp_mv=2e-05", "tail_pp_mv=none", 1))
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode != 0
+    assert "run failed: no figure tail_pp_mv" in result.stdout
