@@ -127,10 +127,9 @@ the schematic only, because they read device parameters.
    * - N1
      - The falling edge of the 400 mV step undershoots by 70 % at ff_cold.
      - serious
-     - Bleed sinks and a stronger floating-source bias were fitted. A drive
-       guard removed most of the undershoot in recorded attempts but is not
-       fitted, so the excursion is still missed (``doc/failures.rst``).
-     - row ``step_excursion`` (pending); ``runs/stability_attempts.txt``
+     - A drive guard on ``gn`` with its onset at 2.4 mA to 3.4 mA, and
+       larger Cc1 and Cc2. The worst excursion is 7.2 % on the schematic.
+     - row ``step_excursion``; ``runs/stability_attempts.txt``
    * - N2
      - The failures note said a stronger-inversion pair cannot fit.
      - moderate
@@ -144,8 +143,8 @@ the schematic only, because they read device parameters.
    * - N4
      - The output slews faster than stage 1 can follow.
      - serious
-     - Bleed sinks keep both split nodes biased when the pair is overdriven;
-       the drive bound was tried and not adopted (N13).
+     - Bleed sinks keep both split nodes biased when the pair is overdriven,
+       and the guard bounds the output NMOS drive above 2.4 mA.
      - rows ``step_excursion`` and ``step800_settled``; ``step`` prints
        ``out1`` extremes and the peak load current
    * - N5
@@ -197,16 +196,18 @@ the schematic only, because they read device parameters.
    * - N12
      - A 0.7 mA drive clamp still outruns stage 1 at 20 pF.
      - serious
-     - No clamp at 0.7 mA. The bleed sinks hold the split nodes instead.
+     - No clamp at 0.7 mA. The bleed sinks hold the split nodes, and the
+       guard acts only above 2.4 mA.
      - ``step`` (``out1`` extremes, excursion); ``runs/large_step.txt`` at
        20 pF
    * - N13
      - A clamp near 0.7 mA conducts in normal operation and costs DC gain.
      - serious
-     - A guard near 3 mA was tried. Its clamp devices conduct a fraction of
-       a uA at the quiescent point and cost about 1 dB. No guard is fitted
-       yet (``doc/failures.rst``).
-     - ``runs/stability_attempts.txt``; ``dc_gain`` at ff_hot
+     - The guard amplifies a sense current against a 1 uA sink, so its
+       pull-down carries under 1 nA in normal operation and its onset is
+       2.4 mA at ff_hot.
+     - ``guard`` bench and row ``guard_onset`` of ``sim/schematic.toml``
+       (output at 0.2 V, 0.9 V and vdd - 0.2 V); ``dc_gain`` at ff_hot
    * - N14
      - A loop figure held at the quiescent point does not guard the failing
        case.

@@ -93,32 +93,37 @@ the effect of the bleed on this case. The drawn core is judged by the
 ``step800`` bench on its extracted netlist, and ``runs/large_step.txt``
 holds the steps at 20 pF and 200 pF.
 
-Excursion of the 400 mV step
-----------------------------
+Undershoot of the 400 mV step
+-----------------------------
 
-The falling output edge undershoots because the output NMOS gate ``gn`` is
-discharged only by its 60 uA sink while the output NMOS carries 4 mA to
-5 mA. The project row holds the excursion to 10 %. Attempts, recorded in
-``runs/stability_attempts.txt`` with the ``step`` and ``ac`` benches at the
-five corners:
+The falling output edge undershot by up to 96 % at ff_cold, against the
+project's 10 %. The output NMOS gate ``gn`` is discharged only by its 60 uA
+sink, while the output NMOS carries 4 mA to 5 mA. The output therefore falls
+in bursts, and ``out1`` swings from rail to rail between them. The attempts
+are recorded in ``runs/stability_attempts.txt``:
 
-#. Bleed sinks of 30 uA and floating-source bias of 60 uA: 62 % at ff_cold,
-   and the DC gain fell to 70.2 dB at ff_hot.
-#. A drive guard on both output gates (a replica of each output device at
-   1/178 and 1/150 of its size biased at 20 uA, so the limit sits near
-   3.6 mA and 3 mA, a level shift and a clamp device): 16 % worst, with the
-   DC gain at 69.8 dB at ff_hot.
-#. The same guard with the output quiescent current restored: 11 % worst,
-   DC gain 74.9 dB at ff_hot.
+#. Bleed sinks of 30 uA and a floating-source bias of 60 uA with the
+   sources at L 1 um (``b3f3``): 62 % at ff_cold, and the DC gain fell to
+   70.2 dB at ff_hot because the short sources load ``gp``.
+#. A clamp guard on both output gates (``g_k3``, ``A``): 16 % and 11 %
+   worst. Its clamp devices conduct a fraction of a uA at the quiescent point
+   and load ``gp`` and ``gn``, which costs about 1 dB more.
+#. An amplified guard on ``gn`` alone (``ga8``): a sense PMOS one level
+   shift below a replica of the output NMOS lifts a node held by a 1 uA sink,
+   which turns on a pull-down on ``gn``. It meets the row (2.0 %), but its
+   onset lies below the 1.2 mA of the loop bench's boosted point at ff_hot,
+   so that loop run fails.
+#. The adopted circuit: the same guard with its replica fed 30 uA, so the
+   pull-down passes 1 uA only at 2.4 mA (ff_hot) to 3.4 mA of output current
+   (``guard`` bench of ``sim/schematic.toml``), and both compensation
+   capacitors larger (Cc1 six 21 um units, Cc2 two 30 um units), which slows
+   the output edge. The worst excursion is 7.2 % at tt on the schematic.
 
-The guard removes most of the excursion. The DC gain of these sizings was
-lost mainly through the floating-source sources at L 1 um, which load
-``gp`` (attempt 1 has no guard and reads 70.2 dB), and the guard's clamp
-devices, which already conduct a fraction of a uA at the quiescent point,
-take about 1 dB more. The adopted circuit keeps the sources at L 2 um and
-has no guard, because the guard was not tried on those sizes in a recorded
-run and its layout is not drawn. Its worst excursion is 96 % at ff_cold and
-the row stays pending.
+In normal operation the guard's pull-down carries at most 0.5 nA and its
+sense 7.5 nA, with the output at 0.2 V, 0.9 V and vdd - 0.2 V at the five
+corners (``guard`` bench), and it costs 0.04 dB of DC gain at ff_hot. The
+rising edge needs no guard, because the output PMOS path through ``gp`` is
+driven directly by stage 2.
 
 Loop gain peak at the boosted point
 -----------------------------------
@@ -127,8 +132,9 @@ The project row holds the highest loop gain from four times the crossover
 upward to -6 dB with one output device at about 1.2 mA. The first circuit
 read -3.0 dB to +2.0 dB over the corners, the circuit with 30 uA bleed sinks
 -3.9 dB to +3.1 dB, the one with 60 uA floating-source bias -4.5 dB to
-+1.1 dB, and the adopted circuit -4.5 dB to +3.7 dB, worst at ss_cold with
-the output NMOS boosted. The boost raises the output stage's gm by five to
-six times, which moves p2 and p3 away from the fixed compensation zeros, so
-the zeros' lift is no longer cancelled. The row stays pending after these
-attempts.
++1.1 dB, the circuit of commit 4f6f3ef -4.5 dB to +3.7 dB, and the adopted
+circuit -2.0 dB to +5.2 dB, always worst at ss_cold with the output NMOS
+boosted (``runs/stability_attempts.txt``). The boost raises the output
+stage's gm by five to six times, which moves p2 and p3 away from the fixed
+compensation zeros, so the zeros' lift is no longer cancelled. The row stays
+pending after these attempts.

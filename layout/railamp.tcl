@@ -53,6 +53,16 @@ set device_table {
     Mc1   nfet_01v8      10   1    1
     Mb1   nfet_01v8      10   1    1
     Mp1   pfet_01v8_lvt  10   1    1
+    Mgs0  pfet_01v8_lvt  10   1    1
+    Mgs1  pfet_01v8_lvt  10   1    1
+    Mgs2  pfet_01v8_lvt  10   1    1
+    Mgs3  pfet_01v8_lvt  10   1    1
+    Mgr   nfet_01v8_lvt  0.42 0.5  1
+    Mgl   pfet_01v8_lvt  2    0.5  1
+    Mgc   pfet_01v8_lvt  4    0.5  2
+    Mgk   nfet_01v8      10   1    1
+    Mgt   nfet_01v8      1    1    1
+    Mgd   nfet_01v8_lvt  8    0.5  2
 }
 
 # res_high_po at W 1.41 and cap_mim_m3_1, from build/netlist
@@ -66,11 +76,11 @@ set rc2_l 1.85
 set cc1_w 21
 set cc1_l 21
 set cc1_nx 2
-set cc1_ny 2
+set cc1_ny 3
 set cc2_w 30
 set cc2_l 30
 set cc2_nx 1
-set cc2_ny 1
+set cc2_ny 2
 
 # spacing of the upper PMOS stack and floating-source wells from every gate
 set well_gate_distance 2.5
@@ -267,11 +277,11 @@ set load2 [chain \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] [run M2o x2 [fingers M2o] vdd gp] \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] \
     [list vdd [list dummy vdd 1] vdd]]
-set pbias [list vncas {Mns vbp} vdd]
+set pbias [list vncas {Mns vbp} vdd {Mgs0 vbp} gx {Mgs1 vbp} vdd]
 for {set i 0} {$i < 6} {incr i} {
     lappend pbias [list Mip$i vbp] gp [list Mip$i vbp] vdd
 }
-lappend pbias {Mp1 vbp} vbp
+lappend pbias {Mgs2 vbp} gx {Mgs3 vbp} vdd {Mp1 vbp} vbp
 
 set op_left [expr {[fingers Mop] / 4 * 2}]
 set output_p [chain \
@@ -292,6 +302,15 @@ set output_n [chain \
 
 # Mdn1 is too narrow for the 5 um diffusion and gets its own row, centred under Mdn2 at the same L and orientation
 set diode_n [list vss {dummy vss 0.5} vss {Mdn1 na} na | vss {dummy vss 0.5} vss]
+
+# the replica Mgr of the drive guard is narrower still, so it gets a row of the same kind, centred
+# under the centroid of the Mon fingers to see the same gradient as Mon
+set replica_n [list vss {dummy vss 0.5} vss {Mgr gx} gx | vss {dummy vss 0.5} vss]
+
+# rest of the drive guard
+set guard_p [list vdd {dummy vdd 0.5} vdd | gx {Mgl gy} gy | gn {Mgc gy} gs {Mgc gy} gn | vdd {dummy vdd 0.5} vdd]
+set guard_pull [list vss {Mgd gs} gn {Mgd gs} vss]
+set guard_sink [list vss {Mgt vbn} gs]
 
 # the two isolated wells hold the same number of two-finger units
 proc unit_row {name gate bulk drain units real} {
@@ -327,19 +346,21 @@ for {set i 0} {$i < 6} {incr i 2} {
     set j [expr {$i + 1}]
     lappend sink_n [list Min$i vbn] nin$i [list Mic$i ibias] gn [list Mic$j ibias] nin$j [list Min$j vbn] vss
 }
+lappend sink_n {Mgk vbn} gy
 
 # groups from the top down on the right of the channel, as name, ring net, well (none, ring or gates),
-# rows and row placement (left, centre, or align ROW DEVICE REFERENCE to put DEVICE under the first row's REFERENCE)
+# rows and row placement (left, centre, or align followed by {ROW DEVICE REFERENCE} items, each putting
+# DEVICE under the first row's REFERENCE)
 set groups [list \
     [list loads vdd ring [list $load1 $load2 $pbias] left] \
-    [list output_p vdd ring [list $output_p] left] \
+    [list output_p vdd ring [list $output_p $guard_p] left] \
     [list floating_p gp gates [list $floating_p] left] \
     [list upper_p pa gates [list $upper_p] left] \
-    [list output_n vss none [list $output_n $diode_n] {align 1 Mdn1 Mdn2}] \
+    [list output_n vss none [list $output_n $replica_n $diode_n $guard_pull] {align {1 Mgr Mon} {2 Mdn1 Mdn2}}] \
     [list stage2 vss none [list $pair2 $tail2] left] \
     [list stage1 vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
         [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1] centre] \
-    [list bias_n vss none [list $bias_n $sink_n] left] \
+    [list bias_n vss none [list $bias_n $sink_n $guard_sink] left] \
 ]
 
 # nets that reach more than one terminal get a trunk
@@ -576,9 +597,11 @@ foreach group $groups {
     if {$placement eq "centre"} {
         set shifts [lmap span $spans {grid [expr {($widest - $span) / 2.0}]}]
     } elseif {[lindex $placement 0] eq "align"} {
-        lassign $placement -> row device_name reference
-        lset shifts $row [grid [expr {[finger_centre [lindex $rows 0] $reference] \
-            - [finger_centre [lindex $rows $row] $device_name]}]]
+        foreach item [lrange $placement 1 end] {
+            lassign $item row device_name reference
+            lset shifts $row [grid [expr {[finger_centre [lindex $rows 0] $reference] \
+                - [finger_centre [lindex $rows $row] $device_name]}]]
+        }
     }
     set ring_type [expr {$mode eq "none" ? "p" : "n"}]
     set x0 [expr {$column_left + ($mode eq "gates" ? $well_gate_distance + 0.5 : 2.0)}]

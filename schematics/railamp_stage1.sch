@@ -29,11 +29,11 @@ of 3 reference copies} 40 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 2
 of 3 reference copies} 340 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 3
+of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
 T {10 ua bleed keeps fb_p
-T {10 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
 low impedance when the
 pair is overdriven} 1050 -125 0 0 0.25 0.25 {}
-of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
+T {10 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
 N 100 -470 100 -450 {lab=out1d}
 N 40 -420 60 -420 {lab=inp}
 N 100 -390 100 -370 {lab=fb_p}

@@ -35,11 +35,22 @@ T {60 ua out of gn, unit 1 of 6} 1250 -125 0 0 0.25 0.25 {}
 T {60 ua out of gn, unit 2 of 6} 1750 -125 0 0 0.25 0.25 {}
 T {60 ua out of gn, unit 3 of 6} 2250 -125 0 0 0.25 0.25 {}
 T {l 2 keeps the output
+resistance at gp with
+twice the current} 1250 -700 0 0 0.25 0.25 {}
 T {60 ua into gn and gp
 slews the output gates
 back after a large step} 3150 -800 0 0 0.25 0.25 {}
-resistance at gp with
-twice the current} 1250 -700 0 0 0.25 0.25 {}
+T {drive guard: 40 ua into the
+replica, 10 ua out through the
+level shift} 4650 -800 0 0 0.25 0.25 {}
+T {copy of mon at 1/178 fed 30 ua,
+gx sits at the gn of about 5 ma} 4650 -460 0 0 0.25 0.25 {}
+T {sense passes its 1 ua sink
+and lifts gs from 2.4 ma to 3.4 ma
+of output current over the corners} 6150 -460 0 0 0.25 0.25 {}
+T {pulls gn down once the
+output nmos runs past the
+guard current} 5150 -125 0 0 0.25 0.25 {}
 N 2600 -710 2600 -690 {lab=out}
 N 2540 -740 2560 -740 {lab=gp}
 N 2600 -790 2600 -770 {lab=vdd}
@@ -164,6 +175,46 @@ N 4100 -150 4100 -130 {lab=nin5}
 N 4040 -100 4060 -100 {lab=vbn}
 N 4100 -70 4100 -50 {lab=vss}
 N 4100 -100 4180 -100 {lab=vss}
+N 4600 -790 4600 -770 {lab=vdd}
+N 4540 -740 4560 -740 {lab=vbp}
+N 4600 -710 4600 -690 {lab=gx}
+N 4600 -740 4680 -740 {lab=vdd}
+N 5100 -790 5100 -770 {lab=vdd}
+N 5040 -740 5060 -740 {lab=vbp}
+N 5100 -710 5100 -690 {lab=gx}
+N 5100 -740 5180 -740 {lab=vdd}
+N 5600 -790 5600 -770 {lab=vdd}
+N 5540 -740 5560 -740 {lab=vbp}
+N 5600 -710 5600 -690 {lab=gx}
+N 5600 -740 5680 -740 {lab=vdd}
+N 6100 -790 6100 -770 {lab=vdd}
+N 6040 -740 6060 -740 {lab=vbp}
+N 6100 -710 6100 -690 {lab=gx}
+N 6100 -740 6180 -740 {lab=vdd}
+N 4600 -470 4600 -450 {lab=gx}
+N 4540 -420 4560 -420 {lab=gx}
+N 4600 -390 4600 -370 {lab=vss}
+N 4600 -420 4680 -420 {lab=vss}
+N 5100 -470 5100 -450 {lab=gx}
+N 5040 -420 5060 -420 {lab=gy}
+N 5100 -390 5100 -370 {lab=gy}
+N 5100 -420 5180 -420 {lab=vdd}
+N 5600 -470 5600 -450 {lab=gy}
+N 5540 -420 5560 -420 {lab=vbn}
+N 5600 -390 5600 -370 {lab=vss}
+N 5600 -420 5680 -420 {lab=vss}
+N 6100 -470 6100 -450 {lab=gn}
+N 6040 -420 6060 -420 {lab=gy}
+N 6100 -390 6100 -370 {lab=gs}
+N 6100 -420 6180 -420 {lab=vdd}
+N 4600 -150 4600 -130 {lab=gs}
+N 4540 -100 4560 -100 {lab=vbn}
+N 4600 -70 4600 -50 {lab=vss}
+N 4600 -100 4680 -100 {lab=vss}
+N 5100 -150 5100 -130 {lab=gn}
+N 5040 -100 5060 -100 {lab=gs}
+N 5100 -70 5100 -50 {lab=vss}
+N 5100 -100 5180 -100 {lab=vss}
 C {iopin.sym} -240 -900 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -500 0 0 {name=p3 lab=gp}
@@ -300,3 +351,53 @@ C {lab_pin.sym} 4100 -150 0 1 {name=l97 lab=nin5}
 C {lab_pin.sym} 4040 -100 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 4100 -50 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 4180 -100 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 -740 0 0 {name=Mgs0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4600 -790 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 4540 -740 0 0 {name=l102 lab=vbp}
+C {lab_pin.sym} 4600 -690 0 1 {name=l103 lab=gx}
+C {lab_pin.sym} 4680 -740 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5080 -740 0 0 {name=Mgs1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5100 -790 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 5040 -740 0 0 {name=l106 lab=vbp}
+C {lab_pin.sym} 5100 -690 0 1 {name=l107 lab=gx}
+C {lab_pin.sym} 5180 -740 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5580 -740 0 0 {name=Mgs2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5600 -790 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 5540 -740 0 0 {name=l110 lab=vbp}
+C {lab_pin.sym} 5600 -690 0 1 {name=l111 lab=gx}
+C {lab_pin.sym} 5680 -740 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 -740 0 0 {name=Mgs3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6100 -790 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 6040 -740 0 0 {name=l114 lab=vbp}
+C {lab_pin.sym} 6100 -690 0 1 {name=l115 lab=gx}
+C {lab_pin.sym} 6180 -740 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4580 -420 0 0 {name=Mgr W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4600 -470 0 1 {name=l117 lab=gx}
+C {lab_pin.sym} 4540 -420 0 0 {name=l118 lab=gx}
+C {lab_pin.sym} 4600 -370 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 4680 -420 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5080 -420 0 0 {name=Mgl W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5100 -470 0 1 {name=l121 lab=gx}
+C {lab_pin.sym} 5040 -420 0 0 {name=l122 lab=gy}
+C {lab_pin.sym} 5100 -370 0 1 {name=l123 lab=gy}
+C {lab_pin.sym} 5180 -420 0 1 {name=l124 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5580 -420 0 0 {name=Mgk W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5600 -470 0 1 {name=l125 lab=gy}
+C {lab_pin.sym} 5540 -420 0 0 {name=l126 lab=vbn}
+C {lab_pin.sym} 5600 -370 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 5680 -420 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6080 -420 0 0 {name=Mgc W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6100 -470 0 1 {name=l129 lab=gn}
+C {lab_pin.sym} 6040 -420 0 0 {name=l130 lab=gy}
+C {lab_pin.sym} 6100 -370 0 1 {name=l131 lab=gs}
+C {lab_pin.sym} 6180 -420 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4580 -100 0 0 {name=Mgt W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 -150 0 1 {name=l133 lab=gs}
+C {lab_pin.sym} 4540 -100 0 0 {name=l134 lab=vbn}
+C {lab_pin.sym} 4600 -50 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 4680 -100 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5080 -100 0 0 {name=Mgd W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5100 -150 0 1 {name=l137 lab=gn}
+C {lab_pin.sym} 5040 -100 0 0 {name=l138 lab=gs}
+C {lab_pin.sym} 5100 -50 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 5180 -100 0 1 {name=l140 lab=vss}

@@ -84,6 +84,16 @@ DEVICES = {
         ("XMip5", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
         ("XMic5", "gn vbnc nin5 vss", NFET, 10, 1, 1),
         ("XMin5", "nin5 vbn vss vss", NFET, 10, 1, 1),
+        ("XMgs0", "gx vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMgs1", "gx vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMgs2", "gx vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMgs3", "gx vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMgr", "gx gx vss vss", NFET_LVT, 0.42, 0.5, 1),
+        ("XMgl", "gy gy gx vdd", PFET_LVT, 2, 0.5, 1),
+        ("XMgk", "gy vbn vss vss", NFET, 10, 1, 1),
+        ("XMgc", "gs gy gn vdd", PFET_LVT, 4, 0.5, 1),
+        ("XMgt", "gs vbn vss vss", NFET, 1, 1, 1),
+        ("XMgd", "gn gs vss vss", NFET_LVT, 8, 0.5, 1),
     ],
     "railamp_comp": [
         ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
@@ -94,7 +104,7 @@ DEVICES = {
 }
 
 # kit devices drawn as arrays of equal units, with m on the device
-ARRAYS = {"XCc1": 4}
+ARRAYS = {"XCc1": 6, "XCc2": 2}
 
 JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps", "nrd", "nrs")
 PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")
