@@ -54,7 +54,7 @@ test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner benches of the whole amplifier
-BENCHES := ac loop step linearity quiescent offset psrr noise headroom
+BENCHES := ac loop step step800 linearity quiescent offset psrr noise powerup
 
 .PHONY: typical
 typical: venv netlists layout

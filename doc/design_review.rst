@@ -50,8 +50,9 @@ the schematic only, because they read device parameters.
      - The pole at ``inn`` (Rf || Rin with the pair's gate capacitance) was
        left out of the phase budget.
      - serious
-     - Pair halves of W 16 um and L 1.35 um in all, 0.14 pF at ``inn``
-       (printed by ``headroom``).
+     - Pair halves of W 20 um and L 1.35 um in all, 0.17 pF at ``inn`` at
+       ss_cold (printed by ``headroom``), with the crossover lowered to
+       8 MHz.
      - ``loop`` at every corner, ``runs/loop_corners.txt``; ``headroom``
        prints ``c_inn_ff``
    * - R6
@@ -82,8 +83,8 @@ the schematic only, because they read device parameters.
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
-     - Load WL of 60 um2 a device, pair WL 22 um2; 3.5 mV from 30 samples
-       with the bleed current.
+     - Load WL of 60 um2 a device, pair WL 27 um2, bleed at 5 uA; 2.97 mV
+       from 30 samples on the extracted core.
      - ``offset`` (30 samples); 3.3 mV from 300 samples,
        ``runs/offset_300.txt``
    * - R11
@@ -128,8 +129,9 @@ the schematic only, because they read device parameters.
      - The falling edge of the 400 mV step undershoots by 70 % at ff_cold.
      - serious
      - A drive guard on ``gn`` with its onset at 2.4 mA to 3.4 mA, and
-       larger Cc1 and Cc2. The worst excursion is 7.2 % on the schematic.
-     - row ``step_excursion``; ``runs/stability_attempts.txt``
+       larger Cc1 and Cc2. The worst excursion is 7.3 % on the schematic and
+       20.6 % on the extracted core.
+     - row ``step_excursion`` (pending); ``runs/stability_attempts.txt``
    * - N2
      - The failures note said a stronger-inversion pair cannot fit.
      - moderate
@@ -150,8 +152,9 @@ the schematic only, because they read device parameters.
    * - N5
      - A stronger-inversion pair breaks offset and still misses the zero.
      - serious
-     - The pair stays as it was. The mirror load grew to 60 um2 a device
-       against the offset of the bleed current.
+     - The pair stays near its first inversion level at W 20 um. The mirror
+       load grew to 60 um2 a device against the offset of the bleed
+       current.
      - ``offset`` (30 samples); ``runs/offset_300.txt``
    * - N6
      - Device probes mislead on arrays and vanish on the extracted netlist.

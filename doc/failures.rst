@@ -77,9 +77,9 @@ With the first top level and its estimated wire loads, an 800 mV step at
 range of the weak-inversion pair, so one half turns off. Its split node then
 has no current, loses its low impedance and swings over 0.6 V (``fb_n`` from
 0.03 V to 0.66 V), and the compensation branch that feeds it stops working
-while the output stage runs at several mA. A 10 uA bleed sink on each split
-node (``XMbp``, ``XMbn``) keeps both top devices conducting when the pair is
-overdriven. The floating-source bias went from 30 uA to 60 uA (sources at
+while the output stage runs at several mA. A bleed sink on each split node
+(``XMbp``, ``XMbn``) keeps both top devices conducting when the pair is
+overdriven. It was first 10 uA and is now 5 uA (see the offset entry below). The floating-source bias went from 30 uA to 60 uA (sources at
 L 2 um to keep the resistance at ``gp``) to slew the output gates back
 faster, and the translinear copies were halved (``XMdp1`` W 5 um, ``XMdn1``
 W 2.5 um) to hold the output quiescent current near 250 uA at tt. The bleed
@@ -113,11 +113,15 @@ are recorded in ``runs/stability_attempts.txt``:
    which turns on a pull-down on ``gn``. It meets the row (2.0 %), but its
    onset lies below the 1.2 mA of the loop bench's boosted point at ff_hot,
    so that loop run fails.
-#. The adopted circuit: the same guard with its replica fed 30 uA, so the
-   pull-down passes 1 uA only at 2.4 mA (ff_hot) to 3.4 mA of output current
+#. The same guard with its replica fed 30 uA (``K2``), so the pull-down
+   passes 1 uA only at 2.4 mA (ff_hot) to 3.4 mA of output current
    (``guard`` bench of ``sim/schematic.toml``), and both compensation
    capacitors larger (Cc1 six 21 um units, Cc2 two 30 um units), which slows
    the output edge. The worst excursion is 7.2 % at tt on the schematic.
+
+The adopted circuit keeps ``K2`` with 5 uA bleed sinks and a W 20 um pair and
+reads 7.3 % on the schematic. On the extracted core the excursion rises to
+20.6 % at ff_hot (``signoff run``), so the row stays pending.
 
 In normal operation the guard's pull-down carries at most 0.5 nA and its
 sense 7.5 nA, with the output at 0.2 V, 0.9 V and vdd - 0.2 V at the five
@@ -133,8 +137,23 @@ upward to -6 dB with one output device at about 1.2 mA. The first circuit
 read -3.0 dB to +2.0 dB over the corners, the circuit with 30 uA bleed sinks
 -3.9 dB to +3.1 dB, the one with 60 uA floating-source bias -4.5 dB to
 +1.1 dB, the circuit of commit 4f6f3ef -4.5 dB to +3.7 dB, and the adopted
-circuit -2.0 dB to +5.2 dB, always worst at ss_cold with the output NMOS
-boosted (``runs/stability_attempts.txt``). The boost raises the output
+circuit -2.4 dB to +2.8 dB, always worst at ss_cold with the output NMOS
+boosted (``runs/stability_attempts.txt``). The extracted core reads +0.5 dB
+there. The boost raises the output
 stage's gm by five to six times, which moves p2 and p3 away from the fixed
 compensation zeros, so the zeros' lift is no longer cancelled. The row stays
 pending after these attempts.
+
+Offset sigma of the extracted core
+----------------------------------
+
+With 10 uA bleed sinks the offset sigma was 3.88 mV over 300 samples on the
+schematic, and the 30 samples of the extracted core read 4.45 mV, above the
+4 mV row. The bleed current raises the mirror load's transconductance against
+gm1, and the sinks add their own current mismatch. Halving the bleed to 5 uA
+and widening the stage 1 pair from 16 um to 20 um brought the schematic to
+3.21 mV over 100 samples (exploration runs through a copy of the
+configuration) and the extracted core to 2.97 mV over 30 samples. The pair's
+gate capacitance at ``inn`` rose from 0.14 pF to 0.17 pF at ss_cold
+(``headroom``), which still puts the input pole above ten times the
+crossover. The recorded 300-sample run is in ``runs/offset_300.txt``.

@@ -1,15 +1,15 @@
 # transistor sizes from build/netlist
 # name model W L drawn fingers
 set device_table {
-    M1pt  nfet_01v8_lvt  16   0.15 4
-    M1pb  nfet_01v8_lvt  16   1.2  4
-    M1nt  nfet_01v8_lvt  16   0.15 4
-    M1nb  nfet_01v8_lvt  16   1.2  4
+    M1pt  nfet_01v8_lvt  20   0.15 4
+    M1pb  nfet_01v8_lvt  20   1.2  4
+    M1nt  nfet_01v8_lvt  20   0.15 4
+    M1nb  nfet_01v8_lvt  20   1.2  4
     M1t0  nfet_01v8      10   1    1
     M1t1  nfet_01v8      10   1    1
     M1t2  nfet_01v8      10   1    1
-    Mbp   nfet_01v8      10   1    1
-    Mbn   nfet_01v8      10   1    1
+    Mbp   nfet_01v8      5    1    1
+    Mbn   nfet_01v8      5    1    1
     M1ld  pfet_01v8_lvt  60   1    8
     M1lo  pfet_01v8_lvt  60   1    8
     M2a   nfet_01v8_lvt  20   0.5  4
@@ -339,7 +339,8 @@ set pair2 [chain \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] [run M2b out1 [fingers M2b] tail2 gp] \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] \
     [list vss [list dummy vss 0.5] vss]]
-set tail1 [list fb_p {Mbp vbn} vss | tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss | vss {Mbn vbn} fb_n]
+set tail1 [list tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss]
+set bleed1 [list fb_p {Mbp vbn} vss | vss {Mbn vbn} fb_n]
 set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp]
 set sink_n [list vpcas {Mps vbn} vss]
 for {set i 0} {$i < 6} {incr i 2} {
@@ -359,7 +360,7 @@ set groups [list \
     [list output_n vss none [list $output_n $replica_n $diode_n $guard_pull] {align {1 Mgr Mon} {2 Mdn1 Mdn2}}] \
     [list stage2 vss none [list $pair2 $tail2] left] \
     [list stage1 vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
-        [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1] centre] \
+        [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1 $bleed1] centre] \
     [list bias_n vss none [list $bias_n $sink_n $guard_sink] left] \
 ]
 

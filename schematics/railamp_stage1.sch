@@ -30,10 +30,10 @@ T {30 ua tail, unit 2
 of 3 reference copies} 340 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 3
 of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
-T {10 ua bleed keeps fb_p
+T {5 ua bleed keeps fb_p
 low impedance when the
 pair is overdriven} 1050 -125 0 0 0.25 0.25 {}
-T {10 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
+T {5 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
 N 100 -470 100 -450 {lab=out1d}
 N 40 -420 60 -420 {lab=inp}
 N 100 -390 100 -370 {lab=fb_p}
@@ -93,19 +93,19 @@ C {opin.sym} 1260 -480 0 0 {name=p6 lab=out1d}
 C {iopin.sym} 1260 -360 0 0 {name=p7 lab=fb_p}
 C {iopin.sym} 1260 -320 0 0 {name=p8 lab=fb_n}
 C {ipin.sym} -240 -100 0 0 {name=p9 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -420 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=fb_p}
 C {lab_pin.sym} 180 -420 0 1 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=16 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=20 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -260 0 0 {name=l4 lab=inp}
 C {lab_pin.sym} 100 -210 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 180 -260 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -420 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 700 -370 0 1 {name=l8 lab=fb_n}
 C {lab_pin.sym} 780 -420 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=16 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=20 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
@@ -132,12 +132,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M1t2 W=10 L=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 640 -100 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 700 -50 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 780 -100 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbp W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -150 0 1 {name=l31 lab=fb_p}
 C {lab_pin.sym} 940 -100 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 1000 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1080 -100 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -150 0 1 {name=l35 lab=fb_n}
 C {lab_pin.sym} 1240 -100 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 1300 -50 0 1 {name=l37 lab=vss}

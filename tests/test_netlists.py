@@ -33,17 +33,17 @@ DEVICES = {
         ("XMp1", "vbp vbp vdd vdd", PFET_LVT, 10, 1, 1),
     ],
     "railamp_stage1": [
-        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 16, 0.15, 1),
-        ("XM1pb", "fb_p inp tail vss", NFET_LVT, 16, 1.2, 1),
-        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 16, 0.15, 1),
-        ("XM1nb", "fb_n inn tail vss", NFET_LVT, 16, 1.2, 1),
+        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 20, 0.15, 1),
+        ("XM1pb", "fb_p inp tail vss", NFET_LVT, 20, 1.2, 1),
+        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 20, 0.15, 1),
+        ("XM1nb", "fb_n inn tail vss", NFET_LVT, 20, 1.2, 1),
         ("XM1ld", "out1d out1d vdd vdd", PFET_LVT, 60, 1, 1),
         ("XM1lo", "out1 out1d vdd vdd", PFET_LVT, 60, 1, 1),
         ("XM1t0", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t1", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t2", "tail vbn vss vss", NFET, 10, 1, 1),
-        ("XMbp", "fb_p vbn vss vss", NFET, 10, 1, 1),
-        ("XMbn", "fb_n vbn vss vss", NFET, 10, 1, 1),
+        ("XMbp", "fb_p vbn vss vss", NFET, 5, 1, 1),
+        ("XMbn", "fb_n vbn vss vss", NFET, 5, 1, 1),
     ],
     "railamp_stage2": [
         ("XM2a", "x2 out1d tail2 vss", NFET_LVT, 20, 0.5, 1),
@@ -240,8 +240,8 @@ def test_devices(netlist_dir, cell):
 
 @pytest.mark.parametrize("old, new", [
     ("XM1t2 tail vbn vss vss", "XM1t2 tail vbn tail vss"),
-    ("XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=16",
-     "XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=15"),
+    ("XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=20",
+     "XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=19"),
     ("XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8_lvt", "XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8"),
     ("mult=1 m=1", "mult=3 m=3"),
 ])
