@@ -85,7 +85,7 @@ the schematic only, because they read device parameters.
      - moderate
      - Load WL of 60 um2 a device, pair WL 27 um2, bleed at 5 uA; 2.97 mV
        from 30 samples on the extracted core.
-     - ``offset`` (30 samples); 3.3 mV from 300 samples,
+     - ``offset`` (30 samples); 3.19 mV from 300 samples on the schematic,
        ``runs/offset_300.txt``
    * - R11
      - The worst corner keeps only about 0.63 of the typical f_un.

@@ -152,8 +152,8 @@ schematic, and the 30 samples of the extracted core read 4.45 mV, above the
 4 mV row. The bleed current raises the mirror load's transconductance against
 gm1, and the sinks add their own current mismatch. Halving the bleed to 5 uA
 and widening the stage 1 pair from 16 um to 20 um brought the schematic to
-3.21 mV over 100 samples (exploration runs through a copy of the
-configuration) and the extracted core to 2.97 mV over 30 samples. The pair's
+3.19 mV over 300 samples (``runs/offset_300.txt``) and the extracted core to
+2.97 mV over 30 samples. The pair's
 gate capacitance at ``inn`` rose from 0.14 pF to 0.17 pF at ss_cold
 (``headroom``), which still puts the input pole above ten times the
-crossover. The recorded 300-sample run is in ``runs/offset_300.txt``.
+crossover.
