@@ -23,14 +23,21 @@ cap_mim_m3_1 capacitors.
                         +---- Rc1 -- Cc1 ----------------------------+
 ```
 
-Stage 1 is an nfet_01v8_lvt pair whose halves are each split into a short
-saturated top device (L 0.15 um) and a triode bottom device (L 1.2 um), loaded
-by a pfet_01v8_lvt mirror. `out1` is the drain of the `inn` half and `out1d` the
-mirror diode on the `inp` half. Stage 2 is an inverting nfet_01v8_lvt pair
-whose output current enters `gp`. Stage 3 is a common-source pfet_01v8_lvt and
-nfet_01v8_lvt output pair with a floating current source between `gp` and `gn`,
-held by one translinear loop of each flavour at L 0.5 um. Cc1 (3.6 pF) runs
-from `out` to `fb_p`, Cc2 (1.9 pF) from `gp` to `fb_n`.
+Stage 1 is an nfet_01v8_lvt pair (W 20 um) whose halves are each split into a
+short saturated top device (L 0.15 um) and a triode bottom device (L 1.2 um),
+loaded by a pfet_01v8_lvt mirror of 60 um2 a device. A 5 uA bleed sink on each
+split node keeps both top devices conducting when the pair is overdriven, so
+the split nodes stay low-impedance during a large step. `out1` is the drain of
+the `inn` half and `out1d` the mirror diode on the `inp` half. Stage 2 is an
+inverting nfet_01v8_lvt pair whose output current enters `gp`. Stage 3 is a
+common-source pfet_01v8_lvt and nfet_01v8_lvt output pair with a floating
+current source between `gp` and `gn`, biased at 60 uA and held by one
+translinear loop of each flavour at L 0.5 um. A drive guard on `gn` (a 1/178
+replica of the output NMOS, a sense device against a 1 uA sink and a pull-down)
+starts to act at 2.4 mA to 3.4 mA of output current and bounds the undershoot
+of large falling steps. Cc1 (5.4 pF, six 21 um units) runs from `out` to
+`fb_p`, Cc2 (3.6 pF, two 30 um units) from `gp` to `fb_n`. The design notes are
+in `doc/design_review.rst` and `doc/failures.rst`.
 
 ## Ports
 
@@ -40,36 +47,59 @@ from `out` to `fb_p`, Cc2 (1.9 pF) from `gp` to `fb_n`.
 | vss | ground | 0 V |
 | inp | input | non-inverting input, 0.9 V |
 | inn | input | inverting input |
-| out | output | 0.2 V to vdd - 0.2 V into 50 pF |
+| out | output | 0.2 V to vdd - 0.2 V into 50 pF (50 pF to 200 pF for large steps) |
 | ibias | input | 10 uA into the pin |
 
 ## Results
 
-Every figure is from the schematic (xschem netlists with estimated wire loads),
-in the gain of -1 with 20 kOhm res_high_po resistors and 50 pF. All come from
-one run, `signoff run signoff/railamp.toml` at commit 241f85f. The corners are
-tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C, high R and C),
-ff_cold and ff_hot (1.98 V, -40 C and 105 C, low R and C).
+Every binding row is judged on the extracted netlist of the drawn core, in the
+gain of -1 with 20 kOhm res_high_po resistors and 50 pF, by one run of `make
+check` (which runs `signoff run signoff/railamp.toml` and `signoff run
+signoff/railamp_core.toml`) on a clean clone of commit fb6da43. The corners
+are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C, high R and
+C), ff_cold and ff_hot (1.98 V, -40 C and 105 C, low R and C). The whole check
+took 4 min on 8 cores.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| DC open-loop gain | >= 80 dB | 87.2 dB | 84.0 dB, ss_cold | met |
-| Unity-gain frequency | >= 8 MHz | 26.5 MHz | 20.7 MHz, ss_hot | met |
-| Phase margin, gain of -1 loop | >= 55 deg | 97.9 deg | 75.8 deg, ss_cold | met |
-| Settling, 400 mV step to 0.1 % | <= 500 ns | 197 ns | 238 ns, ss_hot | met |
-| Incremental gain error, 0.2 V to vdd - 0.2 V | <= 0.5 % | 0.031 % | 0.052 %, ff_hot | met |
-| Quiescent power (tt only) | <= 1.1 mW | 0.625 mW | | met |
-| Offset sigma, 30 mismatch samples (tt only) | <= 4 mV | 2.78 mV | | met |
-| Model unity-gain frequency against transistors | within 15 % | | | pending, no model yet |
-| PSRR at 1 MHz (stretch) | >= 30 dB | 28.7 dB | 26.8 dB, ff_hot | missed |
-| Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 16.6 nV/rtHz | 21.0 nV/rtHz, ss_hot | met |
-| Loop gain positive at DC (own row) | +1 | +1 | +1, every corner | met |
-| Step edges that do not settle (own row) | 0 | 0 | 0, every corner | met |
-| Outer zero above the unity-gain frequency (own row) | >= 1 | 0.74 | 0.39, ff_hot | missed, pending |
+| Row | Limit | tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| DC open-loop gain | >= 80 dB | 85.3 dB | 81.8 dB, ff_hot | extracted | met |
+| Unity-gain frequency | >= 8 MHz | 21.1 MHz | 16.4 MHz, ss_hot | extracted | met |
+| Phase margin, gain of -1 loop | >= 55 deg | 100.5 deg | 84.1 deg, ss_cold | extracted | met |
+| Settling, 400 mV step to 0.1 % | <= 500 ns | 272 ns | 337 ns, ff_hot | extracted | met |
+| Incremental gain error, 0.2 V to vdd - 0.2 V | <= 0.5 % | 0.034 % | 0.096 %, ff_hot | extracted | met |
+| Quiescent power (tt only) | <= 1.1 mW | 0.845 mW | | extracted | met |
+| Offset sigma, 30 mismatch samples (tt only) | <= 4 mV | 2.97 mV | | extracted | met |
+| Model unity-gain frequency against transistors | within 15 % | | | | pending, no model yet |
+| PSRR at 1 MHz (stretch) | >= 30 dB | 23.9 dB | 21.9 dB, ff_hot | extracted | missed |
+| Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 18.5 nV/rtHz | 24.4 nV/rtHz, ff_hot | extracted | met |
+| Settling of the drawn core (`railamp_core`) | <= 500 ns | 272 ns | 337 ns, ff_hot | extracted | met |
+| Loop gain positive at DC (own row) | +1 | +1 | +1, every corner | extracted | met |
+| Step edges that do not settle (own row) | 0 | 0 | 0, every corner | extracted | met |
+| 800 mV step settled, 0.5 V to 1.3 V (own row) | 0 unsettled | 0 | 0, every corner | extracted | met |
+| Excursion of the 400 mV step (own row) | <= 10 % | 16.2 % | 20.6 %, ff_hot | extracted | missed, pending |
+| Boosted loop gain peak, 1.2 mA (own row) | <= -6 dB | -1.9 dB | +0.47 dB, ss_cold | extracted | missed, pending |
+| Supply current spread, 30 samples (own row) | <= 0.10 | 0.031 | | extracted | met |
+| Supply current, every sample (own row) | 258.8 uA to 690 uA | 437 uA to 488 uA | | extracted | met |
+| Settling, every sample (own row) | <= 500 ns | 284 ns worst | | extracted | met |
+| Output after power-up (own row) | within 5 mV | 2.4 mV | 3.3 mV, ss_cold | extracted | met |
+| Supply current after power-up (own row) | within 2 % | | 0.0001 %, ss_cold | extracted | met |
+| Outer zero above the unity-gain frequency (own row) | >= 1 | | | schematic | missed, pending |
 
-A recorded run of 300 mismatch samples at tt (`runs/offset_300.txt`) gives an
-offset sigma of 3.29 mV. No row has been measured on an extracted layout yet, because the core is not
-drawn. The open items and their reasons are in `signoff/pending`.
+The drawn core measures 114.4 um by 222.7 um (0.0255 mm2, `signoff run
+signoff/railamp_core.toml`: `railamp.area_um2=25537`) and passes DRC and LVS.
+Figures that need device parameters come from the schematic through
+`sim/schematic.toml` and say so: a recorded run of 300 mismatch samples at tt
+gives an offset sigma of 3.19 mV (`runs/offset_300.txt`), the drive guard's
+pull-down carries under 0.5 nA with the output at 0.2 V, 0.9 V and vdd - 0.2 V
+(`guard` bench), and the saturation margins at ss_cold are at least 0.10 V
+(`runs/headroom_ss_cold.txt`). On the schematic the excursion of the 400 mV
+step is 7.3 % at worst (`runs/stability_attempts.txt`). Every step of 100 mV
+to 800 mV settles at the five corners and the four crossings from 50 pF to
+200 pF. At 20 pF the 800 mV step leaves a sustained oscillation
+(`runs/large_step.txt`, schematic), so the load range of the IP is 50 pF to
+200 pF. At the crossings the DC gain falls to 78.8 dB at ff, 105 C, 1.62 V
+(`runs/crossings.txt`). The open items and their reasons are in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -80,26 +110,37 @@ the planted faults, and holds each figure to the limits in
 `signoff/railamp.limits.toml`, a copy of the locked specification. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. The present verdict
 is `SIGNOFF OPEN`: everything that fails is on the pending list.
+`signoff/railamp_core.toml` (kind analog) judges the drawn core with DRC, LVS,
+capacitance extraction and the settling row at five corners, against
+`signoff/railamp_core.limits.toml`, and ends in `SIGNOFF PASS`.
 
 ## Use
 
-On a fresh machine with the tools above:
+On a fresh machine with the tools above, and Magic and netgen for the layout:
 
 ```
-make typical    # every bench of the amplifier at the typical corner
-make check      # netlists, pytest, signoff run and the pending list (the test command)
+make typical      # every bench of signoff/railamp.toml at the typical corner
+make check        # netlists, layout, pytest, both signoff runs and the pending list (the test command)
+make layout       # the drawn core, build/layout/railamp.gds, and its LVS netlist
+make layout-png   # doc/railamp_core.png from the GDS
+make large-step   # steps of 100 mV to 800 mV at 20 pF to 200 pF, runs/large_step.txt
+make crossings    # ac, loop, step, quiescent and headroom at the four crossings, runs/crossings.txt
 ```
 
-Both create the Python environment in `.venv` first. `signoff sim
-signoff/railamp.toml BENCH --corner CORNER` runs one bench at one corner.
+`signoff sim signoff/railamp.toml BENCH --corner CORNER` runs one bench at one
+corner on the extracted core, `signoff sim sim/schematic.toml BENCH` the benches
+that read device parameters (`split`, `devices`, `headroom`, `branch`, `guard`)
+on the schematic.
 
 | Folder | Contents |
 |---|---|
 | schematics/ | the five leaf cells in xschem; `make netlists` writes build/netlist/ |
-| spice/ | the hand-written top level `railamp` with its estimated wire loads |
-| benches/ | ngspice testbenches: ac, loop, step, linearity, quiescent, offset, psrr, noise, headroom |
-| railamp/ | the measurements that the benches' post-processing runs |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| spice/ | the hand-written top level `railamp` |
+| layout/ | the Magic Tcl script that draws the core, and the PNG writer |
+| benches/ | ngspice testbenches |
+| railamp/ | the measurements that the benches' post-processing and the records run |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| sim/ | configurations of the project's own: schematic-only benches, crossings, large steps |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | runs/ | recorded runs outside the sign-off |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the drawn core |
