@@ -155,6 +155,24 @@ def settling_time(time, output, edge, band):
     return float(entry - edge.time), True
 
 
+def step_record(time, output, source):
+    """Checked step waveforms and the input's edges.
+
+    Plateaus are found within 1 % of the step, not within the settling band,
+    because an input taken behind the source resistance carries the virtual
+    ground's kick of a few tenths of a mV.
+    """
+    time = real_array(time, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be rising")
+    output = matching_real(output, "output", time.size)
+    source = matching_real(source, "input", time.size)
+    amplitude = source.max() - source.min()
+    if amplitude <= 0:
+        raise MeasureError("the input does not step")
+    return time, output, source, input_edges(time, source, 0.01 * amplitude)
+
+
 def step_figures(time, output, source, band_fraction=1e-3):
     """Settling of an inverting amplifier after each edge of an input step.
 
@@ -164,24 +182,12 @@ def step_figures(time, output, source, band_fraction=1e-3):
     still outside the band in the last 10 % of its window counts as unsettled
     and is given the whole window.
     """
-    time = real_array(time, "time")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must be rising")
-    output = matching_real(output, "output", time.size)
-    source = matching_real(source, "input", time.size)
-
-    amplitude = source.max() - source.min()
-    if amplitude <= 0:
-        raise MeasureError("the input does not step")
-
-    # Plateaus are found within 1 % of the step, not within the band, because an
-    # input taken behind the source resistance carries the virtual ground's kick
-    # of a few tenths of a mV.
+    time, output, source, edges = step_record(time, output, source)
     falls = []
     rises = []
     steps = []
     unsettled = 0
-    for edge in input_edges(time, source, 0.01 * amplitude):
+    for edge in edges:
         band = band_fraction * abs(source[edge.end] - source[edge.start])
         step = output[edge.end] - output[edge.start]
         steps.append(abs(step))
@@ -211,18 +217,10 @@ def excursion_figures(time, output, source):
     rises), from the input's 50 % time to the end of the window, in percent of
     the input step. An output that never gets past its final value reads 0.
     """
-    time = real_array(time, "time")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must be rising")
-    output = matching_real(output, "output", time.size)
-    source = matching_real(source, "input", time.size)
-    amplitude = source.max() - source.min()
-    if amplitude <= 0:
-        raise MeasureError("the input does not step")
-
+    time, output, source, edges = step_record(time, output, source)
     falls = []
     rises = []
-    for edge in input_edges(time, source, 0.01 * amplitude):
+    for edge in edges:
         step = abs(source[edge.end] - source[edge.start])
         final = output[edge.end]
         after = output[(time >= edge.time) & (np.arange(time.size) <= edge.end)]
