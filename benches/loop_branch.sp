@@ -13,17 +13,6 @@ icc1 0 cc1_in dc 0 ac 0
 vcc2 gp cc2_in dc 0 ac 0
 icc2 0 cc2_in dc 0 ac 0
 
-cw_out1 out1 vss 20f
-cw_out1d out1d vss 20f
-cw_gp gp vss 20f
-cw_gn gn vss 10f
-cw_out out vss 30f
-cw_fbp fb_p vss 10f
-cw_fbn fb_n vss 10f
-cw_inn inn vss 10f
-cw_inp inp vss 10f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
 .ends
 
 vin_src vin_src 0 dc 0.9

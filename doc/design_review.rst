@@ -51,8 +51,8 @@ the schematic only, because they read device parameters.
        left out of the phase budget.
      - serious
      - Pair halves of W 20 um and L 1.35 um in all, 0.17 pF at ``inn`` at
-       ss_cold (printed by ``headroom``), with the crossover lowered to
-       8 MHz.
+       ss_cold (printed by ``headroom``), against a loop crossover of 4.6 MHz
+       to 8.6 MHz on the extracted core (``runs/loop_corners.txt``).
      - ``loop`` at every corner, ``runs/loop_corners.txt``; ``headroom``
        prints ``c_inn_ff``
    * - R6
@@ -61,8 +61,8 @@ the schematic only, because they read device parameters.
      - moderate
      - Cc1 goes from ``out`` to ``fb_p``, Cc2 from ``gp`` to ``fb_n``; the
        loop bench prints ``t_dc_sign``.
-     - ``loop``; the planted fault ``cc1_wrong_node``; measurement tests on a
-       one-pole loop of either sign
+     - ``loop``; ``branch`` of ``sim/schematic.toml``; measurement tests
+       on a one-pole loop of either sign
    * - R7
      - The split-node injection ratio was left out of f_un.
      - moderate
@@ -72,7 +72,7 @@ the schematic only, because they read device parameters.
    * - R8
      - The ``gn`` node adds a pole inside the doublet band.
      - moderate
-     - The floating source carries 30 uA and the output NMOS is 0.5 um long.
+     - The floating source carries 60 uA and the output NMOS is 0.5 um long.
      - ``loop`` at every corner; a ``gn`` probe in the model (not built yet)
    * - R9
      - The zero sits at 1 / (2 pi (Rc + R_A) Cc), not 1 / (2 pi Rc Cc).
@@ -176,7 +176,7 @@ the schematic only, because they read device parameters.
      - Resizing Rc2 for drawability can bring back the large-step failure.
      - serious
      - Rc1 and Rc2 keep their resistance at the drawable width.
-     - ``loop_branch`` of ``sim/schematic.toml``; ``runs/large_step.txt``
+     - ``branch`` of ``sim/schematic.toml``; ``runs/large_step.txt``
    * - N9
      - The amplifier oscillates after large steps.
      - serious

@@ -104,7 +104,7 @@ to 800 mV settles at the five corners and the four crossings from 50 pF to
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, besides ngspice, xschem and Python 3. `signoff run
+machines, besides ngspice, xschem, Magic, netgen and Python 3. `signoff run
 signoff/railamp.toml` runs every bench at every corner, the mismatch samples and
 the planted faults, and holds each figure to the limits in
 `signoff/railamp.limits.toml`, a copy of the locked specification. Its last
@@ -112,7 +112,10 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. The present verdict
 is `SIGNOFF OPEN`: everything that fails is on the pending list.
 `signoff/railamp_core.toml` (kind analog) judges the drawn core with DRC, LVS,
 capacitance extraction and the settling row at five corners, against
-`signoff/railamp_core.limits.toml`, and ends in `SIGNOFF PASS`.
+`signoff/railamp_core.limits.toml`, and ends in `SIGNOFF PASS`. The planted
+faults are patches in `tests/faults/`: Cc1 drawn and netlisted as one unit
+instead of six, which the phase margin row must catch, and a via left out at
+the `ibias` end of the bias resistor, which LVS must catch.
 
 ## Use
 
