@@ -1,12 +1,8 @@
-import argparse
-import os
-import sys
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from railamp.wrdata import Wrdata
+from railamp.measure import MeasureError, step_waveforms
 
 BAND_FRACTION = 1e-3
 TAIL_SECONDS = 2e-6
@@ -14,7 +10,7 @@ OSCILLATION_VOLTS = 1e-3
 OSCILLATION_CROSSINGS = 4
 
 
-class LargeStepError(ValueError):
+class LargeStepError(MeasureError):
     pass
 
 
@@ -26,20 +22,6 @@ class Edge(NamedTuple):
     settled: bool
     tail_pp: float
     oscillating: bool
-
-
-def checked(values, name, length=None):
-    values = np.asarray(values)
-    if np.iscomplexobj(values):
-        raise LargeStepError(f"{name} is complex where a real vector is expected")
-    values = values.astype(float)
-    if values.ndim != 1 or values.size < 2:
-        raise LargeStepError(f"{name} needs at least two points")
-    if length is not None and values.size != length:
-        raise LargeStepError(f"{name} has {values.size} points where time has {length}")
-    if not np.all(np.isfinite(values)):
-        raise LargeStepError(f"{name} holds NaN or infinite values")
-    return values
 
 
 def plateaus(time, source, tolerance):
@@ -134,14 +116,7 @@ def large_step_edges(
     tail_seconds=TAIL_SECONDS,
     oscillation_volts=OSCILLATION_VOLTS,
 ):
-    time = checked(time, "time")
-    if np.any(np.diff(time) <= 0):
-        raise LargeStepError("time must be rising")
-    output = checked(output, "output", time.size)
-    source = checked(source, "input", time.size)
-    amplitude = source.max() - source.min()
-    if amplitude <= 0:
-        raise LargeStepError("the input does not step")
+    time, output, source, amplitude = step_waveforms(time, output, source)
 
     edges = [
         edge_result(time, output, *plateau, band_fraction, tail_seconds, oscillation_volts)
@@ -166,28 +141,3 @@ def large_step_figures(time, output, source, **settings):
     figures["tail_pp_mv"] = max(edge.tail_pp for edge in edges) * 1e3
     figures["step_mv"] = max(abs(edge.input_step) for edge in edges) * 1e3
     return figures
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m railamp.large_step", description="Print the figures of a large-step run as 'name = number'."
-    )
-    parser.add_argument("--dir", help="run folder holding large_step.txt (default: $SIGNOFF_DIR)")
-    try:
-        options = parser.parse_args(sys.argv[1:] if argv is None else argv)
-        folder = options.dir or os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise LargeStepError("no run folder: give --dir or set SIGNOFF_DIR")
-        data = Wrdata(Path(folder) / "large_step.txt")
-        figures = large_step_figures(data.real("time"), data.real("v(out)"), data.real("v(vin_src)"))
-    except (ValueError, OSError) as error:
-        message = " ".join(str(error).split())
-        print(f"railamp.large_step: {message}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -155,13 +155,8 @@ def settling_time(time, output, edge, band):
     return float(entry - edge.time), True
 
 
-def step_record(time, output, source):
-    """Checked step waveforms and the input's edges.
-
-    Plateaus are found within 1 % of the step, not within the settling band,
-    because an input taken behind the source resistance carries the virtual
-    ground's kick of a few tenths of a mV.
-    """
+def step_waveforms(time, output, source):
+    """Checked time, output and input of a step run, and the input's step."""
     time = real_array(time, "time")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must be rising")
@@ -170,6 +165,17 @@ def step_record(time, output, source):
     amplitude = source.max() - source.min()
     if amplitude <= 0:
         raise MeasureError("the input does not step")
+    return time, output, source, amplitude
+
+
+def step_record(time, output, source):
+    """Checked step waveforms and the input's edges.
+
+    Plateaus are found within 1 % of the step, not within the settling band,
+    because an input taken behind the source resistance carries the virtual
+    ground's kick of a few tenths of a mV.
+    """
+    time, output, source, amplitude = step_waveforms(time, output, source)
     return time, output, source, input_edges(time, source, 0.01 * amplitude)
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from railamp import large_step as large_step_measure
 from railamp import measure
 from railamp.wrdata import Wrdata
 
@@ -17,6 +18,11 @@ class UsageError(ValueError):
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise UsageError(message)
+
+
+def large_step(directory, options):
+    data = Wrdata(directory / "large_step.txt")
+    return large_step_measure.large_step_figures(data.real("time"), data.real("v(out)"), data.real("v(vin_src)"))
 
 
 def step(directory, options):
@@ -189,6 +195,7 @@ def split(directory, options):
 
 BENCHES = {
     "step": step,
+    "large_step": large_step,
     "ac": ac,
     "loop": loop,
     "branch": branch,

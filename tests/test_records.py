@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from railamp import large_step, records
-from railamp.large_step import LargeStepError
+from railamp.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "records"
@@ -123,7 +123,7 @@ def test_non_inverting_output_is_unsettled():
 
 GARBLED = {
     "short": (TIME[:1], TIME[:1], TIME[:1], "two points"),
-    "lengths": (TIME, output(1e-8, 1e-8)[:-1], source(), "points where time has"),
+    "lengths": (TIME, output(1e-8, 1e-8)[:-1], source(), "points where the scale has"),
     "nan": (TIME, np.where(TIME > 5e-6, np.nan, output(1e-8, 1e-8)), source(), "NaN"),
     "time": (TIME[::-1], output(1e-8, 1e-8), source(), "rising"),
     "flat input": (TIME, output(1e-8, 1e-8), np.full(TIME.size, 0.9), "does not step"),
@@ -135,7 +135,7 @@ GARBLED = {
 @pytest.mark.parametrize("case", GARBLED)
 def test_garbled_input_fails(case):
     time, out, inp, message = GARBLED[case]
-    with pytest.raises(LargeStepError, match=message):
+    with pytest.raises(MeasureError, match=message):
         large_step.large_step_figures(time, out, inp)
 
 
@@ -152,7 +152,7 @@ def write_run(folder, out, inp):
 
 def test_post_prints_figures(tmp_path):
     write_run(tmp_path, output(10e-9, 40e-9), source())
-    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    result = run_module("railamp.post", "large_step", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["settle_rise_ns"]) == pytest.approx(40 * BAND_RATIO, rel=5e-3)
@@ -160,12 +160,12 @@ def test_post_prints_figures(tmp_path):
 
 
 def test_post_fails_on_missing_and_garbled_files(tmp_path):
-    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    result = run_module("railamp.post", "large_step", "--dir", str(tmp_path))
     assert result.returncode != 0 and "large_step.txt" in result.stderr and result.stdout == ""
     (tmp_path / "large_step.txt").write_text(" time v(out) v(vin_src)\n 0 0.9 0.9\n 1e-9 oops 0.9\n")
-    result = run_module("railamp.large_step", "--dir", str(tmp_path))
+    result = run_module("railamp.post", "large_step", "--dir", str(tmp_path))
     assert result.returncode != 0 and "not a number" in result.stderr and result.stdout == ""
-    result = run_module("railamp.large_step", env={"PATH": ""})
+    result = run_module("railamp.post", "large_step", env={"PATH": ""})
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
 
