@@ -91,10 +91,28 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 doc/railamp_core.png: $(LAYOUT_GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) $@
 
+# datasheet plots on the extracted core. signoff sim exits non-zero here,
+# because the ac and step runs carry pending rows, so its status is not used
+# and doc/plots.py fails on a missing, short or garbled run instead
+PLOT_RUNS := build/datasheet
+PLOT_SIM := signoff sim signoff/railamp.toml --samples 0 -j 2
+
+.PHONY: plots
+plots: venv netlists layout
+	@rm -rf $(PLOT_RUNS)/ac $(PLOT_RUNS)/step
+	@mkdir -p $(PLOT_RUNS)
+	-$(PLOT_SIM) ac --corner tt,ss_hot --out $(PLOT_RUNS)/ac > $(PLOT_RUNS)/ac.log
+	-$(PLOT_SIM) step --corner tt,ff_hot --out $(PLOT_RUNS)/step > $(PLOT_RUNS)/step.log
+	$(PYTHON) doc/plots.py bode $(PLOT_RUNS)/ac -o doc/bode.png
+	$(PYTHON) doc/plots.py step $(PLOT_RUNS)/step -o doc/step.png
+
 # records outside the sign-off, each written whole to runs/
 RECORDS := build/records
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo ", with uncommitted changes")
 LARGE_STEP_SIM := signoff sim sim/large_step.toml large_step -j 2 --at vstep=0.1,0.2,0.4,0.8 --at cload=20p,50p,200p --out $(RECORDS)/large_step
+LOAD_ENDS_SIM := signoff sim sim/load_ends.toml large_step -j 2 --at vstep=0.4 --at cload=20p,200p --out $(RECORDS)/load_ends
+LOAD_SWEEP_SIM := signoff sim sim/sweeps.toml load_sweep -j 2 --out $(RECORDS)/load_sweep
+SUPPLY_SWEEP_SIM := signoff sim sim/sweeps.toml supply_sweep -j 2 --at vdd=1.62,1.71,1.8,1.89,1.98 --out $(RECORDS)/supply_sweep
 CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step quiescent headroom -j 2 --out $(RECORDS)/crossings
 
 # a record with failed runs is still written, and the target then fails
@@ -107,6 +125,43 @@ large-step: venv netlists
 	  --log $(RECORDS)/large_step.log --seconds $$(( $$(date +%s) - start )) \
 	  --command '$(LARGE_STEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/large_step.txt || status=1; \
 	if [ -s $(RECORDS)/large_step.txt ]; then cp $(RECORDS)/large_step.txt runs/large_step.txt; fi; \
+	exit $$status
+
+# the 400 mV step at the ends of the load range, on the extracted core
+.PHONY: load-ends
+load-ends: venv netlists layout
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(LOAD_ENDS_SIM) > $(RECORDS)/load_ends.log || status=1; \
+	$(PYTHON) -m railamp.records large-step --config sim/load_ends.toml --runs $(RECORDS)/load_ends \
+	  --log $(RECORDS)/load_ends.log --seconds $$(( $$(date +%s) - start )) \
+	  --command '$(LOAD_ENDS_SIM)' --commit '$(COMMIT)' > $(RECORDS)/load_ends.txt || status=1; \
+	if [ -s $(RECORDS)/load_ends.txt ]; then cp $(RECORDS)/load_ends.txt runs/load_ends.txt; fi; \
+	exit $$status
+
+# the model over the load and over the supply at the five corners, each a
+# record in runs/ and a plot in doc/
+.PHONY: load-sweep supply-sweep
+load-sweep: venv netlists layout
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(LOAD_SWEEP_SIM) > $(RECORDS)/load_sweep.log || status=1; \
+	$(PYTHON) -m railamp.records load-sweep --config sim/sweeps.toml --runs $(RECORDS)/load_sweep \
+	  --log $(RECORDS)/load_sweep.log --seconds $$(( $$(date +%s) - start )) \
+	  --command '$(LOAD_SWEEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/load_sweep.txt || status=1; \
+	if [ -s $(RECORDS)/load_sweep.txt ]; then cp $(RECORDS)/load_sweep.txt runs/load_sweep.txt; fi; \
+	$(PYTHON) doc/plots.py load $(RECORDS)/load_sweep -o doc/load_sweep.png || status=1; \
+	exit $$status
+
+supply-sweep: venv netlists layout
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(SUPPLY_SWEEP_SIM) > $(RECORDS)/supply_sweep.log || status=1; \
+	$(PYTHON) -m railamp.records supply-sweep --config sim/sweeps.toml --runs $(RECORDS)/supply_sweep \
+	  --log $(RECORDS)/supply_sweep.log --seconds $$(( $$(date +%s) - start )) \
+	  --command '$(SUPPLY_SWEEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/supply_sweep.txt || status=1; \
+	if [ -s $(RECORDS)/supply_sweep.txt ]; then cp $(RECORDS)/supply_sweep.txt runs/supply_sweep.txt; fi; \
+	$(PYTHON) doc/plots.py supply $(RECORDS)/supply_sweep -o doc/supply_sweep.png || status=1; \
 	exit $$status
 
 .PHONY: crossings

@@ -43,9 +43,12 @@ def printed_values(text):
 
 
 def folder_values(folder):
+    # a deck's run prints to run.log, a command bench's to command.log
     log = folder / "run.log"
     if not log.is_file():
-        raise RecordError(f"{log} is missing")
+        log = folder / "command.log"
+    if not log.is_file():
+        raise RecordError(f"{folder} has neither run.log nor command.log")
     values = printed_values(log.read_text(errors="replace"))
     post = folder / "post.log"
     if post.is_file():
@@ -204,6 +207,13 @@ def load_range(cases):
     return f"every step settles at every corner from {picofarads(good[0])} to {picofarads(good[-1])}"
 
 
+def netlist_source(config, command):
+    layout = config.get("library", {}).get("layout")
+    if layout and not re.search(r"(?:^|\s)--schematic(?:\s|$)", command):
+        return f"the netlist extracted from {layout}"
+    return "the schematic"
+
+
 def large_step_record(options):
     config = read_toml(options.config)
     corners = corner_names(config)
@@ -220,6 +230,7 @@ def large_step_record(options):
         "final value, in percent of the step. A sustained oscillation is an output peak-to-peak above",
         f"{large_step.OSCILLATION_VOLTS * 1e3:g} mV over the last {tail:g} us of a plateau, with at least "
         f"{large_step.OSCILLATION_CROSSINGS} crossings of its mean.",
+        f"The amplifier is simulated as {netlist_source(config, options.command)}.",
         "",
     ]
 
@@ -369,9 +380,100 @@ def crossings_record(options):
     return lines, bool(faults) or missing
 
 
+# sweeps of the model
+
+SWEEP_COLUMNS = (
+    ("dc_gain_db", "gain dB", "{:.1f}"),
+    ("ugf_mhz", "f_un MHz", "{:.1f}"),
+    ("pm_deg", "PM deg", "{:.1f}"),
+    ("crossover_mhz", "f_c MHz", "{:.2f}"),
+    ("settle_ns", "settle ns", "{:.0f}"),
+    ("hf_peak_db", "hf peak dB", "{:.1f}"),
+    ("doublet1_split", "split 1", "{:.2f}"),
+    ("doublet1_over_ugf", "1 / f_un", "{:.2f}"),
+    ("doublet2_split", "split 2", "{:.2f}"),
+    ("doublet2_over_ugf", "2 / f_un", "{:.2f}"),
+)
+
+
+def sweep_points(runs, corners, sweep):
+    """(corner, point, figures) in corner order, the load points of one run or one run a supply."""
+    points = []
+    for corner in corners:
+        chosen = [run for run in runs if run.corner == corner]
+        if not chosen:
+            raise RecordError(f"no run at corner {corner}")
+        if sweep == "supply":
+            chosen.sort(key=lambda run: float(run.changes.get("vdd", "nan")))
+        for run in chosen:
+            if run.fault:
+                points.append((corner, run.changes.get("vdd", ""), None, run.fault))
+                continue
+            if sweep == "supply":
+                points.append((corner, f"{run.changes['vdd']} V", run.values, ""))
+                continue
+            tags = sorted(
+                {name.rsplit("_", 1)[1] for name in run.values if name.startswith("ugf_mhz_")},
+                key=lambda tag: spice_number(tag),
+            )
+            if not tags:
+                raise RecordError(f"the load sweep at {corner} printed no ugf_mhz_<load>")
+            for tag in tags:
+                figures = {name: run.values.get(f"{name}_{tag}") for name, _, _ in SWEEP_COLUMNS}
+                figures["settled"] = run.values.get(f"settled_{tag}")
+                points.append((corner, f"{spice_number(tag) * 1e12:g} pF", figures, ""))
+    return points
+
+
+def sweep_cells(figures):
+    cells = []
+    for name, _, form in SWEEP_COLUMNS:
+        value = figures.get(name)
+        if value is None:
+            if name == "settle_ns" and figures.get("settled") == 0:
+                cells.append("no")
+                continue
+            raise RecordError(f"figure {name} is missing")
+        cells.append(form.format(value))
+    return cells
+
+
+def sweep_record(options):
+    config = read_toml(options.config)
+    corners = corner_names(config)
+    sweep = "load" if options.record == "load-sweep" else "supply"
+    runs = read_runs(options.log, options.runs)
+    points = sweep_points(runs, corners, sweep)
+
+    lines = heading(options, runs)
+    if sweep == "load":
+        lines.append("The model at each corner of its supply, over the load capacitance.")
+    else:
+        lines.append("The model at each corner's process and temperature, over the supply, with 50 pF.")
+    lines += [
+        "Every point takes its parameters from the block runs of the schematic leaf cells at that point and",
+        "the wiring capacitance extracted from the drawn core. f_un is the open-loop unity-gain frequency,",
+        "f_c and PM the crossover and phase margin of the gain of -1 loop, settle the linear 400 mV step to",
+        "0.1 % (no: not settled in 3 us), hf peak the highest loop gain above four times f_c. A split is the",
+        "ratio of a zero to the pole it pairs with, the larger over the smaller, and 1 / f_un and 2 / f_un",
+        "the lower of the two against f_un.",
+        "",
+    ]
+    rows = []
+    for corner, point, figures, fault in points:
+        if figures is None:
+            rows.append([corner, point, "run failed: " + fault])
+        else:
+            rows.append([corner, point, *sweep_cells(figures)])
+    header = ["corner", "load" if sweep == "load" else "supply", *(label for _, label, _ in SWEEP_COLUMNS)]
+    lines += table(header, rows)
+    failed = [point for point in points if point[2] is None]
+    return lines, bool(failed)
+
+
 def parser():
     result = argparse.ArgumentParser(prog="python3 -m railamp.records", description="Write a record of signoff sim runs.")
-    result.add_argument("record", choices=["large-step", "crossings"])
+    result.add_argument("record", choices=["large-step", "crossings", "load-sweep", "supply-sweep"])
     result.add_argument("--config", required=True, help="the configuration that signoff sim ran")
     result.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     result.add_argument("--log", required=True, help="what signoff sim printed")
@@ -390,6 +492,8 @@ def main(argv=None):
             if not options.limits:
                 raise RecordError("crossings needs --limits")
             lines, failed = crossings_record(options)
+        elif options.record in ("load-sweep", "supply-sweep"):
+            lines, failed = sweep_record(options)
         else:
             lines, failed = large_step_record(options)
     except (ValueError, OSError) as error:

@@ -192,6 +192,20 @@ def test_large_step_record():
     assert lines[("ss_cold", "20", "pF")].split()[5:11] == ["240.5", "%", "no", "no", "971.500", "mV"]
     assert lines[("ss_cold", "20", "pF")].split()[11] == "yes"
     assert "load range: every step settles at every corner at 200 pF only" in text
+    assert "simulated as the schematic." in text
+
+
+def test_record_names_the_extracted_netlist(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    config = tmp_path / "cases" / "large_step.toml"
+    config.write_text('[library]\ncells = ["railamp"]\nlayout = "build/layout/railamp.gds"\n\n' + config.read_text())
+    result = record("large-step", tmp_path / "cases")
+    assert result.returncode == 0, result.stderr
+    assert "simulated as the netlist extracted from build/layout/railamp.gds." in result.stdout
+    assert "simulated as the schematic." not in result.stdout
+    result = record("large-step", tmp_path / "cases", "--command", "signoff sim --schematic -j 2")
+    assert result.returncode == 0, result.stderr
+    assert "simulated as the schematic." in result.stdout
 
 
 def test_load_range_both_orders(tmp_path):
@@ -253,7 +267,7 @@ def test_missing_log_and_folder_fail(tmp_path):
     shutil.rmtree(tmp_path / "cases" / "large_step")
     shutil.copy(CASES / "large_step.log", tmp_path / "cases" / "large_step.log")
     result = record("large-step", tmp_path / "cases")
-    assert result.returncode != 0 and "run.log is missing" in result.stderr
+    assert result.returncode != 0 and "has neither run.log nor command.log" in result.stderr
 
 
 def crossings(folder=CASES):

@@ -1,0 +1,652 @@
+railamp operational amplifier
+=============================
+
+railamp is a rail-to-rail-output, class-AB, three-stage CMOS operational
+amplifier for SKY130 (sky130A). In the optical transceiver it drives the gate
+of the laser bias-current sink, a load of 50 pF, from one supply of 1.62 V to
+1.98 V over -40 C to 105 C. Its main figure is the settling of a 400 mV
+inverting step to 0.1 % within 500 ns at every corner.
+
+The frequency compensation is reversed nested indirect compensation with
+pole-zero cancellation, the technique of Saxena and Baker, "Design of
+multi-stage op-amps with indirect compensation" (sections "Indirect
+Compensation in Three-Stage Op-amps" and "Pole-zero cancelled Class-AB Op-amp
+2"). Both compensation currents return through the low-impedance middle nodes
+of a split-length nfet_01v8_lvt input pair. Each compensation capacitor
+(cap_mim_m3_1) has a res_high_po resistor in series.
+
+Block diagram
+-------------
+
+::
+
+                 ibias (10 uA in)
+                      |
+                +-----------+  vbn, vbp, vbnc
+                |   bias    |--------------------------------+
+                +-----------+                                |
+      inp (0.9 V)  +-----------+ out1  +-----------+ gp  +-----------+
+      ------------>|  stage1   |======>|  stage2   |---->|  stage3   |---+--> out
+      inn -------->| split-len |out1d  | diff pair |     | class AB  |   |
+                   +--+-----+--+       +-----------+  |  | FCS, gn   |   |
+                fb_n  |     | fb_p                    |  +-----------+   |
+                      +-----|---- Rc2 -- Cc2 ---------+                  |
+                            +---- Rc1 -- Cc1 ----------------------------+
+
+Stage 1 is an nfet_01v8_lvt pair (W 20 um) whose halves are each split into a
+short saturated top device (L 0.15 um) and a triode bottom device (L 1.2 um).
+Its load is a pfet_01v8_lvt mirror of 60 um2 a device. A 5 uA bleed sink on
+each split node (``fb_p``, ``fb_n``) keeps both top devices conducting when
+the pair is overdriven, so the split nodes stay low-impedance during a large
+step.
+``out1`` is the drain of the ``inn`` half and ``out1d`` the mirror diode on
+the ``inp`` half. Stage 2 is an inverting nfet_01v8_lvt differential pair
+whose output current enters ``gp``. Its output current is zero at balance, so
+the output quiescent current is set by the bias mirrors and the translinear
+loops alone.
+
+Stage 3 is a common-source pfet_01v8_lvt and nfet_01v8_lvt output pair. A
+floating current source of 60 uA between ``gp`` and ``gn`` is held by one
+translinear loop of each flavour at L 0.5 um. A drive guard on ``gn`` (a 1/178
+replica of the output NMOS, a sense device against a 1 uA sink, and a
+pull-down) acts from 2.4 mA to 3.4 mA of output current and bounds the
+undershoot of large falling steps. Cc1 (six 21 um units, 5.4 pF nominal) runs
+from ``out`` to ``fb_p`` through Rc1, and Cc2 (two 30 um units, 3.6 pF
+nominal) from ``gp`` to ``fb_n`` through Rc2. Cc1 and Cc2 are computed from W,
+L and m with the kit's nominal area capacitance.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     - 0 V, also the substrate
+   * - inp
+     - input
+     - non-inverting input, held at 0.9 V
+   * - inn
+     - input
+     - inverting input, the feedback node
+   * - out
+     - output
+     - 0.2 V to vdd - 0.2 V into 50 pF
+   * - ibias
+     - input
+     - 10 uA reference current into the pin, sunk by an NMOS diode
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 1.62 V to 1.98 V
+     - one supply, 1.8 V typical
+   * - Temperature
+     - -40 C to 105 C
+     -
+   * - Reference current
+     - 10 uA into ``ibias``
+     - fed by the testbenches from a current source with 10 MOhm in parallel
+   * - Non-inverting input
+     - 0.9 V
+     - the only level that has been run
+   * - Output range
+     - 0.2 V to vdd - 0.2 V
+     - incremental gain row
+   * - Load
+     - 50 pF, and 50 pF to 200 pF for large steps
+     - see below
+   * - Feedback network
+     - gain of -1, 20 kOhm res_high_po (W 1.41 um, L 85.6 um) in and back
+     - every testbench places the amplifier in this circuit
+   * - Quiescent supply current
+     - 460 uA at tt, 354 uA (ss_cold) to 570 uA (ff_hot)
+     - extracted, ``runs/quiescent_corners.txt``
+
+The input source of every testbench has 50 Ohm, the steps have 2 ns edges,
+and ``inp`` is held at 0.9 V through 1 kOhm.
+
+The load range for large steps is 50 pF to 200 pF. Every step of 100 mV to
+800 mV settles at the five corners and at the four crossings with 50 pF and
+with 200 pF (``runs/large_step.txt``, schematic). At 20 pF the 800 mV step
+leaves a sustained oscillation at tt, ss_cold, ss_hot and ff_cold and at two
+crossings, and the 400 mV step does the same at ff_cold. The compensation
+zeros are set by Rc1, Rc2, Cc1, Cc2 and the split nodes and do not follow
+the poles p2 and p3, which move with the load. A light load therefore leaves
+loop gain above 1 at high frequency while the output stage carries a large
+current. With one output device at 1.2 mA and 20 pF the loop gain peak
+reaches +3.5 dB at ss_cold (``runs/loop_corners.txt``, extracted).
+
+Characteristics
+---------------
+
+Every figure below is taken on the extracted netlist of the drawn core, in the
+gain of -1 with 50 pF, unless its source says otherwise. The corners are
+these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 105 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+     - low
+
+The figures come from the runs listed here. The sign-off figures are those of
+one ``make check`` on a clean clone of commit fb6da43, which the project
+overview also lists under Results. The circuit has not changed since that
+commit. The records are kept in ``runs/``, each with the command that wrote
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 58 22
+
+   * - Run
+     - Command or record
+     - Netlist
+   * - sign-off
+     - ``signoff run signoff/railamp.toml`` in ``make check``, commit fb6da43
+     - extracted
+   * - core sign-off
+     - ``signoff run signoff/railamp_core.toml`` in the same ``make check``
+     - extracted
+   * - offset record
+     - ``runs/offset_300.txt``, 300 mismatch samples at tt
+     - schematic
+   * - loop record
+     - ``runs/loop_corners.txt``, loop bench at the five corners
+     - extracted
+   * - quiescent record
+     - ``runs/quiescent_corners.txt``, quiescent bench at the five corners
+     - extracted
+   * - large-step record
+     - ``runs/large_step.txt`` (``make large-step``)
+     - schematic
+   * - crossings record
+     - ``runs/crossings.txt`` (``make crossings``)
+     - schematic
+   * - headroom record
+     - ``runs/headroom_ss_cold.txt``, headroom bench at ss_cold, 1.62 V and
+       1.98 V
+     - schematic
+   * - zero-ratio record
+     - ``runs/zero_ratio_attempts.txt``, sizings up to commit 241f85f
+     - schematic
+   * - plots
+     - ``make plots`` on commit 58947ce
+     - extracted
+
+The table holds every row of the specification, its stretch rows, the rows
+of the drawn core and the project's own rows, in that order. The limits of
+the specification's rows are the specification's. The project's own rows are
+marked, and their limits are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 9 9 11 14
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Worst corner
+     - Source
+     - Run
+     - Status
+   * - DC open-loop gain
+     - >= 80 dB
+     - 85.3 dB
+     - 81.8 dB
+     - ff_hot
+     - extracted
+     - sign-off
+     - met
+   * - Unity-gain frequency into 50 pF
+     - >= 8 MHz
+     - 21.1 MHz
+     - 16.4 MHz
+     - ss_hot
+     - extracted
+     - sign-off
+     - met
+   * - Phase margin, gain of -1 loop
+     - >= 55 deg
+     - 100.5 deg
+     - 84.1 deg
+     - ss_cold
+     - extracted
+     - sign-off
+     - met
+   * - Settling of the 400 mV step to 0.1 %, typical corner
+     - <= 500 ns
+     - 272 ns
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Settling of the 400 mV step to 0.1 %
+     - <= 500 ns
+     - 272 ns
+     - 337 ns
+     - ff_hot
+     - extracted
+     - sign-off
+     - met
+   * - Incremental gain error, output 0.2 V to vdd - 0.2 V
+     - <= 0.5 %
+     - 0.034 %
+     - 0.096 %
+     - ff_hot
+     - extracted
+     - sign-off
+     - met
+   * - Quiescent power, reference included
+     - <= 1.1 mW
+     - 0.845 mW
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Offset sigma, untrimmed, 30 samples
+     - <= 4 mV
+     - 2.97 mV
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Offset sigma, untrimmed, 300 samples
+     - <= 4 mV
+     - 3.19 mV
+     -
+     - tt only
+     - schematic
+     - offset record
+     - met
+   * - Model unity-gain frequency against the transistors
+     - within 15 %
+     -
+     -
+     -
+     - model
+     - none
+     - pending, no model yet
+   * - PSRR at 1 MHz (stretch)
+     - >= 30 dB
+     - 23.9 dB
+     - 21.9 dB
+     - ff_hot
+     - extracted
+     - sign-off
+     - missed
+   * - Input noise at 1 MHz (stretch)
+     - <= 30 nV/rtHz
+     - 18.5 nV/rtHz
+     - 24.4 nV/rtHz
+     - ff_hot
+     - extracted
+     - sign-off
+     - met
+   * - Settling of the drawn core
+     - <= 500 ns
+     - 272 ns
+     - 337 ns
+     - ff_hot
+     - extracted
+     - core sign-off
+     - met
+   * - DRC and LVS of the drawn core
+     - no error, match
+     - passed
+     -
+     -
+     - layout
+     - core sign-off
+     - met
+   * - Loop gain positive at DC (own row)
+     - +1
+     - +1
+     - +1
+     - every corner
+     - extracted
+     - sign-off
+     - met
+   * - Step edges that do not settle (own row)
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - sign-off
+     - met
+   * - 800 mV step, 0.5 V to 1.3 V, edges that do not settle (own row)
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - sign-off
+     - met
+   * - Excursion of the 400 mV step (own row)
+     - <= 10 %
+     - 16.2 %
+     - 20.6 %
+     - ff_hot
+     - extracted
+     - sign-off
+     - missed, pending
+   * - Loop gain peak with one output device at 1.2 mA (own row)
+     - <= -6 dB
+     - -1.9 dB
+     - +0.47 dB
+     - ss_cold
+     - extracted
+     - sign-off
+     - missed, pending
+   * - Supply current spread (sigma/mean), 30 samples (own row)
+     - <= 0.10
+     - 0.031
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Supply current of every sample (own row)
+     - 258.8 uA to 690 uA
+     - 437 uA to 488 uA
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Settling of every sample (own row)
+     - <= 500 ns
+     - 284 ns worst
+     -
+     - tt only
+     - extracted
+     - sign-off
+     - met
+   * - Output after power-up (own row)
+     - within 5 mV
+     - 2.4 mV
+     - 3.3 mV
+     - ss_cold
+     - extracted
+     - sign-off
+     - met
+   * - Supply current after power-up (own row)
+     - within 2 %
+     -
+     - 0.0001 %
+     - ss_cold
+     - extracted
+     - sign-off
+     - met
+   * - Outer compensation zero above the unity-gain frequency (own row)
+     - >= 1
+     -
+     -
+     -
+     - schematic
+     - zero-ratio record
+     - missed, pending
+
+The specification asks for quiescent power and offset on the schematic and for
+noise from ``.noise`` on the schematic. All three are judged here on the
+extracted netlist, and the offset is also given from 300 schematic samples.
+The specification's power row holds at tt alone. At ff_hot the quiescent power
+is 1.15 mW (quiescent record).
+
+The offset rows and the rows of samples use fixed-seed mismatch at tt, where
+the kit's mismatch models apply. The power-up rows ramp ``vdd`` from 0 V in
+the first 10 us of a 40 us run, and compare the output at the end with 0.9 V
+and the supply current with that of a run started at the operating point.
+
+Open-loop response
+------------------
+
+.. figure:: bode.png
+   :width: 640px
+   :alt: Open-loop gain and phase at tt and ss_hot
+
+   Open-loop gain A = v(out) / (v(inp) - v(inn)) of the extracted amplifier,
+   taken from the closed-loop AC response of the ac bench, at tt and at
+   ss_hot, the worst corner for the unity-gain frequency. The dots mark the
+   unity-gain frequency.
+
+The plot was made by ``make plots``. It reads 85.3 dB and 21.1 MHz at tt and
+83.0 dB and 16.4 MHz at ss_hot, which agree with the sign-off. The phase of A
+at its unity-gain frequency is not the stability margin of the amplifier. The
+margin is that of the gain of -1 loop, broken at ``inn`` by double injection
+in the loop bench.
+
+Step response
+-------------
+
+.. figure:: step.png
+   :width: 640px
+   :alt: Falling and rising output of the 400 mV step at tt and ff_hot
+
+   The 400 mV inverting step of the extracted amplifier (output 1.1 V to
+   0.7 V and back), at tt and at ff_hot, the slowest corner. The lower plots
+   show the output against its final value, with the 0.1 % band (0.4 mV)
+   shaded and the settling time of each edge dotted.
+
+The plot was made by ``make plots``, with the step bench at a relative
+tolerance of 1e-5. The rising output settles last, in 272 ns at tt and
+337 ns at ff_hot, as in the sign-off. The falling output undershoots by
+16.2 % of the step at tt and by 20.6 % at ff_hot, which misses the project's
+row of 10 %.
+
+Layout
+------
+
+.. figure:: railamp_core.png
+   :width: 320px
+   :alt: Drawn core of railamp
+
+   The drawn core, written by ``make layout-png`` from the GDS of
+   ``make layout``.
+
+The whole amplifier is drawn by one Magic Tcl script with the kit's device
+generators. Stage 1 is a common-centroid array of two rows with dummies at
+both ends, and each half keeps its split-length pair on one diffusion strip.
+The mirror loads are interdigitated, and the translinear stack devices are
+interdigitated with the output devices. Cc1 and Cc2 keep their bottom plates on
+``fb_p`` and ``fb_n``, where the plate's capacitance meets a low impedance.
+The core measures 114.4 um by 222.7 um (0.0255 mm2) and passes DRC and LVS
+(core sign-off).
+
+Changes from the published design
+---------------------------------
+
+The published circuits were built in a 0.5 um CMOS process and run at 2 V to
+3 V with loads of 30 pF and 500 pF (Saxena and Baker, sections "Chip 2:
+Low-VDD 3-Stage Op-amps" and "Performance Comparison"). railamp keeps the
+topology of the single-gain-path class-AB op-amp with a floating current
+source (section "Pole-zero cancelled Class-AB Op-amp 2") and changes the
+points below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Change
+     - railamp
+     - Reason
+   * - Supply
+     - 1.62 V to 1.98 V in SKY130, against 2 V to 3 V in 0.5 um CMOS.
+     - The transceiver's supply is 1.62 V to 1.98 V, and the SKY130 core
+       devices are 1.8 V devices.
+   * - Device flavours
+     - Every stacked PMOS is pfet_01v8_lvt, and both signal pairs are
+       nfet_01v8_lvt. Each translinear loop uses one flavour and L 0.5 um for
+       its stack, its floating-source device and its output device.
+     - A standard-Vt PMOS needs over 1 V of Vsg at ss and -40 C, so a stacked
+       PMOS load or translinear stack does not fit in 1.62 V (design review,
+       case R1). Flavours mixed within a loop move the output quiescent
+       current by a factor of several across corners (case R2).
+   * - Gain split without cascodes
+     - No signal-path device is cascoded. The gain comes from three simple
+       stages, a split-length pair with a mirror load, a differential pair
+       with a mirror load and a common-source output pair.
+     - At 1.62 V and ss_cold the stacks keep only about 0.1 V of saturation
+       margin (0.129 V at the stage 1 tail, 0.149 V at the stage 2 tail and
+       0.103 V at the source that feeds the NMOS stack, headroom record). A
+       cascode does not fit, and the specification's 80 dB must come from
+       three stages.
+   * - Split-length sizing
+     - Pair halves of W 20 um with a top device of L 0.15 um and a bottom
+       device of L 1.2 um, near the first inversion level. A 5 uA bleed sink
+       on each split node.
+     - The pole at ``inn`` (Rf || Rin with the pair's gate capacitance,
+       0.17 pF at ss_cold in the headroom record) must stay well above the
+       loop crossover of 4.6 MHz to 8.6 MHz (loop record). A stronger
+       inversion level raises the offset sigma to about 4.3 mV (design
+       failures, "Outer compensation zero below the unity-gain frequency").
+       The bleed sinks keep the split nodes low-impedance when the pair is
+       overdriven, so that both compensation branches keep working during a
+       large step (design failures, "Sustained oscillation after large
+       steps").
+   * - Output drive guard in place of a clamp
+     - A guard on ``gn`` turns on a pull-down from 2.4 mA (ff_hot) to 3.4 mA
+       of output current. Its pull-down carries at most 0.5 nA with the output
+       at 0.2 V, 0.9 V and vdd - 0.2 V at the five corners (guard bench of
+       ``sim/schematic.toml``, schematic).
+     - ``gn`` is discharged only by its 60 uA sink while the output NMOS
+       carries 4 mA to 5 mA, so without the guard the falling edge undershot by
+       up to 96 % at ff_cold on the schematic. A clamp conducts at the
+       quiescent point and loads ``gp`` and ``gn``, which costs DC gain
+       (design failures, "Undershoot of the 400 mV step").
+   * - Pole-zero placement
+     - Rc1 and Rc2 are short (W 1.41 um, L 1.15 um and L 1.85 um), and the
+       bleed current raises the zeros through the split nodes.
+     - A positive series resistor only lowers a zero, so it cannot put the
+       zeros on p2 and p3 (design review, case N10).
+   * - Drawable passives
+     - Every res_high_po is 1.41 um wide. Cc1 is an array of six 21 um
+       cap_mim_m3_1 units and Cc2 of two 30 um units, each with m on the kit
+       device.
+     - The kit's generators draw res_high_po only at widths of 0.35, 0.69,
+       1.41, 2.85 and 5.73 um, and cap_mim_m3_1 only up to 30 um a side. A
+       resistor of another width cannot match in LVS (design review, case
+       N3).
+   * - Load
+     - 50 pF, with large steps settled from 50 pF to 200 pF.
+     - The gate of the laser bias-current sink is 50 pF. The range is bounded
+       below by the oscillation at 20 pF (Operating conditions).
+
+Minimum supply of the output stage
+----------------------------------
+
+The output stage needs the most supply at ss and -40 C, where the PMOS
+translinear stack leaves ``vpcas`` at vdd minus two Vsg. ``vpcas`` must stay at
+least 50 mV above the Vdsat of the device that sinks it, and the current
+source that feeds the NMOS stack at ``vncas`` is held to the same 50 mV. The
+headroom record gives both margins at ss_cold at two supplies:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Margin (Vds - Vdsat)
+     - 1.62 V
+     - 1.98 V
+     - 50 mV at
+   * - ``vpcas`` sink
+     - 0.116 V
+     - 0.468 V
+     - 1.55 V
+   * - ``vncas`` source
+     - 0.103 V
+     - 0.453 V
+     - 1.57 V
+
+Each margin rises by about 0.97 V per volt of supply. The last column is the
+supply at which the margin falls to 50 mV, extrapolated linearly from the two
+operating points and not simulated at that supply. The minimum supply of the
+output stage is therefore 1.57 V at ss and -40 C, 50 mV below the lowest
+specified supply of 1.62 V. Every other margin of the headroom record is at
+least 0.10 V at 1.62 V. Of those that fall with the supply, the stage 2 tail
+comes next, and it reaches its own 0.1 V at 1.56 V by the same
+extrapolation.
+
+Unmet and stretch rows
+----------------------
+
+In the sign-off run, ``signoff/railamp.toml`` ends in ``SIGNOFF OPEN``, which
+means that every row that fails there stands on the pending list of the
+project. The drawn core (``signoff/railamp_core.toml``) ends in
+``SIGNOFF PASS``. The rows and cases below are unmet or open, and the two
+stretch rows are given with them.
+
+* The model's unity-gain frequency against the transistors has no figure,
+  because the model is not built yet.
+* The excursion of the 400 mV step is 20.6 % at ff_hot on the extracted core,
+  against the project's 10 %. The schematic reads 7.3 % at worst
+  (``runs/stability_attempts.txt``).
+* The loop gain peak with one output device at 1.2 mA is +0.47 dB at ss_cold on
+  the extracted core and +2.8 dB on the schematic, against the project's
+  -6 dB. The recorded attempts are in ``runs/stability_attempts.txt``.
+* The outer compensation zero lies below the unity-gain frequency. In three
+  recorded attempts its ratio to the unity-gain frequency stayed below 0.40
+  at ff_hot against 1, and the sizing adopted at commit 241f85f read 0.740 at
+  tt and 0.390 at ff_hot (zero-ratio record). The present circuit has no
+  recorded figure for this row.
+* The PSRR at 1 MHz is a stretch row and is missed at every corner, 23.9 dB at
+  tt and 21.9 dB at ff_hot. It gates nothing.
+* The input noise at 1 MHz is a stretch row and is met, 24.4 nV/rtHz at
+  ff_hot against 30 nV/rtHz.
+* At the crossings the DC gain is 78.8 dB at ff, 105 C and 1.62 V, below the
+  specification's 80 dB, and the excursion of the 400 mV step is 10.7 % at
+  ss, -40 C and 1.98 V (crossings record, schematic).
+* Below 50 pF large steps are not supported (Operating conditions).
+* The fully differential variant with common-mode feedback in the output
+  stage is not built.

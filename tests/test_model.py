@@ -1,0 +1,172 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from railamp.measure import MeasureError
+from railamp.model import amplifier, bench, blocks, mismatch
+from railamp.model.network import Network, Rational
+
+CASES = Path(__file__).parent / "cases"
+
+
+# transfer-function builder
+
+def test_one_stage_gain_and_pole():
+    gm, g, c = 1e-3, 1e-5, 1e-12
+    net = Network(["in", "out"])
+    net.transconductance("out", None, "in", None, gm)
+    net.conductance("out", None, g)
+    net.capacitance("out", None, c)
+    net.drive("in", 1.0)
+    rational = net.rational("out")
+
+    assert rational.gain == pytest.approx(-gm / g, rel=1e-9)
+    assert rational.poles == pytest.approx([-g / (2 * math.pi * c)], rel=1e-9)
+    assert rational.zeros.size == 0
+    frequency = np.array([1e3, 1.6e6, 1e9])
+    expected = -gm / (g + 2j * math.pi * frequency * c)
+    assert net.response("out", frequency) == pytest.approx(expected, rel=1e-9)
+    assert rational(frequency) == pytest.approx(expected, rel=1e-9)
+
+
+def test_two_stage_miller_poles_and_right_half_plane_zero():
+    gm1, gm2, g1, g2, c1, c2, cc = 2e-4, 2e-3, 2e-6, 2e-5, 0.1e-12, 5e-12, 1e-12
+    net = Network(["in", "one", "out"])
+    net.transconductance("one", None, "in", None, gm1)
+    net.conductance("one", None, g1)
+    net.capacitance("one", None, c1)
+    net.transconductance("out", None, "one", None, gm2)
+    net.conductance("out", None, g2)
+    net.capacitance("out", None, c2)
+    net.capacitance("one", "out", cc)
+    net.drive("in", 1.0)
+    rational = net.rational("out")
+
+    # by hand: gm1 gm2 (1 - s cc / gm2) over the second-order denominator
+    denominator = [c1 * c2 + cc * (c1 + c2), g2 * c1 + g1 * c2 + (g1 + g2 + gm2) * cc, g1 * g2]
+    poles = np.sort_complex(np.roots(denominator) / (2 * math.pi))
+    assert rational.gain == pytest.approx(gm1 * gm2 / (g1 * g2), rel=1e-9)
+    assert np.sort_complex(rational.poles) == pytest.approx(poles, rel=1e-6)
+    assert rational.zeros == pytest.approx([gm2 / (2 * math.pi * cc)], rel=1e-6)
+    assert abs(rational.poles[1] / rational.poles[0]) > 100
+
+
+def test_network_refuses_unknown_node_and_non_finite_element():
+    net = Network(["a"])
+    with pytest.raises(MeasureError, match="no node 'b'"):
+        net.conductance("a", "b", 1.0)
+    with pytest.raises(MeasureError, match="not finite"):
+        net.capacitance("a", None, float("nan"))
+
+
+def split_length_parameters(ratio_a):
+    """A split pair whose split nodes set a, with every other pole far above f_un."""
+    g_split = 5e-3
+    half = amplifier.Half(
+        gm_top=0.3e-3,
+        gmbs_top=0.0,
+        gds_top=g_split * ratio_a - 0.3e-3,
+        gm_bottom=0.3e-3,
+        gmbs_bottom=0.0,
+        gds_bottom=g_split * (1 - ratio_a),
+        c_split=1e-15,
+    )
+    return amplifier.Parameters(
+        half_p=half, half_n=half, g_tail=1e-6, c_tail=1e-15, g_mirror=5e-3, gm_mirror=5e-3, c_out1d=1e-15,
+        g1=1e-6, c1=1e-15, c_inn=1e-15, gm2=5e-3, mirror2_pole_hz=1e10, g2=1e-6, c2=1e-15,
+        gm3p=50e-3, gm3n=50e-3, gn_gain=1.0, gn_pole_hz=1e10, g3=1e-5, c3=1e-15,
+        rc1=1.0, cc1=5e-12, rc2=1.0, cc2=1e-12, rf=20e3, rin=20e3, cload=50e-12,
+    )
+
+
+@pytest.mark.parametrize("ratio_a", [0.5, 0.8])
+def test_unity_gain_frequency_of_a_split_pair(ratio_a):
+    parameters = split_length_parameters(ratio_a)
+    assert parameters.half_n.ratio_a == pytest.approx(ratio_a)
+    frequency = np.logspace(3, 9, 481)
+    ugf = amplifier.predict(parameters, frequency).ugf_hz
+
+    # only the share a of the outer branch current reaches out1
+    expected = parameters.half_n.gm / (2 * math.pi * ratio_a * parameters.cc1)
+    assert ugf == pytest.approx(expected, rel=0.05)
+
+
+def test_settling_of_one_pole_loop():
+    pole_hz = 1e6
+    rational = Rational(-1.0, np.array([-pole_hz + 0j]), np.array([], dtype=complex))
+    expected = math.log(1e3) / (2 * math.pi * pole_hz) * 1e9
+    assert amplifier.settling_ns(rational) == pytest.approx(expected, abs=0.2)
+    slow = Rational(-1.0, np.array([-pole_hz / 10 + 0j]), np.array([], dtype=complex))
+    assert amplifier.settling_ns(slow) is None
+
+
+# offset from the kit's mismatch constants
+
+def test_threshold_constant_and_sigma():
+    text = "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT\n"
+    constant = mismatch.threshold_constant("sky130_fd_pr__nfet_01v8_lvt", text)
+    assert constant == pytest.approx(5.456e-3)
+    assert mismatch.threshold_sigma(constant, 20, 1.2) == pytest.approx(5.456e-3 / math.sqrt(24))
+    with pytest.raises(MeasureError, match="pfet"):
+        mismatch.threshold_constant("sky130_fd_pr__pfet_01v8_lvt", text)
+    with pytest.raises(MeasureError, match="no area"):
+        mismatch.threshold_sigma(constant, 0, 1)
+
+
+def test_offset_weights_top_and_bottom_devices():
+    parameters = split_length_parameters(0.5)
+    sigma = mismatch.offset_sigma(parameters, CASES / "model_stage1.spice")
+
+    # top 20 x 0.15 and bottom 20 x 1.2 weigh half each at a = 0.5, the mirror 60 x 1 weighs 5 mS / 0.3 mS
+    nfet = mismatch.threshold_constant("sky130_fd_pr__nfet_01v8_lvt")
+    pfet = mismatch.threshold_constant("sky130_fd_pr__pfet_01v8_lvt")
+    terms = [(0.5 * nfet / math.sqrt(3)) ** 2, (0.5 * nfet / math.sqrt(24)) ** 2, (5e-3 / 0.3e-3 * pfet / math.sqrt(60)) ** 2]
+    assert sigma == pytest.approx(math.sqrt(2 * sum(terms)), rel=1e-9)
+
+
+# block runs and their output
+
+def test_missing_printed_value_fails():
+    log = "top_p_gm = 4.5e-04\nbottom_p_gm = 1.8e-04\n"
+    assert blocks.printed(log, ["top_p_gm"], "stage1")["top_p_gm"] == pytest.approx(4.5e-4)
+    with pytest.raises(blocks.BlockError, match="no value printed for bottom_n_gm"):
+        blocks.printed(log, ["top_p_gm", "bottom_n_gm"], "stage1")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    (tmp_path / "stage1_out1.txt").write_text("frequency v(out1) v(out1)\n1e3 abc 0\n")
+    with pytest.raises(blocks.BlockError, match="stage1_out1.txt"):
+        blocks.read_vectors(tmp_path, "stage1_out1.txt", ["v(out1)"])
+    with pytest.raises(blocks.BlockError, match="missing.txt"):
+        blocks.read_vectors(tmp_path, "missing.txt", ["v(out1)"])
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "broken deck\nr1 a 0 1k\nq1 a b c nomodel\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(blocks.BlockError, match="broken"):
+        blocks.run(tmp_path, "broken", deck)
+
+
+def test_extracted_wiring_by_net_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt railamp vdd vss inp inn out ibias\n"
+        "Cw0 fb_n fb_p 5e-15\nCw1 out1 vss 2e-15\nCw2 gp xs3_vpcas 1e-15\nCw3 vdd vss 1e-12\n"
+        "Cw4 out vss 3e-15\nX0 out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5\n.ends\n"
+    )
+    assert blocks.wiring(netlist) == [("fb_n", "fb_p", 5e-15), ("out1", None, 2e-15), ("gp", None, 1e-15), ("out", None, 3e-15)]
+    netlist.write_text(netlist.read_text().replace("Cw4 out vss 3e-15", "Cw4 out vss 3pF?"))
+    with pytest.raises(blocks.BlockError, match="not understood"):
+        blocks.wiring(netlist)
+
+
+def test_project_deck_needs_both_includes(tmp_path):
+    deck = tmp_path / "ac.sp"
+    deck.write_text("title\n.include ../spice/railamp.spice\n.include fixture.spice\n.end\n")
+    text = bench.project_deck(deck, "/h.spice", "/x/cells.spice", "/b/fixture.spice")
+    assert text.splitlines()[:4] == ["title", ".include /h.spice", ".include /x/cells.spice", ".include /b/fixture.spice"]
+    deck.write_text("title\n.include ../spice/railamp.spice\n.end\n")
+    with pytest.raises(bench.UsageError, match="expected the includes"):
+        bench.project_deck(deck, "/h.spice", "/x/cells.spice", "/b/fixture.spice")
