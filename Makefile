@@ -113,6 +113,8 @@ LARGE_STEP_SIM := signoff sim sim/large_step.toml large_step -j 2 --at vstep=0.1
 LOAD_ENDS_SIM := signoff sim sim/load_ends.toml large_step -j 2 --at vstep=0.4 --at cload=20p,200p --out $(RECORDS)/load_ends
 LOAD_SWEEP_SIM := signoff sim sim/sweeps.toml load_sweep -j 2 --out $(RECORDS)/load_sweep
 SUPPLY_SWEEP_SIM := signoff sim sim/sweeps.toml supply_sweep -j 2 --at vdd=1.62,1.71,1.8,1.89,1.98 --out $(RECORDS)/supply_sweep
+MODEL_CHECKS_LOOP := signoff sim sim/model_checks.toml loop_load --corner ss_cold,ff_hot --at cload=20p,200p -j 2 --out $(RECORDS)/model_checks
+MODEL_CHECKS_AC := signoff sim sim/model_checks.toml ac --corner ff_hot --at vdd=1.62 --out $(RECORDS)/model_checks_ac
 CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step quiescent headroom -j 2 --out $(RECORDS)/crossings
 
 # a record with failed runs is still written, and the target then fails
@@ -162,6 +164,23 @@ supply-sweep: venv netlists layout
 	  --command '$(SUPPLY_SWEEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/supply_sweep.txt || status=1; \
 	if [ -s $(RECORDS)/supply_sweep.txt ]; then cp $(RECORDS)/supply_sweep.txt runs/supply_sweep.txt; fi; \
 	$(PYTHON) doc/plots.py supply $(RECORDS)/supply_sweep -o doc/supply_sweep.png || status=1; \
+	exit $$status
+
+# the points where the sweeps of the model predict a row failing, once on
+# the extracted core: the loop at 20 pF and 200 pF, and the DC gain at
+# ff_hot with 1.62 V
+.PHONY: model-checks
+model-checks: venv netlists layout
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(MODEL_CHECKS_LOOP) > $(RECORDS)/model_checks.log || status=1; \
+	$(MODEL_CHECKS_AC) >> $(RECORDS)/model_checks.log || status=1; \
+	cp -r $(RECORDS)/model_checks_ac/spec/ac $(RECORDS)/model_checks/spec/ || status=1; \
+	$(PYTHON) -m railamp.records points --config sim/model_checks.toml --runs $(RECORDS)/model_checks \
+	  --log $(RECORDS)/model_checks.log --seconds $$(( $$(date +%s) - start )) \
+	  --command '$(MODEL_CHECKS_LOOP); $(MODEL_CHECKS_AC)' \
+	  --commit '$(COMMIT)' > $(RECORDS)/model_checks.txt || status=1; \
+	if [ -s $(RECORDS)/model_checks.txt ]; then cp $(RECORDS)/model_checks.txt runs/model_checks.txt; fi; \
 	exit $$status
 
 .PHONY: crossings

@@ -471,9 +471,27 @@ def sweep_record(options):
     return lines, bool(failed)
 
 
+# single points, each run once
+
+def points_record(options):
+    runs = read_runs(options.log, options.runs)
+    lines = heading(options, runs)
+    lines += [f"The amplifier is simulated as {netlist_source(read_toml(options.config), options.command)}.", ""]
+    rows = []
+    for run in runs:
+        point = " ".join([run.corner, *(f"{name}={value}" for name, value in sorted(run.changes.items()))])
+        if run.fault:
+            rows.append([run.bench, point, "run failed: " + run.fault])
+            continue
+        figures = ", ".join(f"{name} = {value:.4g}" for name, value in sorted(run.values.items()))
+        rows.append([run.bench, point, figures])
+    lines += table(["bench", "point", "figures"], rows)
+    return lines, any(run.fault for run in runs)
+
+
 def parser():
     result = argparse.ArgumentParser(prog="python3 -m railamp.records", description="Write a record of signoff sim runs.")
-    result.add_argument("record", choices=["large-step", "crossings", "load-sweep", "supply-sweep"])
+    result.add_argument("record", choices=["large-step", "crossings", "load-sweep", "supply-sweep", "points"])
     result.add_argument("--config", required=True, help="the configuration that signoff sim ran")
     result.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     result.add_argument("--log", required=True, help="what signoff sim printed")
@@ -494,6 +512,8 @@ def main(argv=None):
             lines, failed = crossings_record(options)
         elif options.record in ("load-sweep", "supply-sweep"):
             lines, failed = sweep_record(options)
+        elif options.record == "points":
+            lines, failed = points_record(options)
         else:
             lines, failed = large_step_record(options)
     except (ValueError, OSError) as error:
