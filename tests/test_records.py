@@ -336,3 +336,69 @@ def test_figure_without_a_number_is_missing(tmp_path):
     result = record("large-step", tmp_path / "cases")
     assert result.returncode != 0
     assert "run failed: no figure tail_pp_mv" in result.stdout
+
+
+# model sweeps and single points
+
+SWEEP_NAMES = ("dc_gain_db", "ugf_mhz", "pm_deg", "crossover_mhz", "settled", "hf_peak_db", "settle_ns",
+               "doublet1_split", "doublet1_over_ugf", "doublet2_split", "doublet2_over_ugf")
+
+
+def sweep_case(tmp_path, bench, points):
+    """A signoff sim log and run folders, points holding (folder name, log point, figures)."""
+    lines = []
+    for folder, point, figures in points:
+        run = tmp_path / "runs" / "spec" / bench / folder
+        run.mkdir(parents=True)
+        run.joinpath("command.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+        lines.append(f"{bench} {point}: " + ", ".join(f"{name}={value:.5g}" for name, value in figures.items()))
+    tmp_path.joinpath("sweep.log").write_text("\n".join(lines) + "\n")
+    config = tmp_path / "sweeps.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_cold"\n')
+    return ["--config", str(config), "--runs", str(tmp_path / "runs"), "--log", str(tmp_path / "sweep.log"),
+            "--seconds", "65", "--command", "signoff sim sim/sweeps.toml -j 2"]
+
+
+def point_figures(number, **changes):
+    figures = {name: number + index for index, name in enumerate(SWEEP_NAMES)}
+    figures["settled"] = 1
+    return figures | changes
+
+
+def test_load_sweep_record_orders_corners_and_loads(tmp_path, capsys):
+    tt = {f"{name}_{tag}": value for tag, number in (("200p", 20.0), ("20p", 10.0))
+          for name, value in point_figures(number).items()}
+    cold = {f"{name}_{tag}": value for tag, number in (("50p", 30.0),) for name, value in point_figures(number).items()}
+    arguments = sweep_case(tmp_path, "load_sweep", [("ss_cold", "ss_cold", cold), ("tt", "tt", tt)])
+    assert records.main(["load-sweep", *arguments]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith(("tt ", "ss_cold "))]
+    assert [row[:3] for row in rows] == [["tt", "20", "pF"], ["tt", "200", "pF"], ["ss_cold", "50", "pF"]]
+    assert rows[0][3] == "10.0" and rows[1][4] == "21.0" and rows[2][3] == "30.0"
+
+
+def test_sweep_record_marks_unsettled_step_and_fails_on_missing_figure(tmp_path, capsys):
+    unsettled = point_figures(10.0, settled=0)
+    del unsettled["settle_ns"]
+    points = [("tt_vdd_1.98", "tt vdd=1.98", point_figures(20.0)), ("tt_vdd_1.62", "tt vdd=1.62", unsettled),
+              ("ss_cold_vdd_1.62", "ss_cold vdd=1.62", point_figures(30.0))]
+    arguments = sweep_case(tmp_path, "supply_sweep", points)
+    assert records.main(["supply-sweep", *arguments]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith(("tt ", "ss_cold "))]
+    assert [row[:2] for row in rows] == [["tt", "1.62"], ["tt", "1.98"], ["ss_cold", "1.62"]]
+    assert rows[0][7] == "no" and rows[1][7] == "26"
+
+    broken = tmp_path / "runs" / "spec" / "supply_sweep" / "tt_vdd_1.98" / "command.log"
+    broken.write_text(broken.read_text().replace("pm_deg", "pm_degrees"))
+    assert records.main(["supply-sweep", *arguments]) == 1
+    assert "pm_deg" in capsys.readouterr().err
+
+
+def test_points_record_lists_each_run(tmp_path, capsys):
+    points = [("ss_cold_cload_200p", "ss_cold cload=200p", {"pm_deg": 48.99, "crossover_mhz": 5.423})]
+    arguments = sweep_case(tmp_path, "loop_load", points)
+    assert records.main(["points", *arguments]) == 0
+    out = capsys.readouterr().out
+    assert "loop_load  ss_cold cload=200p  crossover_mhz = 5.423, pm_deg = 48.99" in out
+    tmp_path.joinpath("sweep.log").write_text("loop_load ss_cold cload=200p: pm_deg=49.5, crossover_mhz=5.423\n")
+    assert records.main(["points", *arguments]) == 1
+    assert "does not agree" in capsys.readouterr().err
