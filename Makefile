@@ -92,8 +92,8 @@ doc/railamp_core.png: $(LAYOUT_GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) $@
 
 # datasheet plots on the extracted core. signoff sim exits non-zero here,
-# because the ac and step runs carry pending rows, so its status is not used
-# and doc/plots.py fails on a missing, short or garbled run instead
+# because the step runs carry a pending row, so its status is not used and
+# doc/plots.py fails on a missing, short or garbled run instead
 PLOT_RUNS := build/datasheet
 PLOT_SIM := signoff sim signoff/railamp.toml --samples 0 -j 2
 

@@ -124,14 +124,25 @@ and ``inp`` is held at 0.9 V through 1 kOhm.
 
 The load range for large steps is 50 pF to 200 pF. Every step of 100 mV to
 800 mV settles at the five corners and at the four crossings with 50 pF and
-with 200 pF (``runs/large_step.txt``, schematic). At 20 pF the 800 mV step
-leaves a sustained oscillation at tt, ss_cold, ss_hot and ff_cold and at two
-crossings, and the 400 mV step does the same at ff_cold. The compensation
-zeros are set by Rc1, Rc2, Cc1, Cc2 and the split nodes and do not follow
-the poles p2 and p3, which move with the load. A light load therefore leaves
-loop gain above 1 at high frequency while the output stage carries a large
-current. With one output device at 1.2 mA and 20 pF the loop gain peak
-reaches +3.5 dB at ss_cold (``runs/loop_corners.txt``, extracted).
+with 200 pF (``runs/large_step.txt``, schematic), and the 400 mV step settles
+at the five corners with 200 pF on the extracted core (``runs/load_ends.txt``).
+At 20 pF the 400 mV step leaves a sustained oscillation near 35 MHz on the
+extracted core at tt, ff_cold and ff_hot (``runs/load_ends.txt``), and on the
+schematic the 800 mV step does so at tt, ss_cold, ss_hot and ff_cold and at
+two crossings. The compensation zeros are set by Rc1, Rc2, Cc1, Cc2 and the
+split nodes and do not follow the poles p2 and p3, which move with the load. A
+light load therefore leaves loop gain near 1 at high frequency while the
+output stage carries a large current. With one output device at 1.2 mA and
+20 pF the loop gain peak reaches +3.5 dB at ss_cold (``runs/loop_corners.txt``,
+extracted), and at ff_hot the quiescent loop gain itself crosses 1 a second
+time near 57 MHz with 20 pF (``runs/model_checks.txt``, extracted).
+
+The specification's rows hold at 50 pF. Over the load range the model and the
+extracted core show two limits (section Load and supply). The phase margin of
+the gain of -1 loop falls below 55 deg at ss_cold above about 130 pF, to
+49.0 deg at 200 pF on the extracted core, although the 400 mV step still
+settles there in 328 ns. In the model the open-loop unity-gain frequency
+falls below 8 MHz at ss_hot above about 155 pF.
 
 Characteristics
 ---------------
@@ -216,6 +227,21 @@ it.
    * - zero-ratio record
      - ``runs/zero_ratio_attempts.txt``, sizings up to commit 241f85f
      - schematic
+   * - model run
+     - ``signoff sim signoff/railamp.toml model -j 2``, commit 22c0748
+     - model, with the extracted core beside it
+   * - load-ends record
+     - ``runs/load_ends.txt`` (``make load-ends``), 400 mV step at 20 pF and
+       200 pF
+     - extracted
+   * - sweep records
+     - ``runs/load_sweep.txt`` (``make load-sweep``) and
+       ``runs/supply_sweep.txt`` (``make supply-sweep``)
+     - model
+   * - model-check record
+     - ``runs/model_checks.txt`` (``make model-checks``), the points where the
+       sweeps predict a row failing
+     - extracted
    * - plots
      - ``make plots`` on commit 58947ce
      - extracted
@@ -223,7 +249,9 @@ it.
 The table holds every row of the specification, its stretch rows, the rows
 of the drawn core and the project's own rows, in that order. The limits of
 the specification's rows are the specification's. The project's own rows are
-marked, and their limits are the project's.
+marked, and their limits are the project's. A row marked out of reach is
+unmet after analysis and at least three recorded attempts, and it stays
+printed as unmet with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -311,12 +339,12 @@ marked, and their limits are the project's.
      - met
    * - Model unity-gain frequency against the transistors
      - within 15 %
-     -
-     -
-     -
-     - model
-     - none
-     - pending, no model yet
+     - +6.5 %
+     - +9.6 %
+     - ss_cold
+     - model and extracted
+     - model run
+     - met
    * - PSRR at 1 MHz (stretch)
      - >= 30 dB
      - 23.9 dB
@@ -388,7 +416,7 @@ marked, and their limits are the project's.
      - ss_cold
      - extracted
      - sign-off
-     - missed, pending
+     - missed, out of reach
    * - Supply current spread (sigma/mean), 30 samples (own row)
      - <= 0.10
      - 0.031
@@ -429,14 +457,46 @@ marked, and their limits are the project's.
      - extracted
      - sign-off
      - met
-   * - Outer compensation zero above the unity-gain frequency (own row)
+   * - Lower zero within 1.5 times its pole, fitted at 50 pF (own row)
+     - <= 1.5
+     - 2.24
+     - 2.46
+     - ss_hot
+     - fit to extracted
+     - model run
+     - missed, out of reach
+   * - Both doublets above the unity-gain frequency, fitted (own row)
      - >= 1
-     -
-     -
-     -
-     - schematic
-     - zero-ratio record
-     - missed, pending
+     - 0.55
+     - 0.39
+     - ff_hot
+     - fit to extracted
+     - model run
+     - missed, out of reach
+   * - ``gn`` pole over the loop crossover (own row)
+     - >= 5
+     - 9.98
+     - 5.33
+     - ss_cold
+     - model
+     - model run
+     - met
+   * - Input pole at ``inn`` over the loop crossover (own row)
+     - >= 5
+     - 17.1
+     - 8.65
+     - ss_cold
+     - model
+     - model run
+     - met
+   * - Stage-1 mirror pole over the loop crossover (own row)
+     - >= 5
+     - 16.0
+     - 12.5
+     - ss_cold
+     - model
+     - model run
+     - met
 
 The specification asks for quiescent power and offset on the schematic and for
 noise from ``.noise`` on the schematic. All three are judged here on the
@@ -484,6 +544,257 @@ tolerance of 1e-5. The rising output settles last, in 272 ns at tt and
 337 ns at ff_hot, as in the sign-off. The falling output undershoots by
 16.2 % of the step at tt and by 20.6 % at ff_hot, which misses the project's
 row of 10 %.
+
+Model
+-----
+
+The Python package ``railamp.model`` is a small-signal model of the whole
+amplifier in its gain of -1 testbench. It is written as the nodal equations
+of the circuit, one group of elements a block, and it takes every parameter
+from simulations of the blocks at the corner where it is used.
+
+Stage 1 keeps both halves of the split-length pair. The top device (L
+0.15 um) has a transconductance gm_t and a conductance g_top = gm_t + gmbs_t +
+gds_t seen from the split node, and the triode bottom device (L 1.2 um) has
+gm_b and the conductance g_bottom = gds_b. A current injected at the split node
+reaches the stage output only in the share a = g_top / (g_top + g_bottom),
+and the node's impedance is R_A = 1 / (g_top + g_bottom). The half acts as one
+device of transconductance gm1 = gm_t (1 - a) + gm_b a, so that the
+open-loop unity-gain frequency is near gm1 / (2 pi a Cc1). The ``inp`` half
+drives ``out1`` through the mirror diode ``out1d``, which gives the mirror
+pole. Stage 2 is a transconductance gm2 into ``gp``, half of it through its
+own mirror and its pole. Stage 3 is gm3p from ``gp`` and gm3n from ``gn``,
+and ``gn`` follows ``gp`` through the floating source as k / (1 + s / w_gn),
+which is the ``gn`` pole. The outer branch runs from ``out`` through Rc1 and
+Cc1 to ``fb_p``, and the inner one from ``gp`` through Rc2 and Cc2 to
+``fb_n``, so that the zeros follow from Rc1 + R_A and Rc2 + R_A and both
+capacitors together. Rf, Rin and the gate capacitance at ``inn`` form the
+input pole. The transfer function, its poles and its zeros follow from the
+nodal matrices by a generalised eigenvalue solution.
+
+The parameters come from five ngspice runs at the corner, each on the
+schematic netlists of the leaf cells with its real neighbours as loads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - operating point
+     - the whole schematic amplifier in the testbench
+     - DC levels that bias the other runs
+   * - stage 1
+     - bias, stage 1, stage 2 as the load of ``out1`` and ``out1d``
+     - gm, gmbs and gds of the four pair devices and the mirror, node
+       capacitances from the device terminals, ``out1`` impedance, noise
+   * - stage 2
+     - bias, stage 2 driven at ``out1``, stage 3 and 50 pF as its load
+     - gm2, conductance and capacitance at ``gp``, mirror pole, noise
+   * - stage 3
+     - bias, stage 3 driven at ``gp``, with the load capacitance
+     - gm3p, gm3n, the ``gn`` pole, output conductance and capacitance,
+       Rf at its bias, noise
+   * - compensation
+     - the compensation cell driven across each branch
+     - Rc1, Cc1, Rc2, Cc2
+
+The device parameters are read by probes on the schematic, because the
+extracted netlist has none (design review, case N6). The wiring
+capacitance that only the drawn core has is read from the extracted netlist
+by net name and added to the nodes of the model. The offset sigma comes from
+the kit's threshold mismatch constants and the device areas: in each half
+the top device weighs gm_t (1 - a) / gm1, the bottom device gm_b a / gm1,
+and the mirror gm_mirror / gm1. The noise at 1 MHz comes from the noise
+currents of the three stage runs, carried to the input through the model.
+The settling is that of the linear closed loop, so it leaves out slewing.
+
+The ``model`` bench of ``signoff/railamp.toml`` runs all of this at each
+corner, runs the ac, loop and step testbenches on the extracted core at the
+same corner, and prints both. The locked row holds the model's unity-gain
+frequency within 15 % of the extracted core's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - f_un model
+     - f_un extracted
+     - Error
+     - PM model
+     - PM extracted
+     - Gain model / extracted
+   * - tt
+     - 22.5 MHz
+     - 21.1 MHz
+     - +6.5 %
+     - 101.1 deg
+     - 100.5 deg
+     - 85.2 / 85.3 dB
+   * - ss_cold
+     - 20.6 MHz
+     - 18.8 MHz
+     - +9.6 %
+     - 81.3 deg
+     - 84.1 deg
+     - 83.2 / 82.9 dB
+   * - ss_hot
+     - 18.0 MHz
+     - 16.4 MHz
+     - +9.5 %
+     - 100.8 deg
+     - 99.9 deg
+     - 83.4 / 83.0 dB
+   * - ff_cold
+     - 31.1 MHz
+     - 31.2 MHz
+     - -0.4 %
+     - 102.9 deg
+     - 103.2 deg
+     - 92.0 / 89.4 dB
+   * - ff_hot
+     - 31.1 MHz
+     - 31.1 MHz
+     - 0.0 %
+     - 105.3 deg
+     - 105.8 deg
+     - 84.3 / 81.8 dB
+
+The model's settling of the 400 mV step is 259 ns at tt and 342 ns at ff_hot,
+against 272 ns and 337 ns on the extracted core. Its offset sigma at tt is
+3.10 mV, against 2.97 mV from 30 extracted samples and 3.19 mV from 300
+schematic samples. Its input noise at 1 MHz is 18.3 nV/rtHz at tt and
+24.7 nV/rtHz at ff_hot, against 18.5 nV/rtHz and 24.4 nV/rtHz from ``.noise``
+on the extracted core. The model reads the DC gain 2.6 dB high at ff_cold
+and 2.5 dB high at ff_hot. At tt the split ratio a is 0.70 and R_A is
+1.33 kOhm. a falls to 0.51 at ss_cold and rises to 0.93 at the ff corners,
+where R_A reaches 2.1 kOhm at ff_hot.
+
+Poles and zeros
+~~~~~~~~~~~~~~~
+
+The bench also fits six poles and four zeros to the extracted core's
+open-loop gain from 1 Hz to 300 MHz, with an rms error of at most 0.04 dB and
+0.26 deg. The two lowest zeros are z1 and z2. Each is paired with the nearest
+non-dominant pole, and p2 and p3 come out as a complex pair at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - p2, p3
+     - z1
+     - z2
+     - Split 1
+     - Split 2
+     - Lowest / f_un
+   * - tt
+     - 26.0 MHz
+     - 11.6 MHz
+     - 39.5 MHz
+     - 2.24
+     - 1.52
+     - 0.55
+   * - ss_cold
+     - 18.7 MHz
+     - 10.2 MHz
+     - 40.3 MHz
+     - 1.84
+     - 2.16
+     - 0.54
+   * - ss_hot
+     - 21.6 MHz
+     - 8.8 MHz
+     - 40.4 MHz
+     - 2.46
+     - 1.87
+     - 0.54
+   * - ff_cold
+     - 32.3 MHz
+     - 20.1 MHz
+     - 20.1 MHz
+     - 1.60
+     - 1.60
+     - 0.65
+   * - ff_hot
+     - 27.6 MHz
+     - 12.0 MHz
+     - 23.4 MHz
+     - 2.30
+     - 1.18
+     - 0.39
+
+The lower zero sits below its pole by 1.6 to 2.5 times and below the
+unity-gain frequency at every corner, so both doublet rows are missed. The
+zero z1 is near 1 / (2 pi (Rc1 + R_A) Cc1), and a positive Rc1 can only lower
+it (design review, case N10). The recorded sizings of
+``runs/zero_ratio_attempts.txt`` moved the ratio of the outer zero to the
+unity-gain frequency by at most 1.3 times.
+The poles that must stay above five times the loop crossover do so at every
+corner: the ``gn`` pole by 5.3 times at ss_cold at least, the input pole by
+8.7 times and the mirror pole by 12.5 times.
+
+Load and supply
+---------------
+
+``make load-sweep`` and ``make supply-sweep`` run the model at the five
+corners over the load from 20 pF to 200 pF and over the supply from 1.62 V
+to 1.98 V with 50 pF. Each point takes its own block runs.
+
+.. figure:: load_sweep.png
+   :width: 640px
+   :alt: Model figures over the load at five corners
+
+   Unity-gain frequency, phase margin, settling of the linear 400 mV step and
+   the highest loop gain above four times the crossover, against the load
+   (model, ``runs/load_sweep.txt``). Dashed lines are the specification's
+   limits, which it sets at 50 pF.
+
+.. figure:: supply_sweep.png
+   :width: 640px
+   :alt: Model figures over the supply at five corners
+
+   The same figures against the supply with 50 pF, at the process and
+   temperature of each corner (model, ``runs/supply_sweep.txt``).
+
+The model predicts these rows failing away from the corners' own points,
+and each point was run once on the extracted core
+(``runs/model_checks.txt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 23 23
+
+   * - Point
+     - Row
+     - Model
+     - Extracted
+   * - ss_cold, 200 pF
+     - phase margin >= 55 deg
+     - 45.2 deg
+     - 49.0 deg
+   * - ff_hot, 20 pF
+     - phase margin >= 55 deg
+     - 40.5 deg, loop gain peak +1.1 dB
+     - 52.2 deg, loop gain peak +0.27 dB
+   * - ff_hot process and temperature, 1.62 V
+     - DC gain >= 80 dB
+     - 79.1 dB
+     - 77.6 dB
+
+At 20 pF the loop gain of ff_hot crosses 1 a second time, which agrees with
+the oscillation of the 400 mV step there (``runs/load_ends.txt``). A small
+signal model cannot show that oscillation itself, so the 400 mV step was run
+on the extracted core at both ends of the load range. At 200 pF it settles
+at every corner, in 328 ns at worst (ss_cold), with 3.6 % excursion. The
+phase margin at 200 pF and ss_cold is therefore a small-signal shortfall
+outside the specification's 50 pF. The DC gain at ff_hot process and
+temperature with 1.62 V is the crossing already listed as unmet below. The
+unity-gain frequency in the model falls from 8.4 MHz at 140 pF to 6.9 MHz at
+200 pF at ss_hot, and the specification sets its 8 MHz at 50 pF.
 
 Layout
 ------
@@ -566,8 +877,9 @@ points below.
        quiescent point and loads ``gp`` and ``gn``, which costs DC gain
        (design failures, "Undershoot of the 400 mV step").
    * - Pole-zero placement
-     - Rc1 and Rc2 are short (W 1.41 um, L 1.15 um and L 1.85 um), and the
-       bleed current raises the zeros through the split nodes.
+     - Rc1 and Rc2 are short (W 1.41 um, L 1.15 um and L 1.85 um, 0.54 kOhm
+       and 0.70 kOhm at tt), so that the zeros are set mostly by R_A and the
+       capacitors. The zeros stay below p2 and p3 (section Poles and zeros).
      - A positive series resistor only lowers a zero, so it cannot put the
        zeros on p2 and p3 (design review, case N10).
    * - Drawable passives
@@ -627,26 +939,29 @@ project. The drawn core (``signoff/railamp_core.toml``) ends in
 ``SIGNOFF PASS``. The rows and cases below are unmet or open, and the two
 stretch rows are given with them.
 
-* The model's unity-gain frequency against the transistors has no figure,
-  because the model is not built yet.
 * The excursion of the 400 mV step is 20.6 % at ff_hot on the extracted core,
   against the project's 10 %. The schematic reads 7.3 % at worst
   (``runs/stability_attempts.txt``).
 * The loop gain peak with one output device at 1.2 mA is +0.47 dB at ss_cold on
   the extracted core and +2.8 dB on the schematic, against the project's
-  -6 dB. The recorded attempts are in ``runs/stability_attempts.txt``.
-* The outer compensation zero lies below the unity-gain frequency. In three
-  recorded attempts its ratio to the unity-gain frequency stayed below 0.40
-  at ff_hot against 1, and the sizing adopted at commit 241f85f read 0.740 at
-  tt and 0.390 at ff_hot (zero-ratio record). The present circuit has no
-  recorded figure for this row.
+  -6 dB. It is out of reach after the recorded attempts of
+  ``runs/stability_attempts.txt``.
+* Both doublet rows are out of reach. The lower zero sits 1.6 to 2.5 times
+  below its pole and at 0.39 to 0.65 times the unity-gain frequency (section
+  Poles and zeros).
 * The PSRR at 1 MHz is a stretch row and is missed at every corner, 23.9 dB at
   tt and 21.9 dB at ff_hot. It gates nothing.
 * The input noise at 1 MHz is a stretch row and is met, 24.4 nV/rtHz at
   ff_hot against 30 nV/rtHz.
 * At the crossings the DC gain is 78.8 dB at ff, 105 C and 1.62 V, below the
   specification's 80 dB, and the excursion of the 400 mV step is 10.7 % at
-  ss, -40 C and 1.98 V (crossings record, schematic).
-* Below 50 pF large steps are not supported (Operating conditions).
+  ss, -40 C and 1.98 V (crossings record, schematic). On the extracted core
+  the DC gain at ff, 105 C and 1.62 V is 77.6 dB (model-check record).
+* Below 50 pF large steps are not supported. At 20 pF the 400 mV step
+  oscillates on the extracted core at tt, ff_cold and ff_hot (Operating
+  conditions).
+* Above about 130 pF the phase margin at ss_cold is below 55 deg, 49.0 deg at
+  200 pF on the extracted core, although large steps settle there (section
+  Load and supply).
 * The fully differential variant with common-mode feedback in the output
   stage is not built.

@@ -7,7 +7,8 @@ fault that was shown in the plan, with the change made and the bench or run
 that covers it. Benches are those of ``signoff/railamp.toml``; recorded runs
 are in ``runs/``. A second reading of the plan added case S1, and the review
 of the first circuit added N1 to N14. Benches of ``sim/schematic.toml`` run on
-the schematic only, because they read device parameters.
+the schematic only, because they read device parameters. The rows of the
+model bench are those of ``signoff/railamp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +55,8 @@ the schematic only, because they read device parameters.
        ss_cold (printed by ``headroom``), against a loop crossover of 4.6 MHz
        to 8.6 MHz on the extracted core (``runs/loop_corners.txt``).
      - ``loop`` at every corner, ``runs/loop_corners.txt``; ``headroom``
-       prints ``c_inn_ff``
+       prints ``c_inn_ff``; row ``inn_pole_margin`` of the model bench
+       (8.7 times the crossover at ss_cold at least)
    * - R6
      - A compensation capacitor on the wrong split node turns a local loop
        positive, and 180 + phase of T is then no margin.
@@ -66,20 +68,27 @@ the schematic only, because they read device parameters.
    * - R7
      - The split-node injection ratio was left out of f_un.
      - moderate
-     - f_un = gm1 / (2 pi a Cc1), with a = g_top / (g_top + g_bottom); the
-       ``ac`` bench prints ``split_ratio_a``.
-     - ``ac`` at every corner; the model's agreement row (not built yet)
+     - f_un = gm1 / (2 pi a Cc1), with a = g_top / (g_top + g_bottom). The
+       model builds each half of the split pair from its devices and prints
+       ``split_ratio_a`` and ``r_a_kohm`` at every corner.
+     - ``ac`` at every corner; row ``model_ugf_agreement`` (within +9.6 %);
+       ``tests/test_model.py`` on a known split-length case
    * - R8
      - The ``gn`` node adds a pole inside the doublet band.
      - moderate
      - The floating source carries 60 uA and the output NMOS is 0.5 um long.
-     - ``loop`` at every corner; a ``gn`` probe in the model (not built yet)
+       The model takes the ``gn`` pole from v(gn)/v(gp) of the stage-3 run
+       with its load, plus the extracted wiring on ``gn``.
+     - ``loop`` at every corner; row ``gn_pole_margin`` of the model bench
+       (5.3 times the crossover at ss_cold at least)
    * - R9
      - The zero sits at 1 / (2 pi (Rc + R_A) Cc), not 1 / (2 pi Rc Cc).
      - moderate
-     - R_A is computed in the ``ac`` bench from the operating point and
-       enters ``fz1_mhz``.
-     - ``ac`` at every corner; doublet fit in the model (not built yet)
+     - The model puts R_A in series with each branch through the split
+       node; the zeros are judged on the poles and zeros fitted to the
+       extracted open-loop gain.
+     - rows ``doublet_split`` and ``doublets_beyond_ugf`` of the model bench
+       (missed, out of reach)
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
@@ -116,15 +125,18 @@ the schematic only, because they read device parameters.
      - minor
      - The mirror sits in the outer local loop only, and its load is 1 um
        long to keep the pole high.
-     - ``loop`` at ff_cold
+     - ``loop`` at ff_cold; row ``mirror_pole_margin`` of the model bench
+       (12.5 times the crossover at ss_cold at least)
    * - S1
      - With a = 1/2 the plan's f_un formula divides where it should multiply,
        and the zero can only sit above f_un by a / (gm1 (Rc1 + R_A)).
      - serious
-     - Formula corrected; ``ac`` prints ``zero1_over_ugf``. After three
-       attempts the ratio is 0.39 at ff_hot and 1.07 at ss_cold (see
-       ``doc/failures.rst``), so the row stands pending.
-     - ``ac`` at every corner, row ``zero1_beyond_ugf``
+     - Formula corrected. After three attempts the outer zero stayed below
+       f_un at four corners (``runs/zero_ratio_attempts.txt``, see
+       ``doc/failures.rst``). The fitted doublets now carry the case: the
+       lower zero lies at 0.39 to 0.65 times f_un.
+     - row ``doublets_beyond_ugf`` of the model bench (missed, out of
+       reach); ``split`` of ``sim/schematic.toml``
    * - N1
      - The falling edge of the 400 mV step undershoots by 70 % at ff_cold.
      - serious
@@ -140,7 +152,8 @@ the schematic only, because they read device parameters.
    * - N3
      - Resistors 1 um wide and a 42 um Cc1 cannot be drawn.
      - serious
-     - Every res_high_po is 1.41 um wide, Cc1 is four 21 um units (m = 4).
+     - Every res_high_po is 1.41 um wide, Cc1 is six 21 um units (m = 6) and
+       Cc2 two 30 um units.
      - LVS of ``signoff/railamp_core.toml``
    * - N4
      - The output slews faster than stage 1 can follow.
@@ -161,6 +174,8 @@ the schematic only, because they read device parameters.
      - serious
      - Cc1 is computed from W, L and m (``railamp.measure.mim_capacitance``);
        benches of ``signoff/railamp.toml`` read nets and source currents only.
+       The model reads device parameters from its schematic block runs and
+       takes Cc1 and Cc2 from the impedance of each branch.
      - ``tests/test_measure.py`` (one 42 um square against four 21 um units);
        ``sim/schematic.toml``
    * - N7
@@ -187,15 +202,18 @@ the schematic only, because they read device parameters.
    * - N10
      - A positive series resistor cannot put the zeros on p2 and p3.
      - serious
-     - The bleed current raises g_top over gm1, which raises the zeros through
-       the node.
-     - ``split`` of ``sim/schematic.toml``; the fitted doublets come with the
-       model (pending)
+     - The recorded sizings did not lift the zeros onto p2 and p3. The fit
+       puts p2 and p3 as a complex pair 1.6 to 2.5 times above the lower
+       zero.
+     - rows ``doublet_split`` and ``doublets_beyond_ugf`` (missed, out of
+       reach); ``split`` of ``sim/schematic.toml``
    * - N11
      - Fixed zeros cannot follow p2 and p3 over the load range.
      - serious
-     - The load range over which every step settles is recorded.
-     - ``runs/large_step.txt``
+     - The doublet rows apply at 50 pF. The load range over which every step
+       settles is recorded and stated in the datasheet, 50 pF to 200 pF.
+     - ``runs/large_step.txt``; ``runs/load_ends.txt`` (extracted); the
+       model's splits from 20 pF to 200 pF, ``runs/load_sweep.txt``
    * - N12
      - A 0.7 mA drive clamp still outruns stage 1 at 20 pF.
      - serious

@@ -157,3 +157,38 @@ and widening the stage 1 pair from 16 um to 20 um brought the schematic to
 gate capacitance at ``inn`` rose from 0.14 pF to 0.17 pF at ss_cold
 (``headroom``), which still puts the input pole above ten times the
 crossover.
+
+Oscillation at 20 pF on the extracted core
+------------------------------------------
+
+On the schematic the 400 mV step at 20 pF oscillated only at ff_cold. On the
+extracted core it leaves a sustained oscillation near 35 MHz at tt, ff_cold
+and ff_hot, with the output swinging about 0.5 V (``runs/load_ends.txt``). The
+wiring capacitance lowers p2 and p3 further from the fixed zeros, and at
+ff_hot with 20 pF the quiescent loop gain already crosses 1 a second time near
+57 MHz (+0.27 dB, ``runs/model_checks.txt``). The model shows the same second
+crossing, +1.1 dB at that point (``runs/load_sweep.txt``). No fix was made,
+and the load range for large steps stays 50 pF to 200 pF, where every step
+settles on the extracted core.
+
+Phase margin at 200 pF
+----------------------
+
+The model's load sweep put the phase margin at ss_cold below 55 deg above
+about 130 pF, 45.2 deg at 200 pF, because p2 and p3 fall with the output
+stage's gm over the load while the crossover stays near 6 MHz. The extracted
+core reads 49.0 deg there (``runs/model_checks.txt``), and the 400 mV step
+still settles in 328 ns with 3.6 % excursion (``runs/load_ends.txt``). The
+specification holds the margin at 50 pF, so the shortfall is stated in the
+datasheet and not mended.
+
+Model of the gn pole without the load
+-------------------------------------
+
+The first stage-3 run of the model drove ``gp`` with the output unloaded. The
+output then swung with the full stage gain, and the Miller capacitance of the
+output NMOS lowered the ``gn`` pole to about 40 MHz at ss_hot. The model read
+the unity-gain frequency 10.6 % above the extracted core there. The stage-3
+run now carries the load capacitance, and the model subtracts it from the
+measured output capacitance. The ``gn`` pole then reads 51 MHz and the error
+8.6 %. Adding the stage-2 mirror pole later moved the error to +9.5 %.

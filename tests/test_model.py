@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from railamp.measure import MeasureError
-from railamp.model import amplifier, bench, blocks, mismatch
+from railamp.model import amplifier, bench, blocks, mismatch, sweep
 from railamp.model.network import Network, Rational
 
 CASES = Path(__file__).parent / "cases"
@@ -91,6 +91,15 @@ def test_unity_gain_frequency_of_a_split_pair(ratio_a):
     # only the share a of the outer branch current reaches out1
     expected = parameters.half_n.gm / (2 * math.pi * ratio_a * parameters.cc1)
     assert ugf == pytest.approx(expected, rel=0.05)
+
+
+def test_sweep_point_of_a_split_pair():
+    parameters = split_length_parameters(0.5)
+    figures = sweep.point_figures(parameters)
+    assert figures["ugf_mhz"] == pytest.approx(amplifier.predict(parameters, bench.FREQUENCY_HZ).ugf_hz / 1e6)
+    assert figures["settled"] == 1 and figures["settle_ns"] > 0
+    assert figures["doublet1_split"] >= 1 and figures["doublet2_split"] >= 1
+    assert figures["hf_peak_db"] < 0
 
 
 def test_settling_of_one_pole_loop():

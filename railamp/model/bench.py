@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -194,6 +193,17 @@ def parser():
     return result
 
 
+def print_figures(figures, program):
+    """Print 'name = number' lines, or fail on the first figure that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     options = parser().parse_args(argv)
     try:
@@ -201,12 +211,7 @@ def main(argv=None):
     except (UsageError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "model")
 
 
 if __name__ == "__main__":

@@ -127,6 +127,21 @@ def device(instance, model, quantity):
     return f"@m.{instance}.{model}[{quantity}]"
 
 
+def device_probes(devices, quantities):
+    """Control lines that print each quantity of each device at the operating point, and their names."""
+    lines, names = [], []
+    for name, (instance, model) in devices.items():
+        for quantity in quantities:
+            lines.append(f"let {name}_{quantity} = {device(instance, model, quantity)}\nprint {name}_{quantity}\n")
+            names.append(f"{name}_{quantity}")
+    return "".join(lines), names
+
+
+def noise_run(node, source):
+    """Output noise density at node, at NOISE_HZ, printed as onoise_spectrum[0]."""
+    return f"noise v({node}) {source} dec 1 {NOISE_HZ:g} {10 * NOISE_HZ:g}\nsetplot previous\nprint onoise_spectrum[0]\n"
+
+
 # operating point of the whole schematic amplifier in its testbench
 
 OPERATING_NODES = ("inn", "out1", "out1d", "gp", "out", "fb_p", "fb_n")
@@ -187,14 +202,10 @@ def stage1(directory, header, leaves, op):
         "i_out1 0 out1 dc 0 ac 0\n"
     )
 
-    names = []
-    control = "op\n"
-    for name, (instance, model) in STAGE1_DEVICES.items():
-        for quantity in QUANTITIES:
-            control += f"let {name}_{quantity} = {device(instance, model, quantity)}\nprint {name}_{quantity}\n"
-            names.append(f"{name}_{quantity}")
+    probes, names = device_probes(STAGE1_DEVICES, QUANTITIES)
+    control = "op\n" + probes
     control += injection_runs((("out1", "out1"),), ["v(out1)"], "stage1")
-    control += f"noise v(out1) vinp dec 1 {NOISE_HZ:g} {10 * NOISE_HZ:g}\nsetplot previous\nprint onoise_spectrum[0]\n"
+    control += noise_run("out1", "vinp")
 
     log = run(directory, "stage1", deck("railamp stage 1 loaded by stage 2", header, leaves, body, control))
     values = printed(log, names, "stage1")
@@ -260,15 +271,11 @@ def stage2(directory, header, leaves, op, cload):
         "xs3 vdd 0 gp gn out vbn ibias vbp railamp_stage3\n"
         f"cload out 0 {cload!r}\n"
     ) + injections((("gp", "gp"),))
-    names = []
-    control = "op\n"
-    for name, (instance, model) in STAGE2_DEVICES.items():
-        for quantity in QUANTITIES:
-            control += f"let {name}_{quantity} = {device(instance, model, quantity)}\nprint {name}_{quantity}\n"
-            names.append(f"{name}_{quantity}")
+    probes, names = device_probes(STAGE2_DEVICES, QUANTITIES)
+    control = "op\n" + probes
     control += injection_runs((("gp", "gp"),), ["v(gp)"], "stage2")
     control += f"alter vo1 ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata stage2_drive.txt v(gp)\nalter vo1 ac = 0\n"
-    control += f"noise v(gp) vo1 dec 1 {NOISE_HZ:g} {10 * NOISE_HZ:g}\nsetplot previous\nprint onoise_spectrum[0]\n"
+    control += noise_run("gp", "vo1")
 
     log = run(directory, "stage2", deck("railamp stage 2 loaded by stage 3", header, leaves, body, control))
     values = printed(log, names, "stage2")
@@ -302,21 +309,17 @@ def stage3(directory, header, leaves, op, rf_length, cload):
         f"vrt_a rt_a 0 dc {op['out']!r} ac 0\n"
         f"vrt_b rt_b 0 dc {op['inn']!r}\n"
     ) + injections((("out", "out"), ("gn", "gn")))
-    quantities = []
-    control = "op\n"
-    for name, (instance, model) in {"mop": ("xs3.xmop", PFET), "mon": ("xs3.xmon", NFET)}.items():
-        control += f"let {name}_gm = {device(instance, model, 'gm')}\nprint {name}_gm\n"
-        quantities.append(f"{name}_gm")
+    probes, names = device_probes({"mop": ("xs3.xmop", PFET), "mon": ("xs3.xmon", NFET)}, ("gm",))
+    control = "op\n" + probes
     control += injection_runs((("out", "out"), ("gn", "gn")), ["v(out)", "v(gn)"], "stage3")
     control += (
         f"alter vgp ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata stage3_drive.txt v(out) v(gn)\n"
         "alter vgp ac = 0\n"
         f"alter vrt_a ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata stage3_rf.txt i(vrt_a)\n"
         "alter vrt_a ac = 0\n"
-        f"noise v(out) vgp dec 1 {NOISE_HZ:g} {10 * NOISE_HZ:g}\nsetplot previous\nprint onoise_spectrum[0]\n"
-    )
+    ) + noise_run("out", "vgp")
     log = run(directory, "stage3", deck("railamp stage 3", header, leaves, body, control))
-    values = printed(log, quantities, "stage3")
+    values = printed(log, names, "stage3")
     noise = printed_noise(log, "stage3")
 
     frequency, injected = read_vectors(directory, "stage3_out.txt", ["v(out)"])

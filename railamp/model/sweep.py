@@ -1,30 +1,13 @@
 import argparse
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from railamp import measure, records
 from railamp.measure import MeasureError
 from railamp.model import amplifier, blocks, fit
-from railamp.model.bench import FREQUENCY_HZ, UsageError, environment
+from railamp.model.bench import FREQUENCY_HZ, UsageError, environment, print_figures
 
 LOADS = "20p,30p,40p,50p,70p,100p,140p,200p"
-
-# figures of every point, with the label and unit of the record's columns
-COLUMNS = (
-    ("dc_gain_db", "gain dB"),
-    ("ugf_mhz", "f_un MHz"),
-    ("pm_deg", "PM deg"),
-    ("crossover_mhz", "f_c MHz"),
-    ("settle_ns", "settle ns"),
-    ("hf_peak_db", "hf peak dB"),
-    ("doublet1_split", "split 1"),
-    ("doublet1_over_ugf", "at f_un 1"),
-    ("doublet2_split", "split 2"),
-    ("doublet2_over_ugf", "at f_un 2"),
-)
 
 
 def point_figures(parameters):
@@ -97,12 +80,7 @@ def main(argv=None):
     except (UsageError, MeasureError, records.RecordError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"sweep: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "sweep")
 
 
 if __name__ == "__main__":

@@ -37,7 +37,8 @@ replica of the output NMOS, a sense device against a 1 uA sink and a pull-down)
 starts to act at 2.4 mA to 3.4 mA of output current and bounds the undershoot
 of large falling steps. Cc1 (5.4 pF, six 21 um units) runs from `out` to
 `fb_p`, Cc2 (3.6 pF, two 30 um units) from `gp` to `fb_n`. The design notes are
-in `doc/design_review.rst` and `doc/failures.rst`.
+in `doc/design_review.rst` and `doc/failures.rst`, and the datasheet, with
+the model and the load and supply sweeps, is `doc/datasheet.rst`.
 
 ## Ports
 
@@ -69,7 +70,7 @@ took 4 min on 8 cores.
 | Incremental gain error, 0.2 V to vdd - 0.2 V | <= 0.5 % | 0.034 % | 0.096 %, ff_hot | extracted | met |
 | Quiescent power (tt only) | <= 1.1 mW | 0.845 mW | | extracted | met |
 | Offset sigma, 30 mismatch samples (tt only) | <= 4 mV | 2.97 mV | | extracted | met |
-| Model unity-gain frequency against transistors | within 15 % | | | | pending, no model yet |
+| Model unity-gain frequency against transistors | within 15 % | +6.5 % | +9.6 %, ss_cold | model and extracted | met |
 | PSRR at 1 MHz (stretch) | >= 30 dB | 23.9 dB | 21.9 dB, ff_hot | extracted | missed |
 | Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 18.5 nV/rtHz | 24.4 nV/rtHz, ff_hot | extracted | met |
 | Settling of the drawn core (`railamp_core`) | <= 500 ns | 272 ns | 337 ns, ff_hot | extracted | met |
@@ -83,7 +84,11 @@ took 4 min on 8 cores.
 | Settling, every sample (own row) | <= 500 ns | 284 ns worst | | extracted | met |
 | Output after power-up (own row) | within 5 mV | 2.4 mV | 3.3 mV, ss_cold | extracted | met |
 | Supply current after power-up (own row) | within 2 % | | 0.0001 %, ss_cold | extracted | met |
-| Outer zero above the unity-gain frequency (own row) | >= 1 | | | schematic | missed, pending |
+| Lower zero within 1.5 times its pole (own row) | <= 1.5 | 2.24 | 2.46, ss_hot | fit to extracted | missed, out of reach |
+| Both doublets above the unity-gain frequency (own row) | >= 1 | 0.55 | 0.39, ff_hot | fit to extracted | missed, out of reach |
+| `gn` pole over the loop crossover (own row) | >= 5 | 9.98 | 5.33, ss_cold | model | met |
+| Input pole at `inn` over the loop crossover (own row) | >= 5 | 17.1 | 8.65, ss_cold | model | met |
+| Stage-1 mirror pole over the loop crossover (own row) | >= 5 | 16.0 | 12.5, ss_cold | model | met |
 
 The drawn core measures 114.4 um by 222.7 um (0.0255 mm2, `signoff run
 signoff/railamp_core.toml`: `railamp.area_um2=25537`) and passes DRC and LVS.
@@ -96,10 +101,22 @@ pull-down carries under 0.5 nA with the output at 0.2 V, 0.9 V and vdd - 0.2 V
 step is 7.3 % at worst (`runs/stability_attempts.txt`). Every step of 100 mV
 to 800 mV settles at the five corners and the four crossings from 50 pF to
 200 pF. At 20 pF the 800 mV step leaves a sustained oscillation
-(`runs/large_step.txt`, schematic), so the load range of the IP is 50 pF to
-200 pF. At the crossings the DC gain falls to 78.8 dB at ff, 105 C, 1.62 V
-(`runs/crossings.txt`). The open items and their reasons are in
-`signoff/pending`.
+(`runs/large_step.txt`, schematic), and on the extracted core the 400 mV step
+does so at tt, ff_cold and ff_hot (`runs/load_ends.txt`), so the load range
+of the IP is 50 pF to 200 pF. At the crossings the DC gain falls to 78.8 dB at
+ff, 105 C, 1.62 V (`runs/crossings.txt`), 77.6 dB on the extracted core
+(`runs/model_checks.txt`).
+
+The model rows come from the `model` bench (`signoff sim signoff/railamp.toml
+model -j 2` on commit 22c0748). The model's unity-gain frequency lies within
+-0.4 % to +9.6 % of the extracted core's at the five corners, and it predicts
+the phase margin within 3 deg, the settling within 31 ns, the offset sigma
+(3.10 mV at tt) and the noise at 1 MHz (18.3 nV/rtHz at tt). Its sweeps over
+the load and the supply (`runs/load_sweep.txt`, `runs/supply_sweep.txt`)
+show the phase margin at ss_cold falling below 55 deg above about 130 pF,
+which the extracted core confirms with 49.0 deg at 200 pF
+(`runs/model_checks.txt`), while the 400 mV step still settles there. The
+open items and their reasons are in `signoff/pending`.
 
 ## Sign-off
 
@@ -114,8 +131,17 @@ is `SIGNOFF OPEN`: everything that fails is on the pending list.
 capacitance extraction and the settling row at five corners, against
 `signoff/railamp_core.limits.toml`, and ends in `SIGNOFF PASS`. The planted
 faults are patches in `tests/faults/`: Cc1 drawn and netlisted as one unit
-instead of six, which the phase margin row must catch, and a via left out at
-the `ibias` end of the bias resistor, which LVS must catch.
+instead of six, which the phase margin row must catch, Rc1 drawn and
+netlisted 11.5 um long instead of 1.15 um, which the model's `gn_pole_margin`
+row must catch, and a via left out at the `ibias` end of the bias resistor,
+which LVS must catch. `signoff run signoff/railamp.toml --release` applies the
+release bars and names what still stands between the IP and a release.
+
+The `model` bench of `signoff/railamp.toml` is a command bench,
+`python3 -m railamp.model.bench`. Its `cell` names `railamp`, the one drawn
+cell, and the bench reads the five stages from their schematic netlists in
+build/netlist/ (named on its command line), the corner from
+`$SIGNOFF_HEADER` and the extracted core from `$SIGNOFF_NETLIST`.
 
 ## Use
 
@@ -126,8 +152,13 @@ make typical      # every bench of signoff/railamp.toml at the typical corner
 make check        # netlists, layout, pytest, both signoff runs and the pending list (the test command)
 make layout       # the drawn core, build/layout/railamp.gds, and its LVS netlist
 make layout-png   # doc/railamp_core.png from the GDS
+make plots        # doc/bode.png and doc/step.png from the extracted core
 make large-step   # steps of 100 mV to 800 mV at 20 pF to 200 pF, runs/large_step.txt
+make load-ends    # the 400 mV step at 20 pF and 200 pF on the extracted core, runs/load_ends.txt
 make crossings    # ac, loop, step, quiescent and headroom at the four crossings, runs/crossings.txt
+make load-sweep   # the model from 20 pF to 200 pF at five corners, runs/load_sweep.txt, doc/load_sweep.png
+make supply-sweep # the model from 1.62 V to 1.98 V at five corners, runs/supply_sweep.txt, doc/supply_sweep.png
+make model-checks # the points where the sweeps predict a failing row, on the extracted core, runs/model_checks.txt
 ```
 
 `signoff sim signoff/railamp.toml BENCH --corner CORNER` runs one bench at one
@@ -141,9 +172,9 @@ on the schematic.
 | spice/ | the hand-written top level `railamp` |
 | layout/ | the Magic Tcl script that draws the core, and the PNG writer |
 | benches/ | ngspice testbenches |
-| railamp/ | the measurements that the benches' post-processing and the records run |
+| railamp/ | the measurements that the benches' post-processing and the records run, and the model (railamp/model/) |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| sim/ | configurations of the project's own: schematic-only benches, crossings, large steps |
+| sim/ | configurations of the project's own: schematic-only benches, crossings, large steps, load ends, model sweeps and checks |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | runs/ | recorded runs outside the sign-off |
-| doc/ | design review, design failures, the drawn core |
+| doc/ | datasheet and its plots (`doc/plots.py`), design review, design failures, the drawn core |
