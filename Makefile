@@ -204,5 +204,17 @@ signoff: venv netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# the release bars on the amplifier's sign-off; the record keeps the whole
+# report, which names what still stands between the IP and a release, and
+# the target fails while anything does
+.PHONY: release-check
+release-check: venv netlists layout
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/railamp.toml --release > $(RECORDS)/release.log 2>&1 || status=1; \
+	{ echo "command: signoff run signoff/railamp.toml --release"; echo "commit: $(COMMIT)"; \
+	  echo "time: $$(( $$(date +%s) - start )) s"; echo; cat $(RECORDS)/release.log; } > runs/release_check.txt; \
+	exit $$status
+
 .PHONY: check
 check: test signoff

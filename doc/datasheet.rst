@@ -187,10 +187,10 @@ these:
      - low
 
 The figures come from the runs listed here. The sign-off figures are those of
-one ``make check`` on a clean clone of commit fb6da43, which the project
-overview also lists under Results. The circuit has not changed since that
-commit. The records are kept in ``runs/``, each with the command that wrote
-it.
+one ``make check`` on a clean clone of commit c2d5c51, which the project
+overview also lists under Results. The circuit has not changed since commit
+fb6da43, and every row that ran there reads the same figures. The records
+are kept in ``runs/``, each with the command that wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ it.
      - Command or record
      - Netlist
    * - sign-off
-     - ``signoff run signoff/railamp.toml`` in ``make check``, commit fb6da43
+     - ``signoff run signoff/railamp.toml`` in ``make check``, commit c2d5c51
      - extracted
    * - core sign-off
      - ``signoff run signoff/railamp_core.toml`` in the same ``make check``
@@ -228,7 +228,7 @@ it.
      - ``runs/zero_ratio_attempts.txt``, sizings up to commit 241f85f
      - schematic
    * - model run
-     - ``signoff sim signoff/railamp.toml model -j 2``, commit 22c0748
+     - the ``model`` bench of the same sign-off run
      - model, with the extracted core beside it
    * - load-ends record
      - ``runs/load_ends.txt`` (``make load-ends``), 400 mV step at 20 pF and
@@ -249,9 +249,9 @@ it.
 The table holds every row of the specification, its stretch rows, the rows
 of the drawn core and the project's own rows, in that order. The limits of
 the specification's rows are the specification's. The project's own rows are
-marked, and their limits are the project's. A row marked out of reach is
-unmet after analysis and at least three recorded attempts, and it stays
-printed as unmet with its best figure.
+marked, and their limits are the project's. A pending row is unmet and
+stands on the project's pending list with its reason, and it still runs and
+prints its figure.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +416,7 @@ printed as unmet with its best figure.
      - ss_cold
      - extracted
      - sign-off
-     - missed, out of reach
+     - missed, pending
    * - Supply current spread (sigma/mean), 30 samples (own row)
      - <= 0.10
      - 0.031
@@ -464,7 +464,7 @@ printed as unmet with its best figure.
      - ss_hot
      - fit to extracted
      - model run
-     - missed, out of reach
+     - missed, pending
    * - Both doublets above the unity-gain frequency, fitted (own row)
      - >= 1
      - 0.55
@@ -472,7 +472,7 @@ printed as unmet with its best figure.
      - ff_hot
      - fit to extracted
      - model run
-     - missed, out of reach
+     - missed, pending
    * - ``gn`` pole over the loop crossover (own row)
      - >= 5
      - 9.98
@@ -944,9 +944,8 @@ stretch rows are given with them.
   (``runs/stability_attempts.txt``).
 * The loop gain peak with one output device at 1.2 mA is +0.47 dB at ss_cold on
   the extracted core and +2.8 dB on the schematic, against the project's
-  -6 dB. It is out of reach after the recorded attempts of
-  ``runs/stability_attempts.txt``.
-* Both doublet rows are out of reach. The lower zero sits 1.6 to 2.5 times
+  -6 dB, after the recorded attempts of ``runs/stability_attempts.txt``.
+* Both doublet rows are missed. The lower zero sits 1.6 to 2.5 times
   below its pole and at 0.39 to 0.65 times the unity-gain frequency (section
   Poles and zeros).
 * The PSRR at 1 MHz is a stretch row and is missed at every corner, 23.9 dB at

@@ -88,7 +88,7 @@ model bench are those of ``signoff/railamp.toml``.
        node; the zeros are judged on the poles and zeros fitted to the
        extracted open-loop gain.
      - rows ``doublet_split`` and ``doublets_beyond_ugf`` of the model bench
-       (missed, out of reach)
+       (missed, pending)
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
@@ -135,8 +135,8 @@ model bench are those of ``signoff/railamp.toml``.
        f_un at four corners (``runs/zero_ratio_attempts.txt``, see
        ``doc/failures.rst``). The fitted doublets now carry the case: the
        lower zero lies at 0.39 to 0.65 times f_un.
-     - row ``doublets_beyond_ugf`` of the model bench (missed, out of
-       reach); ``split`` of ``sim/schematic.toml``
+     - row ``doublets_beyond_ugf`` of the model bench (missed, pending);
+       ``split`` of ``sim/schematic.toml``
    * - N1
      - The falling edge of the 400 mV step undershoots by 70 % at ff_cold.
      - serious
@@ -205,8 +205,8 @@ model bench are those of ``signoff/railamp.toml``.
      - The recorded sizings did not lift the zeros onto p2 and p3. The fit
        puts p2 and p3 as a complex pair 1.6 to 2.5 times above the lower
        zero.
-     - rows ``doublet_split`` and ``doublets_beyond_ugf`` (missed, out of
-       reach); ``split`` of ``sim/schematic.toml``
+     - rows ``doublet_split`` and ``doublets_beyond_ugf`` (missed, pending);
+       ``split`` of ``sim/schematic.toml``
    * - N11
      - Fixed zeros cannot follow p2 and p3 over the load range.
      - serious

@@ -56,10 +56,10 @@ the model and the load and supply sweeps, is `doc/datasheet.rst`.
 Every binding row is judged on the extracted netlist of the drawn core, in the
 gain of -1 with 20 kOhm res_high_po resistors and 50 pF, by one run of `make
 check` (which runs `signoff run signoff/railamp.toml` and `signoff run
-signoff/railamp_core.toml`) on a clean clone of commit fb6da43. The corners
+signoff/railamp_core.toml`) on a clean clone of commit c2d5c51. The corners
 are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C, high R and
 C), ff_cold and ff_hot (1.98 V, -40 C and 105 C, low R and C). The whole check
-took 4 min on 8 cores.
+took 3 min 51 s on 8 cores.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -84,8 +84,8 @@ took 4 min on 8 cores.
 | Settling, every sample (own row) | <= 500 ns | 284 ns worst | | extracted | met |
 | Output after power-up (own row) | within 5 mV | 2.4 mV | 3.3 mV, ss_cold | extracted | met |
 | Supply current after power-up (own row) | within 2 % | | 0.0001 %, ss_cold | extracted | met |
-| Lower zero within 1.5 times its pole (own row) | <= 1.5 | 2.24 | 2.46, ss_hot | fit to extracted | missed, out of reach |
-| Both doublets above the unity-gain frequency (own row) | >= 1 | 0.55 | 0.39, ff_hot | fit to extracted | missed, out of reach |
+| Lower zero within 1.5 times its pole (own row) | <= 1.5 | 2.24 | 2.46, ss_hot | fit to extracted | missed, pending |
+| Both doublets above the unity-gain frequency (own row) | >= 1 | 0.55 | 0.39, ff_hot | fit to extracted | missed, pending |
 | `gn` pole over the loop crossover (own row) | >= 5 | 9.98 | 5.33, ss_cold | model | met |
 | Input pole at `inn` over the loop crossover (own row) | >= 5 | 17.1 | 8.65, ss_cold | model | met |
 | Stage-1 mirror pole over the loop crossover (own row) | >= 5 | 16.0 | 12.5, ss_cold | model | met |
@@ -107,8 +107,7 @@ of the IP is 50 pF to 200 pF. At the crossings the DC gain falls to 78.8 dB at
 ff, 105 C, 1.62 V (`runs/crossings.txt`), 77.6 dB on the extracted core
 (`runs/model_checks.txt`).
 
-The model rows come from the `model` bench (`signoff sim signoff/railamp.toml
-model -j 2` on commit 22c0748). The model's unity-gain frequency lies within
+The model rows come from the `model` bench of the same run. The model's unity-gain frequency lies within
 -0.4 % to +9.6 % of the extracted core's at the five corners, and it predicts
 the phase margin within 3 deg, the settling within 31 ns, the offset sigma
 (3.10 mV at tt) and the noise at 1 MHz (18.3 nV/rtHz at tt). Its sweeps over
@@ -159,6 +158,7 @@ make crossings    # ac, loop, step, quiescent and headroom at the four crossings
 make load-sweep   # the model from 20 pF to 200 pF at five corners, runs/load_sweep.txt, doc/load_sweep.png
 make supply-sweep # the model from 1.62 V to 1.98 V at five corners, runs/supply_sweep.txt, doc/supply_sweep.png
 make model-checks # the points where the sweeps predict a failing row, on the extracted core, runs/model_checks.txt
+make release-check # signoff run signoff/railamp.toml --release, runs/release_check.txt
 ```
 
 `signoff sim signoff/railamp.toml BENCH --corner CORNER` runs one bench at one
