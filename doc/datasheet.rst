@@ -936,7 +936,10 @@ Unmet and stretch rows
 In the sign-off run, ``signoff/railamp.toml`` ends in ``SIGNOFF OPEN``, which
 means that every row that fails there stands on the pending list of the
 project. The drawn core (``signoff/railamp_core.toml``) ends in
-``SIGNOFF PASS``. The rows and cases below are unmet or open, and the two
+``SIGNOFF PASS``. With the release bars (``make release-check``,
+``runs/release_check.txt``) the amplifier's sign-off fails on four rows,
+``hf_peak_boost``, ``step_excursion``, ``doublet_split`` and
+``doublets_beyond_ugf``, so no release can be cut yet. The rows and cases below are unmet or open, and the two
 stretch rows are given with them.
 
 * The excursion of the 400 mV step is 20.6 % at ff_hot on the extracted core,

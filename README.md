@@ -134,7 +134,12 @@ instead of six, which the phase margin row must catch, Rc1 drawn and
 netlisted 11.5 um long instead of 1.15 um, which the model's `gn_pole_margin`
 row must catch, and a via left out at the `ibias` end of the bias resistor,
 which LVS must catch. `signoff run signoff/railamp.toml --release` applies the
-release bars and names what still stands between the IP and a release.
+release bars and names what still stands between the IP and a release. On a
+clean clone of commit 8c0da23 (`make release-check`, `runs/release_check.txt`)
+it ends in `SIGNOFF FAIL` on four rows: `hf_peak_boost`, `step_excursion`,
+`doublet_split` and `doublets_beyond_ugf`. The project's own open items of
+`signoff/pending` (large steps at 20 pF, the crossings, the differential
+variant) stand besides them.
 
 The `model` bench of `signoff/railamp.toml` is a command bench,
 `python3 -m railamp.model.bench`. Its `cell` names `railamp`, the one drawn
