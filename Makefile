@@ -117,54 +117,39 @@ MODEL_CHECKS_LOOP := signoff sim sim/model_checks.toml loop_load --corner ss_col
 MODEL_CHECKS_AC := signoff sim sim/model_checks.toml ac --corner ff_hot --at vdd=1.62 --out $(RECORDS)/model_checks_ac
 CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step quiescent headroom -j 2 --out $(RECORDS)/crossings
 
-# a record with failed runs is still written, and the target then fails
-.PHONY: large-step
-large-step: venv netlists
+# a record with failed runs is still written, and the target then fails;
+# the arguments are the record's stem, the simulation, the record's kind, its
+# configuration, further record options and a step that follows the record
+define record
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); status=0; \
-	$(LARGE_STEP_SIM) > $(RECORDS)/large_step.log || status=1; \
-	$(PYTHON) -m railamp.records large-step --config sim/large_step.toml --runs $(RECORDS)/large_step \
-	  --log $(RECORDS)/large_step.log --seconds $$(( $$(date +%s) - start )) \
-	  --command '$(LARGE_STEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/large_step.txt || status=1; \
-	if [ -s $(RECORDS)/large_step.txt ]; then cp $(RECORDS)/large_step.txt runs/large_step.txt; fi; \
-	exit $$status
+	$(2) > $(RECORDS)/$(1).log || status=1; \
+	$(PYTHON) -m railamp.records $(3) --config $(4) --runs $(RECORDS)/$(1) \
+	  --log $(RECORDS)/$(1).log --seconds $$(( $$(date +%s) - start )) $(5) \
+	  --command '$(2)' --commit '$(COMMIT)' > $(RECORDS)/$(1).txt || status=1; \
+	if [ -s $(RECORDS)/$(1).txt ]; then cp $(RECORDS)/$(1).txt runs/$(1).txt; fi; \
+	$(6) exit $$status
+endef
+
+.PHONY: large-step
+large-step: venv netlists
+	$(call record,large_step,$(LARGE_STEP_SIM),large-step,sim/large_step.toml)
 
 # the 400 mV step at the ends of the load range, on the extracted core
 .PHONY: load-ends
 load-ends: venv netlists layout
-	@mkdir -p $(RECORDS)
-	@start=$$(date +%s); status=0; \
-	$(LOAD_ENDS_SIM) > $(RECORDS)/load_ends.log || status=1; \
-	$(PYTHON) -m railamp.records large-step --config sim/load_ends.toml --runs $(RECORDS)/load_ends \
-	  --log $(RECORDS)/load_ends.log --seconds $$(( $$(date +%s) - start )) \
-	  --command '$(LOAD_ENDS_SIM)' --commit '$(COMMIT)' > $(RECORDS)/load_ends.txt || status=1; \
-	if [ -s $(RECORDS)/load_ends.txt ]; then cp $(RECORDS)/load_ends.txt runs/load_ends.txt; fi; \
-	exit $$status
+	$(call record,load_ends,$(LOAD_ENDS_SIM),large-step,sim/load_ends.toml)
 
 # the model over the load and over the supply at the five corners, each a
 # record in runs/ and a plot in doc/
 .PHONY: load-sweep supply-sweep
 load-sweep: venv netlists layout
-	@mkdir -p $(RECORDS)
-	@start=$$(date +%s); status=0; \
-	$(LOAD_SWEEP_SIM) > $(RECORDS)/load_sweep.log || status=1; \
-	$(PYTHON) -m railamp.records load-sweep --config sim/sweeps.toml --runs $(RECORDS)/load_sweep \
-	  --log $(RECORDS)/load_sweep.log --seconds $$(( $$(date +%s) - start )) \
-	  --command '$(LOAD_SWEEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/load_sweep.txt || status=1; \
-	if [ -s $(RECORDS)/load_sweep.txt ]; then cp $(RECORDS)/load_sweep.txt runs/load_sweep.txt; fi; \
-	$(PYTHON) doc/plots.py load $(RECORDS)/load_sweep -o doc/load_sweep.png || status=1; \
-	exit $$status
+	$(call record,load_sweep,$(LOAD_SWEEP_SIM),load-sweep,sim/sweeps.toml,,\
+	  $(PYTHON) doc/plots.py load $(RECORDS)/load_sweep -o doc/load_sweep.png || status=1;)
 
 supply-sweep: venv netlists layout
-	@mkdir -p $(RECORDS)
-	@start=$$(date +%s); status=0; \
-	$(SUPPLY_SWEEP_SIM) > $(RECORDS)/supply_sweep.log || status=1; \
-	$(PYTHON) -m railamp.records supply-sweep --config sim/sweeps.toml --runs $(RECORDS)/supply_sweep \
-	  --log $(RECORDS)/supply_sweep.log --seconds $$(( $$(date +%s) - start )) \
-	  --command '$(SUPPLY_SWEEP_SIM)' --commit '$(COMMIT)' > $(RECORDS)/supply_sweep.txt || status=1; \
-	if [ -s $(RECORDS)/supply_sweep.txt ]; then cp $(RECORDS)/supply_sweep.txt runs/supply_sweep.txt; fi; \
-	$(PYTHON) doc/plots.py supply $(RECORDS)/supply_sweep -o doc/supply_sweep.png || status=1; \
-	exit $$status
+	$(call record,supply_sweep,$(SUPPLY_SWEEP_SIM),supply-sweep,sim/sweeps.toml,,\
+	  $(PYTHON) doc/plots.py supply $(RECORDS)/supply_sweep -o doc/supply_sweep.png || status=1;)
 
 # the points where the sweeps of the model predict a row failing, once on
 # the extracted core: the loop at 20 pF and 200 pF, and the DC gain at
@@ -185,15 +170,8 @@ model-checks: venv netlists layout
 
 .PHONY: crossings
 crossings: venv netlists
-	@mkdir -p $(RECORDS)
-	@start=$$(date +%s); status=0; \
-	$(CROSSINGS_SIM) > $(RECORDS)/crossings.log || status=1; \
-	$(PYTHON) -m railamp.records crossings --config sim/crossings.toml --runs $(RECORDS)/crossings \
-	  --log $(RECORDS)/crossings.log --seconds $$(( $$(date +%s) - start )) \
-	  --limits signoff/railamp.limits.toml --project signoff/railamp.toml \
-	  --command '$(CROSSINGS_SIM)' --commit '$(COMMIT)' > $(RECORDS)/crossings.txt || status=1; \
-	if [ -s $(RECORDS)/crossings.txt ]; then cp $(RECORDS)/crossings.txt runs/crossings.txt; fi; \
-	exit $$status
+	$(call record,crossings,$(CROSSINGS_SIM),crossings,sim/crossings.toml,\
+	  --limits signoff/railamp.limits.toml --project signoff/railamp.toml)
 
 # sign-off of every configuration, then the open items
 CONFIGS := $(wildcard signoff/*.toml)
