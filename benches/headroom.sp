@@ -31,6 +31,12 @@ let m = abs(@m.xdut.xs1.xm1pt.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x
 echo "margin_pair1_top_v = $&m"
 let m = abs(@m.xdut.xs1.xm1lo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm1lo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_load1_v = $&m"
+let m = abs(@m.xdut.xs1.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xmbp.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_split_sink_v = $&m"
+let m = abs(@m.xdut.xs1.xmsn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xmsn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_split_source_v = $&m"
+let m = abs(@m.xdut.xs1.xmsp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xmsp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_split_source_d_v = $&m"
 let m = abs(@m.xdut.xs2.xm2t0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs2.xm2t0.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_tail2_v = $&m"
 let m = abs(@m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])

@@ -78,3 +78,35 @@ C {lab_pin.sym} 700 -370 0 1 {name=l16 lab=vbp}
 C {lab_pin.sym} 640 -420 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 700 -470 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 780 -420 0 1 {name=l19 lab=vdd}
+N 1000 -310 1000 -290 {lab=vbs}
+N 940 -260 960 -260 {lab=ibias}
+N 1000 -230 1000 -210 {lab=nc2}
+N 1000 -260 1080 -260 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -260 0 0 {name=Mc2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -310 0 1 {name=l20 lab=vbs}
+C {lab_pin.sym} 940 -260 0 0 {name=l21 lab=ibias}
+C {lab_pin.sym} 1000 -210 0 1 {name=l22 lab=nc2}
+C {lab_pin.sym} 1080 -260 0 1 {name=l23 lab=vss}
+N 1000 -150 1000 -130 {lab=nc2}
+N 940 -100 960 -100 {lab=vbn}
+N 1000 -70 1000 -50 {lab=vss}
+N 1000 -100 1080 -100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mb2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -150 0 1 {name=l24 lab=nc2}
+C {lab_pin.sym} 940 -100 0 0 {name=l25 lab=vbn}
+C {lab_pin.sym} 1000 -50 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1080 -100 0 1 {name=l27 lab=vss}
+N 1000 -470 1000 -450 {lab=vdd}
+N 940 -420 960 -420 {lab=vbs}
+N 1000 -390 1000 -370 {lab=vbs}
+N 1000 -420 1080 -420 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=Mp2 W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -470 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 940 -420 0 0 {name=l29 lab=vbs}
+C {lab_pin.sym} 1000 -370 0 1 {name=l30 lab=vbs}
+C {lab_pin.sym} 1080 -420 0 1 {name=l31 lab=vdd}
+T {cascoded copy feeding
+the split-node source diode} 1150 -285 0 0 0.25 0.25 {}
+T {diode of the stage-1 sources,
+same l so they copy 2.5 times} 1150 -445 0 0 0.25 0.25 {}
+C {opin.sym} 1260 -380 0 0 {name=p6 lab=vbs}

@@ -4,36 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {short top half makes the
-split node a low-impedance
-node for the compensation} 250 -445 0 0 0.25 0.25 {}
-T {triode bottom half, total l 1.35
-and wl 22 um2 keep inn near 0.14 pf,
-moderate inversion for the margin} 250 -285 0 0 0.25 0.25 {}
-T {short top half makes the
-split node a low-impedance
-node for the compensation} 850 -445 0 0 0.25 0.25 {}
-T {triode bottom half, total l 1.35
-and wl 22 um2 keep inn near 0.14 pf,
-moderate inversion for the margin} 850 -285 0 0 0.25 0.25 {}
-T {wl 60 um2 against its offset at
-the bleed current, l 1 keeps the
-mirror pole high, weak inversion
-leaves stage 2 its headroom} 850 -605 0 0 0.25 0.25 {}
-T {wl 60 um2 against its offset at
-the bleed current, l 1 keeps the
-mirror pole high, weak inversion
-leaves stage 2 its headroom} 250 -605 0 0 0.25 0.25 {}
+T {w 60 l 0.35 top half stays near
+weak inversion with the standing
+current, so the split node
+stays low impedance} 250 -445 0 0 0.25 0.25 {}
+T {triode bottom half, still in
+triode at ff and 105 c, inn
+near 0.25 pf with the top half} 250 -285 0 0 0.25 0.25 {}
+T {w 60 l 0.35 top half stays near
+weak inversion with the standing
+current, so the split node
+stays low impedance} 850 -445 0 0 0.25 0.25 {}
+T {triode bottom half, still in
+triode at ff and 105 c, inn
+near 0.25 pf with the top half} 850 -285 0 0 0.25 0.25 {}
+T {wl 90 um2 against offset, l 1.5
+for stage-1 gain at hot and low
+supply, weak inversion leaves
+stage 2 its headroom} 850 -605 0 0 0.25 0.25 {}
+T {wl 90 um2 against offset, l 1.5
+for stage-1 gain at hot and low
+supply, weak inversion leaves
+stage 2 its headroom} 250 -605 0 0 0.25 0.25 {}
 T {30 ua tail, unit 1
 of 3 reference copies} 40 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 2
 of 3 reference copies} 340 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 3
 of 3 reference copies} 640 -30 0 0 0.25 0.25 {}
-T {5 ua bleed keeps fb_p
-low impedance when the
-pair is overdriven} 1050 -125 0 0 0.25 0.25 {}
-T {5 ua bleed of fb_n} 1350 -125 0 0 0.25 0.25 {}
+T {25 ua standing current through
+the top half, the compensation
+current of a full-swing step} 1050 -125 0 0 0.25 0.25 {}
+T {25 ua standing current of fb_n} 1350 -125 0 0 0.25 0.25 {}
 N 100 -470 100 -450 {lab=out1d}
 N 40 -420 60 -420 {lab=inp}
 N 100 -390 100 -370 {lab=fb_p}
@@ -93,7 +95,7 @@ C {opin.sym} 1260 -480 0 0 {name=p6 lab=out1d}
 C {iopin.sym} 1260 -360 0 0 {name=p7 lab=fb_p}
 C {iopin.sym} 1260 -320 0 0 {name=p8 lab=fb_n}
 C {ipin.sym} -240 -100 0 0 {name=p9 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1pt W=60 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -420 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 100 -370 0 1 {name=l2 lab=fb_p}
 C {lab_pin.sym} 180 -420 0 1 {name=l3 lab=vss}
@@ -101,7 +103,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1pb W=20 L=1.2 nf=1 mult=1
 C {lab_pin.sym} 40 -260 0 0 {name=l4 lab=inp}
 C {lab_pin.sym} 100 -210 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 180 -260 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1nt W=60 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 -420 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 700 -370 0 1 {name=l8 lab=fb_n}
 C {lab_pin.sym} 780 -420 0 1 {name=l9 lab=vss}
@@ -109,12 +111,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=20 L=1.2 nf=1 mult=
 C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=60 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 640 -580 0 0 {name=l14 lab=out1d}
 C {lab_pin.sym} 700 -630 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 780 -580 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=60 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -530 0 1 {name=l17 lab=out1d}
 C {lab_pin.sym} 40 -580 0 0 {name=l18 lab=out1d}
 C {lab_pin.sym} 100 -630 0 1 {name=l19 lab=vdd}
@@ -132,13 +134,38 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M1t2 W=10 L=1 nf=1 mult=1 ad="
 C {lab_pin.sym} 640 -100 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 700 -50 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 780 -100 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbp W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -150 0 1 {name=l31 lab=fb_p}
 C {lab_pin.sym} 940 -100 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 1000 -50 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1080 -100 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -150 0 1 {name=l35 lab=fb_n}
 C {lab_pin.sym} 1240 -100 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 1300 -50 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1380 -100 0 1 {name=l38 lab=vss}
+N 1620 -630 1620 -610 {lab=vdd}
+N 1560 -580 1580 -580 {lab=vbs}
+N 1620 -550 1620 -530 {lab=out1d}
+N 1620 -580 1700 -580 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -580 0 0 {name=Msp W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -630 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1560 -580 0 0 {name=l40 lab=vbs}
+C {lab_pin.sym} 1620 -530 0 1 {name=l41 lab=out1d}
+C {lab_pin.sym} 1700 -580 0 1 {name=l42 lab=vdd}
+N 1920 -630 1920 -610 {lab=vdd}
+N 1860 -580 1880 -580 {lab=vbs}
+N 1920 -550 1920 -530 {lab=out1}
+N 1920 -580 2000 -580 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -580 0 0 {name=Msn W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 -630 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1860 -580 0 0 {name=l44 lab=vbs}
+C {lab_pin.sym} 1920 -530 0 1 {name=l45 lab=out1}
+C {lab_pin.sym} 2000 -580 0 1 {name=l46 lab=vdd}
+T {returns the 25 ua standing
+current, so the mirror carries
+the pair current alone, vdsat
+near 0.2 v fits the 0.37 v that
+the diode leaves at ff and 105 c} 1650 -445 0 0 0.25 0.25 {}
+T {same for out1} 1950 -445 0 0 0.25 0.25 {}
+C {ipin.sym} -240 -60 0 0 {name=p10 lab=vbs}

@@ -34,9 +34,10 @@ unit 3 of 6} 2250 -285 0 0 0.25 0.25 {}
 T {60 ua out of gn, unit 1 of 6} 1250 -125 0 0 0.25 0.25 {}
 T {60 ua out of gn, unit 2 of 6} 1750 -125 0 0 0.25 0.25 {}
 T {60 ua out of gn, unit 3 of 6} 2250 -125 0 0 0.25 0.25 {}
-T {l 2 keeps the output
-resistance at gp with
-twice the current} 1250 -700 0 0 0.25 0.25 {}
+T {l 4 keeps the output
+resistance at gp where
+ff at 105 c and 1.62 v
+leaves 0.36 v} 1250 -700 0 0 0.25 0.25 {}
 T {60 ua into gn and gp
 slews the output gates
 back after a large step} 3150 -800 0 0 0.25 0.25 {}
@@ -266,17 +267,17 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=Mdn1 W=2.5 L=0.5 nf=1 mult
 C {lab_pin.sym} 540 -100 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 600 -50 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 680 -100 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -690 0 1 {name=l34 lab=gp}
 C {lab_pin.sym} 1040 -740 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 1100 -790 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1180 -740 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -690 0 1 {name=l38 lab=gp}
 C {lab_pin.sym} 1540 -740 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 1600 -790 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1680 -740 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 -690 0 1 {name=l42 lab=gp}
 C {lab_pin.sym} 2040 -740 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 2100 -790 0 1 {name=l44 lab=vdd}
@@ -306,7 +307,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2080 -100 0 0 {name=Min2 W=10 L=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 2040 -100 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 2100 -50 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2180 -100 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -740 0 0 {name=Mip3 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -740 0 0 {name=Mip3 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 -790 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 3040 -740 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 3100 -690 0 1 {name=l67 lab=gp}
@@ -321,7 +322,7 @@ C {lab_pin.sym} 3100 -150 0 1 {name=l73 lab=nin3}
 C {lab_pin.sym} 3040 -100 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 3100 -50 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3180 -100 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -740 0 0 {name=Mip4 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -740 0 0 {name=Mip4 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3600 -790 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 3540 -740 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 3600 -690 0 1 {name=l79 lab=gp}
@@ -336,7 +337,7 @@ C {lab_pin.sym} 3600 -150 0 1 {name=l85 lab=nin4}
 C {lab_pin.sym} 3540 -100 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 3600 -50 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 3680 -100 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 -740 0 0 {name=Mip5 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 -740 0 0 {name=Mip5 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4100 -790 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 4040 -740 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 4100 -690 0 1 {name=l91 lab=gp}
@@ -401,3 +402,22 @@ C {lab_pin.sym} 5100 -150 0 1 {name=l137 lab=gn}
 C {lab_pin.sym} 5040 -100 0 0 {name=l138 lab=gs}
 C {lab_pin.sym} 5100 -50 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 5180 -100 0 1 {name=l140 lab=vss}
+N 6600 -760 6600 -730 {lab=gp}
+N 6600 -670 6600 -640 {lab=nfs}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -700 0 0 {name=Cfs model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 6600 -760 0 1 {name=l141 lab=gp}
+C {lab_pin.sym} 6600 -640 0 1 {name=l142 lab=nfs}
+N 6600 -560 6600 -530 {lab=nfs}
+N 6600 -470 6600 -440 {lab=gn}
+N 6620 -500 6640 -500 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6600 -500 2 0 {name=Rfs W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6600 -560 0 1 {name=l143 lab=nfs}
+C {lab_pin.sym} 6600 -440 0 1 {name=l144 lab=gn}
+C {lab_pin.sym} 6640 -500 0 1 {name=l145 lab=vss}
+T {bypass of the floating source:
+when the output nmos sinks a few
+ma, mfn cuts off and gn turns into
+a high-impedance node, so gn
+follows gp through 3.6 pf} 6700 -725 0 0 0.25 0.25 {}
+T {damps the bypass where the
+output pmos sources} 6700 -525 0 0 0.25 0.25 {}

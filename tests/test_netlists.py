@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = {
-    "railamp_bias": ["vdd", "vss", "ibias", "vbn", "vbp"],
-    "railamp_stage1": ["vdd", "vss", "inp", "inn", "out1", "out1d", "fb_p", "fb_n", "vbn"],
+    "railamp_bias": ["vdd", "vss", "ibias", "vbn", "vbp", "vbs"],
+    "railamp_stage1": ["vdd", "vss", "inp", "inn", "out1", "out1d", "fb_p", "fb_n", "vbn", "vbs"],
     "railamp_stage2": ["vdd", "vss", "out1", "out1d", "gp", "vbn"],
     "railamp_stage3": ["vdd", "vss", "gp", "gn", "out", "vbn", "vbnc", "vbp"],
     "railamp_comp": ["vss", "out", "gp", "fb_p", "fb_n"],
@@ -31,19 +31,24 @@ DEVICES = {
         ("XMc1", "vbp ibias nc1 vss", NFET, 10, 1, 1),
         ("XMb1", "nc1 vbn vss vss", NFET, 10, 1, 1),
         ("XMp1", "vbp vbp vdd vdd", PFET_LVT, 10, 1, 1),
+        ("XMc2", "vbs ibias nc2 vss", NFET, 10, 1, 1),
+        ("XMb2", "nc2 vbn vss vss", NFET, 10, 1, 1),
+        ("XMp2", "vbs vbs vdd vdd", PFET_LVT, 32, 2, 1),
     ],
     "railamp_stage1": [
-        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 20, 0.15, 1),
+        ("XM1pt", "out1d inp fb_p vss", NFET_LVT, 60, 0.35, 1),
         ("XM1pb", "fb_p inp tail vss", NFET_LVT, 20, 1.2, 1),
-        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 20, 0.15, 1),
+        ("XM1nt", "out1 inn fb_n vss", NFET_LVT, 60, 0.35, 1),
         ("XM1nb", "fb_n inn tail vss", NFET_LVT, 20, 1.2, 1),
-        ("XM1ld", "out1d out1d vdd vdd", PFET_LVT, 60, 1, 1),
-        ("XM1lo", "out1 out1d vdd vdd", PFET_LVT, 60, 1, 1),
+        ("XM1ld", "out1d out1d vdd vdd", PFET_LVT, 60, 1.5, 1),
+        ("XM1lo", "out1 out1d vdd vdd", PFET_LVT, 60, 1.5, 1),
         ("XM1t0", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t1", "tail vbn vss vss", NFET, 10, 1, 1),
         ("XM1t2", "tail vbn vss vss", NFET, 10, 1, 1),
-        ("XMbp", "fb_p vbn vss vss", NFET, 5, 1, 1),
-        ("XMbn", "fb_n vbn vss vss", NFET, 5, 1, 1),
+        ("XMbp", "fb_p vbn vss vss", NFET, 25, 1, 1),
+        ("XMbn", "fb_n vbn vss vss", NFET, 25, 1, 1),
+        ("XMsp", "out1d vbs vdd vdd", PFET_LVT, 80, 2, 1),
+        ("XMsn", "out1 vbs vdd vdd", PFET_LVT, 80, 2, 1),
     ],
     "railamp_stage2": [
         ("XM2a", "x2 out1d tail2 vss", NFET_LVT, 20, 0.5, 1),
@@ -66,22 +71,22 @@ DEVICES = {
         ("XMns", "vncas vbp vdd vdd", PFET_LVT, 10, 1, 1),
         ("XMdn2", "vncas vncas na vss", NFET_LVT, 10, 0.5, 2),
         ("XMdn1", "na na vss vss", NFET_LVT, 2.5, 0.5, 1),
-        ("XMip0", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
-        ("XMip1", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
-        ("XMip2", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip0", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
+        ("XMip1", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
+        ("XMip2", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
         ("XMic0", "gn vbnc nin0 vss", NFET, 10, 1, 1),
         ("XMic1", "gn vbnc nin1 vss", NFET, 10, 1, 1),
         ("XMic2", "gn vbnc nin2 vss", NFET, 10, 1, 1),
         ("XMin0", "nin0 vbn vss vss", NFET, 10, 1, 1),
         ("XMin1", "nin1 vbn vss vss", NFET, 10, 1, 1),
         ("XMin2", "nin2 vbn vss vss", NFET, 10, 1, 1),
-        ("XMip3", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip3", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
         ("XMic3", "gn vbnc nin3 vss", NFET, 10, 1, 1),
         ("XMin3", "nin3 vbn vss vss", NFET, 10, 1, 1),
-        ("XMip4", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip4", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
         ("XMic4", "gn vbnc nin4 vss", NFET, 10, 1, 1),
         ("XMin4", "nin4 vbn vss vss", NFET, 10, 1, 1),
-        ("XMip5", "gp vbp vdd vdd", PFET_LVT, 20, 2, 1),
+        ("XMip5", "gp vbp vdd vdd", PFET_LVT, 40, 4, 1),
         ("XMic5", "gn vbnc nin5 vss", NFET, 10, 1, 1),
         ("XMin5", "nin5 vbn vss vss", NFET, 10, 1, 1),
         ("XMgs0", "gx vbp vdd vdd", PFET_LVT, 10, 1, 1),
@@ -94,17 +99,19 @@ DEVICES = {
         ("XMgc", "gs gy gn vdd", PFET_LVT, 4, 0.5, 1),
         ("XMgt", "gs vbn vss vss", NFET, 1, 1, 1),
         ("XMgd", "gn gs vss vss", NFET_LVT, 8, 0.5, 1),
+        ("XCfs", "gp nfs", CAP, 30, 30, None),
+        ("XRfs", "nfs gn vss", RES, 1.41, 0.5, None),
     ],
     "railamp_comp": [
         ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
         ("XCc1", "n1 fb_p", CAP, 21, 21, None),
-        ("XRc2", "gp n2 vss", RES, 1.41, 1.85, None),
+        ("XRc2", "gp n2 vss", RES, 1.41, 1, None),
         ("XCc2", "n2 fb_n", CAP, 30, 30, None),
     ],
 }
 
 # kit devices drawn as arrays of equal units, with m on the device
-ARRAYS = {"XCc1": 6, "XCc2": 2}
+ARRAYS = {"XCc1": 4, "XCc2": 2, "XCfs": 2}
 
 JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps", "nrd", "nrs")
 PARAMETER = re.compile(r"""(\w+)=('[^']*'|"[^"]*"|\S+)""")

@@ -28,7 +28,7 @@ NFET_SVT = "msky130_fd_pr__nfet_01v8"
 COMMON = """\
 vdd vdd 0 {vdd}
 ibias 0 ibias 10u
-xbias vdd 0 ibias vbn vbp railamp_bias
+xbias vdd 0 ibias vbn vbp vbs railamp_bias
 """
 
 CONTROL_HEAD = """\
@@ -196,7 +196,7 @@ def stage1(directory, header, leaves, op):
     body = COMMON + (
         f"vinp inp 0 dc 0.9 ac 0\n"
         f"vinn inn 0 dc {op['inn']!r}\n"
-        "xs1 vdd 0 inp inn out1 out1d fb_p fb_n vbn railamp_stage1\n"
+        "xs1 vdd 0 inp inn out1 out1d fb_p fb_n vbn vbs railamp_stage1\n"
         "xs2 vdd 0 out1 out1d gp vbn railamp_stage2\n"
         f"vgp gp 0 dc {op['gp']!r}\n"
         "i_out1 0 out1 dc 0 ac 0\n"
