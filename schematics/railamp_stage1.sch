@@ -18,14 +18,14 @@ stays low impedance} 850 -445 0 0 0.25 0.25 {}
 T {triode bottom half, still in
 triode at ff and 105 c, inn
 near 0.25 pf with the top half} 850 -285 0 0 0.25 0.25 {}
-T {wl 90 um2 against offset, l 1.5
-for stage-1 gain at hot and low
-supply, weak inversion leaves
-stage 2 its headroom} 850 -605 0 0 0.25 0.25 {}
-T {wl 90 um2 against offset, l 1.5
-for stage-1 gain at hot and low
-supply, weak inversion leaves
-stage 2 its headroom} 250 -605 0 0 0.25 0.25 {}
+T {l 1.5 for stage-1 gain at hot
+and low supply, w 24 keeps the
+out1d pole five times above the
+crossover at ff} 850 -605 0 0 0.25 0.25 {}
+T {l 1.5 for stage-1 gain at hot
+and low supply, w 24 keeps the
+out1d pole five times above the
+crossover at ff} 250 -605 0 0 0.25 0.25 {}
 T {30 ua tail, unit 1
 of 3 reference copies} 40 -30 0 0 0.25 0.25 {}
 T {30 ua tail, unit 2
@@ -111,12 +111,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1nb W=20 L=1.2 nf=1 mult=
 C {lab_pin.sym} 640 -260 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 700 -210 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 780 -260 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -580 0 0 {name=M1lo W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 640 -580 0 0 {name=l14 lab=out1d}
 C {lab_pin.sym} 700 -630 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 780 -580 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=60 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -580 0 0 {name=M1ld W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -530 0 1 {name=l17 lab=out1d}
 C {lab_pin.sym} 40 -580 0 0 {name=l18 lab=out1d}
 C {lab_pin.sym} 100 -630 0 1 {name=l19 lab=vdd}
