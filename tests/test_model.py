@@ -61,7 +61,7 @@ def test_network_refuses_unknown_node_and_non_finite_element():
         net.capacitance("a", None, float("nan"))
 
 
-def split_length_parameters(ratio_a):
+def split_length_parameters(ratio_a, g_sink=0.0):
     """A split pair whose split nodes set a, with every other pole far above f_un."""
     g_split = 5e-3
     half = amplifier.Half(
@@ -70,27 +70,91 @@ def split_length_parameters(ratio_a):
         gds_top=g_split * ratio_a - 0.3e-3,
         gm_bottom=0.3e-3,
         gmbs_bottom=0.0,
-        gds_bottom=g_split * (1 - ratio_a),
+        gds_bottom=g_split * (1 - ratio_a) - g_sink,
+        gm_sink=0.2e-3,
+        g_sink=g_sink,
+        gm_source=0.1e-3,
+        g_source=1e-7,
         c_split=1e-15,
     )
     return amplifier.Parameters(
         half_p=half, half_n=half, g_tail=1e-6, c_tail=1e-15, g_mirror=5e-3, gm_mirror=5e-3, c_out1d=1e-15,
         g1=1e-6, c1=1e-15, c_inn=1e-15, gm2=5e-3, mirror2_pole_hz=1e10, g2=1e-6, c2=1e-15,
-        gm3p=50e-3, gm3n=50e-3, gn_gain=1.0, gn_pole_hz=1e10, g3=1e-5, c3=1e-15,
+        gm3p=50e-3, gm3n=50e-3, gn_45_hz=1e10, gm_float=1e-3, float_pole_hz=1e10, g_gn=1e-3, c_gn=1e-18,
+        rfs=1.0, cfs=1e-18, g3=1e-5, c3=1e-15,
         rc1=1.0, cc1=5e-12, rc2=1.0, cc2=1e-12, rf=20e3, rin=20e3, cload=50e-12,
     )
 
 
-@pytest.mark.parametrize("ratio_a", [0.5, 0.8])
-def test_unity_gain_frequency_of_a_split_pair(ratio_a):
-    parameters = split_length_parameters(ratio_a)
+@pytest.mark.parametrize("ratio_a, g_sink", [(0.5, 0.0), (0.8, 0.0), (0.8, 0.5e-3)])
+def test_unity_gain_frequency_of_a_split_pair(ratio_a, g_sink):
+    parameters = split_length_parameters(ratio_a, g_sink)
     assert parameters.half_n.ratio_a == pytest.approx(ratio_a)
+    assert parameters.half_n.r_a == pytest.approx(1 / 5e-3)
     frequency = np.logspace(3, 9, 481)
     ugf = amplifier.predict(parameters, frequency).ugf_hz
 
-    # only the share a of the outer branch current reaches out1
+    # only the share a of the outer branch current reaches out1, the sink taking part of the rest
     expected = parameters.half_n.gm / (2 * math.pi * ratio_a * parameters.cc1)
     assert ugf == pytest.approx(expected, rel=0.05)
+
+
+def bypassed_gate(gm_float, float_pole_hz, rfs=400.0, cfs=3.6e-12):
+    """Parameters whose gn has the bypass and the floating source of the circuit, near their tt values."""
+    return split_length_parameters(0.8)._replace(
+        gm_float=gm_float, float_pole_hz=float_pole_hz, g_gn=0.5e-3, c_gn=0.15e-12, rfs=rfs, cfs=cfs, gn_45_hz=2e9
+    )
+
+
+def gate_follow(parameters, frequency):
+    net = amplifier.amplifier(parameters, loop_break=True)
+    net.drive("gate", 1.0)
+    voltages = net.solve(frequency)
+    return voltages[:, net.node("gn")] / voltages[:, net.node("gp")]
+
+
+def test_gate_follows_through_floating_source_and_bypass():
+    parameters = bypassed_gate(0.45e-3, 130e6)
+    frequency = np.array([1e3, 1e6, 1e7, 1e8, 1e9])
+    s = 2j * math.pi * frequency
+    branch = 1 / (parameters.rfs + 1 / (s * parameters.cfs))
+    forward = parameters.gm_float / (1 + s / (2 * math.pi * parameters.float_pole_hz))
+    expected = (forward + branch) / (parameters.g_gn + s * parameters.c_gn + branch)
+    assert gate_follow(parameters, frequency) == pytest.approx(expected, rel=1e-9)
+    assert parameters.gn_gain == pytest.approx(0.9)
+
+
+def test_bypass_loads_gp_only_through_g2_and_c2():
+    loaded = amplifier.amplifier(bypassed_gate(0.45e-3, 130e6))
+    bare = amplifier.amplifier(bypassed_gate(0.45e-3, 130e6, cfs=1e-18))
+    gp = loaded.node("gp")
+    assert loaded.c[gp] == pytest.approx(bare.c[gp])
+    assert loaded.g[gp] == pytest.approx(bare.g[gp])
+
+
+def test_gn_pole_of_a_one_pole_gate():
+    pole_hz = 100e6
+    parameters = split_length_parameters(0.8)._replace(
+        gm_float=1e-3, float_pole_hz=1e16, g_gn=1e-3, c_gn=1e-3 / (2 * math.pi * pole_hz), cfs=1e-18, gn_45_hz=pole_hz
+    )
+    assert amplifier.gn_lag_deg(parameters, 10e6) == pytest.approx(math.degrees(math.atan(0.1)), rel=1e-6)
+    assert amplifier.gn_pole_hz(parameters, 10e6) == pytest.approx(pole_hz, rel=1e-6)
+    assert amplifier.gn_pole_hz(parameters._replace(gn_45_hz=2 * pole_hz), 10e6) == pytest.approx(pole_hz, rel=1e-6)
+    assert amplifier.gn_pole_hz(parameters._replace(gn_45_hz=pole_hz / 2), 10e6) == pytest.approx(pole_hz / 2)
+
+
+def test_gn_pole_where_the_bypass_leads_or_lags():
+    # below the bypass divider's gain gn leads at the crossover and the 45 degree point stands
+    leading = bypassed_gate(0.3e-3, 180e6)
+    assert amplifier.gn_lag_deg(leading, 10e6) < 0
+    assert amplifier.gn_pole_hz(leading, 10e6) == leading.gn_45_hz
+
+    # above it gn lags, and the one-pole reading at the crossover is the lower
+    lagging = bypassed_gate(0.55e-3, 100e6)
+    lag = amplifier.gn_lag_deg(lagging, 10e6)
+    assert lag > 0
+    assert amplifier.gn_pole_hz(lagging, 10e6) == pytest.approx(10e6 / math.tan(math.radians(lag)))
+    assert amplifier.gn_pole_hz(lagging, 10e6) < lagging.gn_45_hz
 
 
 def test_sweep_point_of_a_split_pair():
@@ -124,14 +188,22 @@ def test_threshold_constant_and_sigma():
         mismatch.threshold_sigma(constant, 0, 1)
 
 
-def test_offset_weights_top_and_bottom_devices():
+def test_offset_weights_pair_mirror_sinks_and_sources():
     parameters = split_length_parameters(0.5)
     sigma = mismatch.offset_sigma(parameters, CASES / "model_stage1.spice")
 
-    # top 20 x 0.15 and bottom 20 x 1.2 weigh half each at a = 0.5, the mirror 60 x 1 weighs 5 mS / 0.3 mS
-    nfet = mismatch.threshold_constant("sky130_fd_pr__nfet_01v8_lvt")
-    pfet = mismatch.threshold_constant("sky130_fd_pr__pfet_01v8_lvt")
-    terms = [(0.5 * nfet / math.sqrt(3)) ** 2, (0.5 * nfet / math.sqrt(24)) ** 2, (5e-3 / 0.3e-3 * pfet / math.sqrt(60)) ** 2]
+    # top 60 x 0.35 and bottom 20 x 1.2 weigh half each at a = 0.5, the mirror 60 x 1.5 weighs 5 mS / 0.3 mS,
+    # the sink 25 x 1 weighs 0.2 mS a / 0.3 mS and the source 80 x 2 weighs 0.1 mS / 0.3 mS
+    nfet_lvt = mismatch.threshold_constant("sky130_fd_pr__nfet_01v8_lvt")
+    nfet = mismatch.threshold_constant("sky130_fd_pr__nfet_01v8")
+    pfet_lvt = mismatch.threshold_constant("sky130_fd_pr__pfet_01v8_lvt")
+    terms = [
+        (0.5 * nfet_lvt / math.sqrt(21)) ** 2,
+        (0.5 * nfet_lvt / math.sqrt(24)) ** 2,
+        (5e-3 / 0.3e-3 * pfet_lvt / math.sqrt(90)) ** 2,
+        (0.2e-3 * 0.5 / 0.3e-3 * nfet / math.sqrt(25)) ** 2,
+        (0.1e-3 / 0.3e-3 * pfet_lvt / math.sqrt(160)) ** 2,
+    ]
     assert sigma == pytest.approx(math.sqrt(2 * sum(terms)), rel=1e-9)
 
 
@@ -169,6 +241,70 @@ def test_extracted_wiring_by_net_name(tmp_path):
     netlist.write_text(netlist.read_text().replace("Cw4 out vss 3e-15", "Cw4 out vss 3pF?"))
     with pytest.raises(blocks.BlockError, match="not understood"):
         blocks.wiring(netlist)
+
+
+def test_schematic_amplifier_has_no_wiring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    leaves = "".join(f".subckt {cell} a b\nr1 a b 1k\n.ends\n" for cell in blocks.LEAVES)
+    netlist.write_text(leaves + ".subckt railamp vdd vss inp inn out ibias\n.ends\n")
+    assert blocks.wiring(netlist) == []
+
+    # one leaf short is not the schematic, and an extraction without capacitors fails
+    netlist.write_text(leaves.replace(".subckt railamp_comp", ".subckt other") + ".subckt railamp a\n.ends\n")
+    with pytest.raises(blocks.BlockError, match="no extracted capacitance"):
+        blocks.wiring(netlist)
+
+
+def test_bypass_instances_from_the_netlist(tmp_path):
+    netlist = tmp_path / "stage3.spice"
+    netlist.write_text(
+        ".subckt railamp_stage3 vdd vss gp gn out vbn vbnc vbp\n"
+        "XCfs gp nfs sky130_fd_pr__cap_mim_m3_1 W=30 L=30\n+ MF=2 m=2\n"
+        "XRfs nfs gn vss sky130_fd_pr__res_high_po W=1.41 L=0.5 mult=1 m=1\n.ends\n"
+    )
+    assert blocks.instance_lines(netlist, "railamp_stage3", blocks.BYPASS) == [
+        "XCfs gp nfs sky130_fd_pr__cap_mim_m3_1 W=30 L=30  MF=2 m=2",
+        "XRfs nfs gn vss sky130_fd_pr__res_high_po W=1.41 L=0.5 mult=1 m=1",
+    ]
+    with pytest.raises(blocks.BlockError, match="no instance xcfs"):
+        blocks.instance_lines(CASES / "model_stage1.spice", "railamp_stage1", blocks.BYPASS)
+
+
+def test_gate_drive_recovers_gn_apart_from_the_bypass():
+    frequency = np.array([blocks.LOW_HZ, 1e4, 1e5, 1e6, blocks.CAPACITANCE_HZ])
+    s = 2j * math.pi * frequency
+    bypass = {"rfs": 400.0, "cfs": 3.6e-12}
+    g_gn, c_gn, gm_float, float_pole_hz = 0.5e-3, 0.15e-12, 0.45e-3, 130e6
+    branch = 1 / (bypass["rfs"] + 1 / (s * bypass["cfs"]))
+    node = g_gn + s * c_gn + branch
+    follow = (gm_float / (1 + s / (2 * math.pi * float_pole_hz)) + branch) / node
+    gate = blocks.gate_drive(frequency, 1 / node, follow, bypass)
+    assert gate["g_gn"] == pytest.approx(g_gn, rel=1e-9)
+    assert gate["c_gn"] == pytest.approx(c_gn, rel=1e-6)
+    assert gate["gm_float"] == pytest.approx(gm_float, rel=1e-9)
+    assert gate["float_pole_hz"] == pytest.approx(float_pole_hz, rel=1e-6)
+
+    # a forward path that leads has no pole to fit
+    with pytest.raises(blocks.BlockError, match="one pole"):
+        blocks.gate_drive(frequency, 1 / node, (gm_float + s * 1e-15 + branch) / node, bypass)
+
+
+def test_45_degree_point_of_one_pole():
+    frequency = np.logspace(3, 11, 161)
+    assert blocks.lag_45_hz(frequency, 0.9 / (1 + 1j * frequency / 1.7e9)) == pytest.approx(1.7e9, rel=0.02)
+    with pytest.raises(blocks.BlockError, match="45 degrees"):
+        blocks.lag_45_hz(frequency[:60], 0.9 / (1 + 1j * frequency[:60] / 1.7e9))
+
+
+def test_one_way_capacitance():
+    net = Network(["a", "b"])
+    net.transcapacitance("b", None, "b", "a", 1e-12)
+    net.conductance("b", None, 1e-3)
+    assert not net.c[net.node("a")].any()
+    net.drive("a", 1.0)
+    frequency = np.array([1e6, 1e9])
+    s = 2j * math.pi * frequency
+    assert net.response("b", frequency) == pytest.approx(s * 1e-12 / (1e-3 + s * 1e-12), rel=1e-9)
 
 
 def test_project_deck_needs_both_includes(tmp_path):

@@ -11,7 +11,11 @@ BOLTZMANN = 1.380649e-23
 
 
 class Half(NamedTuple):
-    """One split-length half of the stage-1 pair: top device in saturation, bottom in triode."""
+    """One split-length half of the stage-1 pair: top device in saturation, bottom in triode.
+
+    The standing current of the top device is sunk at the split node and
+    sourced into the drain node, so each half also holds that sink and source.
+    """
 
     gm_top: float
     gmbs_top: float
@@ -19,6 +23,10 @@ class Half(NamedTuple):
     gm_bottom: float
     gmbs_bottom: float
     gds_bottom: float
+    gm_sink: float
+    g_sink: float
+    gm_source: float
+    g_source: float
     c_split: float
 
     @property
@@ -29,13 +37,14 @@ class Half(NamedTuple):
     def g_bottom(self):
         return self.gds_bottom
 
+    # the sink is a third path out of the split node, beside the top and bottom devices
     @property
     def ratio_a(self):
-        return self.gs_top / (self.gs_top + self.g_bottom)
+        return self.gs_top / (self.gs_top + self.g_bottom + self.g_sink)
 
     @property
     def r_a(self):
-        return 1 / (self.gs_top + self.g_bottom)
+        return 1 / (self.gs_top + self.g_bottom + self.g_sink)
 
     @property
     def gm(self):
@@ -59,11 +68,16 @@ class Parameters(NamedTuple):
     mirror2_pole_hz: float
     g2: float
     c2: float
-    # stage 3 and the gn pole
+    # stage 3, with gn apart from the bypass branch
     gm3p: float
     gm3n: float
-    gn_gain: float
-    gn_pole_hz: float
+    gn_45_hz: float  # where gn lags gp by 45 degrees in the stage-3 run
+    gm_float: float
+    float_pole_hz: float
+    g_gn: float
+    c_gn: float
+    rfs: float
+    cfs: float
     g3: float
     c3: float
     # compensation
@@ -82,8 +96,19 @@ class Parameters(NamedTuple):
     noise2: float = 0.0
     noise3: float = 0.0
 
+    @property
+    def gn_gain(self):
+        return self.gm_float / self.g_gn
 
-NODES = ("inp", "inn", "gate", "tail", "fb_p", "fb_n", "out1d", "out1", "x2", "n1", "n2", "gp", "gn", "out", "src")
+    @property
+    def mirror_pole_hz(self):
+        return (self.g_mirror + self.half_p.g_source) / (2 * math.pi * self.c_out1d)
+
+
+NODES = (
+    "inp", "inn", "gate", "tail", "fb_p", "fb_n", "out1d", "out1", "x2", "n1", "n2", "gp", "float", "nfs", "gn",
+    "out", "src",
+)
 
 
 def amplifier(p, loop_break=False):
@@ -111,6 +136,8 @@ def amplifier(p, loop_break=False):
         net.transconductance(split, "tail", plus, "tail", half.gm_bottom)
         net.transconductance(split, "tail", None, "tail", half.gmbs_bottom)
         net.conductance(split, "tail", half.gds_bottom)
+        net.conductance(split, None, half.g_sink)
+        net.conductance(drain, None, half.g_source)
         net.capacitance(split, None, half.c_split)
     net.conductance("tail", None, p.g_tail)
     net.capacitance("tail", None, p.c_tail)
@@ -129,8 +156,14 @@ def amplifier(p, loop_break=False):
     net.conductance("gp", None, p.g2)
     net.capacitance("gp", None, p.c2)
 
-    # stage 3: the nfet gate gn follows gp through the floating source
-    net.lag("gn", "gp", None, p.gn_gain, p.gn_pole_hz)
+    # stage 3: the nfet gate gn follows gp through the floating source and Cfs + Rfs;
+    # gp's own load of both is in c2 and g2, read with gn following, so Cfs loads only nfs here
+    net.lag("float", "gp", None, 1.0, p.float_pole_hz)
+    net.transconductance(None, "gn", "float", None, p.gm_float)
+    net.conductance("gn", None, p.g_gn)
+    net.capacitance("gn", None, p.c_gn)
+    net.transcapacitance("nfs", None, "nfs", "gp", p.cfs)
+    net.conductance("nfs", "gn", 1 / p.rfs)
     net.transconductance("out", None, "gp", None, p.gm3p)
     net.transconductance("out", None, "gn", None, p.gm3n)
     net.conductance("out", None, p.g3)
@@ -221,6 +254,32 @@ def predict(p, frequency_hz):
         crossover_hz=loop[0][0],
         settle_ns=settling_ns(closed_loop_rational(p)),
     )
+
+
+def gn_pole_hz(p, crossover_hz):
+    """Pole of gn against which the crossover is judged.
+
+    The bypass makes gn / gp a pole and a zero close together near the loop
+    band and poles far above it, so no single pole stands for it. Two readings agree for a one-pole
+    gn: the frequency where gn lags gp by 45 degrees, and the pole whose lag at
+    the crossover equals that of gn. The lower one is taken, and the second
+    counts only where gn lags at the crossover.
+    """
+    lag = gn_lag_deg(p, crossover_hz)
+    if lag <= 0:
+        return p.gn_45_hz
+    if lag >= 90:
+        raise MeasureError(f"gn lags gp by {lag:.3g} degrees at the crossover, more than any one pole does")
+    return min(p.gn_45_hz, crossover_hz / math.tan(math.radians(lag)))
+
+
+def gn_lag_deg(p, frequency_hz):
+    """Lag of gn behind gp at frequency_hz against its phase at DC, from the model."""
+    net = amplifier(p, loop_break=True)
+    net.drive("gate", 1.0)
+    voltages = net.solve([0.0, frequency_hz])
+    follow = voltages[:, net.node("gn")] / voltages[:, net.node("gp")]
+    return float(-np.degrees(np.angle(follow[1] / follow[0])))
 
 
 def input_noise(p, frequency_hz=1e6):

@@ -110,7 +110,7 @@ def doublet_figures(frequency, gain, ugf_hz, poles, zeros, band_hz):
 def model_figures(parameters, prediction):
     half = parameters.half_n
     inn_pole_hz = (1 / parameters.rf + 1 / parameters.rin) / (2 * math.pi * parameters.c_inn)
-    mirror_pole_hz = parameters.g_mirror / (2 * math.pi * parameters.c_out1d)
+    gn_pole_hz = amplifier.gn_pole_hz(parameters, prediction.crossover_hz)
     return {
         "ugf_mhz": prediction.ugf_hz / 1e6,
         "dc_gain_db": prediction.dc_gain_db,
@@ -123,12 +123,17 @@ def model_figures(parameters, prediction):
         "r_a_kohm": half.r_a / 1e3,
         "gm2_us": parameters.gm2 * 1e6,
         "gm3_ms": (parameters.gm3p + parameters.gm3n * parameters.gn_gain) * 1e3,
-        "gn_pole_mhz": parameters.gn_pole_hz / 1e6,
+        "gn_pole_mhz": gn_pole_hz / 1e6,
+        "gn_45_mhz": parameters.gn_45_hz / 1e6,
+        "gn_lag_deg": amplifier.gn_lag_deg(parameters, prediction.crossover_hz),
+        "float_pole_mhz": parameters.float_pole_hz / 1e6,
+        "cfs_pf": parameters.cfs * 1e12,
+        "rfs_kohm": parameters.rfs / 1e3,
         "inn_pole_mhz": inn_pole_hz / 1e6,
-        "mirror_pole_mhz": mirror_pole_hz / 1e6,
-        "gn_pole_over_crossover": parameters.gn_pole_hz / prediction.crossover_hz,
+        "mirror_pole_mhz": parameters.mirror_pole_hz / 1e6,
+        "gn_pole_over_crossover": gn_pole_hz / prediction.crossover_hz,
         "inn_pole_over_crossover": inn_pole_hz / prediction.crossover_hz,
-        "mirror_pole_over_crossover": mirror_pole_hz / prediction.crossover_hz,
+        "mirror_pole_over_crossover": parameters.mirror_pole_hz / prediction.crossover_hz,
         "cc1_pf": parameters.cc1 * 1e12,
         "cc2_pf": parameters.cc2 * 1e12,
         "rc1_kohm": parameters.rc1 / 1e3,

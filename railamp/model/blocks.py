@@ -78,21 +78,24 @@ def printed(log, names, deck_name):
     return values
 
 
-def read_vectors(directory, file_name, names):
+def read_vectors(directory, file_name, names, high_hz=CAPACITANCE_HZ):
     try:
         data = Wrdata(Path(directory) / file_name)
         frequency = data.real("frequency")
         vectors = {name: data.complex(name) for name in names}
     except (WrdataError, OSError) as error:
         raise BlockError(f"{file_name}: {error}") from None
-    if frequency.size < 2 or not np.allclose(frequency[[0, -1]], [LOW_HZ, CAPACITANCE_HZ]):
-        raise BlockError(f"{file_name}: expected a sweep from {LOW_HZ:g} Hz to {CAPACITANCE_HZ:g} Hz")
+    if frequency.size < 2 or not np.allclose(frequency[[0, -1]], [LOW_HZ, high_hz]):
+        raise BlockError(f"{file_name}: expected a sweep from {LOW_HZ:g} Hz to {high_hz:g} Hz")
     return frequency, vectors
 
 
 def driving_point(frequency, voltage):
     """Conductance at LOW_HZ and capacitance at CAPACITANCE_HZ of a node driven by 1 A."""
-    admittance = 1 / voltage
+    return node_admittance(frequency, 1 / voltage)
+
+
+def node_admittance(frequency, admittance):
     conductance = admittance[0].real
     capacitance = admittance[-1].imag / (2 * np.pi * frequency[-1])
     if not capacitance > 0:
@@ -144,7 +147,7 @@ def noise_run(node, source):
 
 # operating point of the whole schematic amplifier in its testbench
 
-OPERATING_NODES = ("inn", "out1", "out1d", "gp", "out", "fb_p", "fb_n")
+OPERATING_NODES = ("inn", "out1", "out1d", "gp", "gn", "out", "fb_p", "fb_n")
 
 
 def operating_point(directory, header, schematic, fixture):
@@ -168,8 +171,10 @@ STAGE1_DEVICES = {
     "bottom_n": ("xs1.xm1nb", NFET),
     "diode": ("xs1.xm1ld", PFET),
     "mirror": ("xs1.xm1lo", PFET),
-    "bleed_p": ("xs1.xmbp", NFET_SVT),
-    "bleed_n": ("xs1.xmbn", NFET_SVT),
+    "sink_p": ("xs1.xmbp", NFET_SVT),
+    "sink_n": ("xs1.xmbn", NFET_SVT),
+    "source_p": ("xs1.xmsp", PFET),
+    "source_n": ("xs1.xmsn", PFET),
     "tail0": ("xs1.xm1t0", NFET_SVT),
     "tail1": ("xs1.xm1t1", NFET_SVT),
     "tail2": ("xs1.xm1t2", NFET_SVT),
@@ -182,11 +187,11 @@ STAGE1_DEVICES = {
 # the device terminals on it instead (gate cgg, drain cdd + capbd, source css + capbs)
 TERMINALS = {"g": ("cgg",), "d": ("cdd", "capbd"), "s": ("css", "capbs")}
 STAGE1_NODES = {
-    "fb_p": (("top_p", "s"), ("bottom_p", "d"), ("bleed_p", "d")),
-    "fb_n": (("top_n", "s"), ("bottom_n", "d"), ("bleed_n", "d")),
+    "fb_p": (("top_p", "s"), ("bottom_p", "d"), ("sink_p", "d")),
+    "fb_n": (("top_n", "s"), ("bottom_n", "d"), ("sink_n", "d")),
     "tail": (("bottom_p", "s"), ("bottom_n", "s"), ("tail0", "d"), ("tail1", "d"), ("tail2", "d")),
-    "out1d": (("top_p", "d"), ("diode", "d"), ("diode", "g"), ("mirror", "g"), ("load_p", "g")),
-    "out1": (("top_n", "d"), ("mirror", "d"), ("load_n", "g")),
+    "out1d": (("top_p", "d"), ("diode", "d"), ("diode", "g"), ("mirror", "g"), ("source_p", "d"), ("load_p", "g")),
+    "out1": (("top_n", "d"), ("mirror", "d"), ("source_n", "d"), ("load_n", "g")),
     "inn": (("top_n", "g"), ("bottom_n", "g")),
 }
 QUANTITIES = ("gm", "gmbs", "gds", "cgg", "cdd", "css", "capbd", "capbs")
@@ -229,6 +234,10 @@ def stage1(directory, header, leaves, op):
             gm_bottom=values[f"bottom_{side}_gm"],
             gmbs_bottom=values[f"bottom_{side}_gmbs"],
             gds_bottom=values[f"bottom_{side}_gds"],
+            gm_sink=values[f"sink_{side}_gm"],
+            g_sink=values[f"sink_{side}_gds"],
+            gm_source=values[f"source_{side}_gm"],
+            g_source=values[f"source_{side}_gds"],
             c_split=capacitance[f"fb_{side}"],
         )
 
@@ -296,15 +305,107 @@ def stage2(directory, header, leaves, op, cload):
     }
 
 
+# the bypass of the floating source, its two instances copied from the
+# stage-3 netlist and driven from gp with gn held
+
+BYPASS = ("xcfs", "xrfs")
+
+
+def instance_lines(netlist, cell, instances):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BlockError(f"{netlist}: cannot read ({error.strerror})") from None
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise BlockError(f"{netlist}: no subcircuit {cell}")
+    lines = []
+    for instance in instances:
+        line = re.search(rf"^{instance}\s.*$", body.group(0), re.MULTILINE | re.IGNORECASE)
+        if not line:
+            raise BlockError(f"{netlist}: no instance {instance} in {cell}")
+        lines.append(line.group(0))
+    return lines
+
+
+def bypass_branch(directory, header, stage3_netlist, op):
+    lines = instance_lines(stage3_netlist, "railamp_stage3", BYPASS)
+    nodes = {name.lower() for line in lines for name in line.split()[1:3]}
+    if not {"gp", "gn"} <= nodes:
+        raise BlockError(f"{stage3_netlist}: {' and '.join(BYPASS)} do not run from gp to gn")
+    body = (
+        "\n".join(lines) + "\n"
+        f"vgp gp 0 dc {op['gp']!r} ac 0\n"
+        f"vgn gn 0 dc {op['gn']!r}\n"
+        "vvss vss 0 0\n"
+    )
+    control = f"op\nalter vgp ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata bypass.txt i(vgp)\n"
+    run(directory, "bypass", deck("railamp bypass of the floating source", header, [], body, control))
+    frequency, vectors = read_vectors(directory, "bypass.txt", ["i(vgp)"])
+    resistance, capacitance = series_branch(frequency, vectors["i(vgp)"], "bypass")
+    return {"rfs": resistance, "cfs": capacitance}
+
+
+def series_branch(frequency, current, name):
+    """Series R and C of a branch whose drive source carries current, read at NOISE_HZ."""
+    impedance = -1 / at(frequency, current, NOISE_HZ)
+    resistance = impedance.real
+    capacitance = -1 / (2 * np.pi * NOISE_HZ * impedance.imag)
+    if not (resistance > 0 and capacitance > 0):
+        raise BlockError(f"{name}: {impedance:g} Ohm is not a series R and C")
+    return resistance, capacitance
+
+
+def series_admittance(frequency, resistance, capacitance):
+    return 1 / (resistance + 1 / (2j * np.pi * frequency * capacitance))
+
+
+def lag_45_hz(frequency, follow):
+    """Lowest frequency where follow lags its low-frequency value by 45 degrees, log-interpolated."""
+    lag = -np.unwrap(np.angle(follow / follow[0]))
+    beyond = np.nonzero(lag >= np.pi / 4)[0]
+    if not beyond.size or beyond[0] == 0:
+        raise BlockError(f"gn never lags gp by 45 degrees between {frequency[0]:g} Hz and {frequency[-1]:g} Hz")
+    index = beyond[0]
+    share = (np.pi / 4 - lag[index - 1]) / (lag[index] - lag[index - 1])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
+def gate_drive(frequency, gate, follow, bypass):
+    """gn apart from the bypass: its own conductance and capacitance, and the floating source that drives it.
+
+    gate is v(gn) for 1 A into gn with gp held, follow is v(gn) for 1 V at gp.
+    The bypass admittance is taken out of both, and the floating source's
+    current into gn is fitted as one pole, 1 / Y = (1 + j f / f_float) / gm_float.
+    """
+    branch = series_admittance(frequency, bypass["rfs"], bypass["cfs"])
+    gate_admittance = 1 / gate
+    g_gn, c_gn = node_admittance(frequency, gate_admittance - branch)
+    forward = follow * gate_admittance - branch
+    gm_float = forward[0].real
+    float_pole_hz = frequency[-1] / (gm_float * (1 / forward[-1]).imag)
+    if not (0 < gm_float < 2 * g_gn and float_pole_hz > 0):
+        raise BlockError(
+            f"the floating source does not drive gn through one pole ({gm_float:g} S against {g_gn:g} S at gn,"
+            f" pole {float_pole_hz:g} Hz)"
+        )
+    return {"gm_float": gm_float, "float_pole_hz": float_pole_hz, "g_gn": g_gn, "c_gn": c_gn}
+
+
 # stage 3 driven at gp with its load, which holds out down so that the
 # output devices' gate-drain capacitance loads gn as in the amplifier; the
-# model adds the feedback resistor itself
+# model adds the feedback resistor itself, and the wiring on gn is placed here
 
-def stage3(directory, header, leaves, op, rf_length, cload):
+FOLLOW_HZ = 1e11
+
+
+def stage3(directory, header, leaves, op, rf_length, cload, bypass, gn_wiring=0.0):
     body = COMMON + (
         f"vgp gp 0 dc {op['gp']!r} ac 0\n"
         "xs3 vdd 0 gp gn out vbn ibias vbp railamp_stage3\n"
         f"cload out 0 {cload!r}\n"
+        f"cgn_wiring gn 0 {gn_wiring!r}\n"
         f"xrt rt_a rt_b 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length} mult=1 m=1\n"
         f"vrt_a rt_a 0 dc {op['out']!r} ac 0\n"
         f"vrt_b rt_b 0 dc {op['inn']!r}\n"
@@ -314,6 +415,7 @@ def stage3(directory, header, leaves, op, rf_length, cload):
     control += injection_runs((("out", "out"), ("gn", "gn")), ["v(out)", "v(gn)"], "stage3")
     control += (
         f"alter vgp ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata stage3_drive.txt v(out) v(gn)\n"
+        f"ac dec 20 {LOW_HZ:g} {FOLLOW_HZ:g}\nwrdata stage3_follow.txt v(gn)\n"
         "alter vgp ac = 0\n"
         f"alter vrt_a ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata stage3_rf.txt i(vrt_a)\n"
         "alter vrt_a ac = 0\n"
@@ -326,27 +428,18 @@ def stage3(directory, header, leaves, op, rf_length, cload):
     _, gate = read_vectors(directory, "stage3_gn.txt", ["v(gn)"])
     _, driven = read_vectors(directory, "stage3_drive.txt", ["v(out)", "v(gn)"])
     _, resistor = read_vectors(directory, "stage3_rf.txt", ["i(vrt_a)"])
+    follow_frequency, follow = read_vectors(directory, "stage3_follow.txt", ["v(gn)"], FOLLOW_HZ)
     g3, c3 = driving_point(frequency, injected["v(out)"])
     c3 -= cload
     if not c3 > 0:
         raise BlockError(f"stage3: output capacitance {c3:g} F besides the load is not positive")
-    c_gn = driving_point(frequency, gate["v(gn)"])[1]
-
-    # gn follows gp through one pole: 1 / H = (1 + j f / f_gn) / gain
-    follow = driven["v(gn)"]
-    gn_gain = follow[0].real
-    inverse = 1 / follow[-1]
-    gn_pole_hz = frequency[-1] / (gn_gain * inverse.imag)
-    if not (0 < gn_gain < 2 and gn_pole_hz > 0):
-        raise BlockError(f"gn does not follow gp through one pole (gain {gn_gain:g}, pole {gn_pole_hz:g} Hz)")
 
     rf = 1 / abs(resistor["i(vrt_a)"][0])
     return {
         "gm3p": values["mop_gm"],
         "gm3n": values["mon_gm"],
-        "gn_gain": gn_gain,
-        "gn_pole_hz": gn_pole_hz,
-        "c_gn": c_gn,
+        "gn_45_hz": lag_45_hz(follow_frequency, follow["v(gn)"]),
+        **gate_drive(frequency, gate["v(gn)"], driven["v(gn)"], bypass),
         "g3": g3,
         "c3": c3,
         "rf": rf,
@@ -376,11 +469,7 @@ def compensation(directory, header, leaves, op):
     branches = {}
     for name, source in (("1", "vout"), ("2", "vgp")):
         frequency, vectors = read_vectors(directory, f"comp_{source}.txt", [f"i({source})"])
-        impedance = -1 / at(frequency, vectors[f"i({source})"], NOISE_HZ)
-        resistance = impedance.real
-        capacitance = -1 / (2 * np.pi * NOISE_HZ * impedance.imag)
-        if not (resistance > 0 and capacitance > 0):
-            raise BlockError(f"branch {name}: {impedance:g} Ohm is not a series R and C")
+        resistance, capacitance = series_branch(frequency, vectors[f"i({source})"], f"branch {name}")
         branches[f"rc{name}"] = resistance
         branches[f"cc{name}"] = capacitance
     return branches
@@ -403,14 +492,21 @@ EXTRACTED_NODES = {
     "xcomp_n2": "n2",
 }
 CAPACITOR_LINE = re.compile(rf"^c\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE)
+LEAF_CELL = re.compile(rf"^\.subckt\s+({'|'.join(LEAVES)})\s", re.IGNORECASE | re.MULTILINE)
 
 
 def wiring(netlist):
-    """Extracted capacitors between model nodes, and from model nodes to every other net."""
+    """Extracted capacitors between model nodes, and from model nodes to every other net.
+
+    The schematic amplifier (signoff sim --schematic) is told apart by its
+    leaf subcircuits. It has no wiring, so it adds nothing.
+    """
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise BlockError(f"{netlist}: cannot read ({error.strerror})") from None
+    if {name.lower() for name in LEAF_CELL.findall(text)} == set(LEAVES):
+        return []
     found = set()
     elements = []
     for line in text.splitlines():
@@ -434,20 +530,23 @@ def parameters(directory, header, leaves, schematic, fixture, netlist, cload=50e
     """Model parameters at the corner of header, from the block runs and the extracted netlist."""
     directory = Path(directory)
     op = operating_point(directory, header, schematic, fixture)
-    values = {}
-    values |= stage1(directory, header, leaves, op)
-    values |= stage2(directory, header, leaves, op, cload)
-    values |= stage3(directory, header, leaves, op, rf_length, cload)
-    values |= compensation(directory, header, leaves, op)
+    stage3_netlist = next((path for path in leaves if Path(path).stem == "railamp_stage3"), None)
+    if stage3_netlist is None:
+        raise BlockError("no railamp_stage3 netlist among the leaf cells")
     wires = wiring(netlist) if netlist else []
 
-    # wiring on gn moves the gn pole, since gn is a lag in the model
+    # wiring on gn goes into the stage-3 run, to ground, where it moves c_gn and gn_45_hz
     gn_wiring = sum(value for first, second, value in wires if "gn" in (first, second))
-    values["gn_pole_hz"] *= values["c_gn"] / (values["c_gn"] + gn_wiring)
-    values.pop("c_gn")
     wires = [
         (first if first != "gn" else None, second if second != "gn" else None, value)
         for first, second, value in wires
     ]
     wires = [element for element in wires if element[0] != element[1]]
+
+    bypass = bypass_branch(directory, header, stage3_netlist, op)
+    values = dict(bypass)
+    values |= stage1(directory, header, leaves, op)
+    values |= stage2(directory, header, leaves, op, cload)
+    values |= stage3(directory, header, leaves, op, rf_length, cload, bypass, gn_wiring)
+    values |= compensation(directory, header, leaves, op)
     return Parameters(cload=cload, wiring=tuple(wires), **values), op

@@ -31,25 +31,31 @@ def threshold_sigma(constant, width, length, multiplier=1):
 
 
 def offset_sigma(parameters, stage1_netlist):
-    """Input offset sigma in V from threshold mismatch in the stage-1 pair and its mirror load.
+    """Input offset sigma in V from threshold mismatch in stage 1: pair, mirror load, sinks and sources.
 
     In each half the top device's threshold is seen through the bottom device's
     degeneration and the bottom device's through the top device, so they weigh
-    gm_top (1 - a) and gm_bottom a against the half's gm. The mirror's is
-    referred to the input by gm_mirror / gm1. Stage 2 is left out, since it
+    gm_top (1 - a) and gm_bottom a against the half's gm. A sink's current
+    error leaves the split node and reaches the drain in the share a, so it
+    weighs gm_sink a. A source's error and the mirror's enter the drain nodes
+    directly and weigh gm_source and gm_mirror. Stage 2 is left out, since it
     lies behind the gain of stage 1.
     """
+    devices = ("xm1pt", "xm1pb", "xm1lo", "xmbp", "xmsp")
     try:
-        sizes = {name: instance_sizes(stage1_netlist, "railamp_stage1", name) for name in ("xm1pt", "xm1pb", "xm1lo")}
+        sizes = {name: instance_sizes(stage1_netlist, "railamp_stage1", name) for name in devices}
     except UsageError as error:
         raise MeasureError(str(error)) from None
-    nfet = threshold_constant("sky130_fd_pr__nfet_01v8_lvt")
-    pfet = threshold_constant("sky130_fd_pr__pfet_01v8_lvt")
+    nfet_lvt = threshold_constant("sky130_fd_pr__nfet_01v8_lvt")
+    nfet = threshold_constant("sky130_fd_pr__nfet_01v8")
+    pfet_lvt = threshold_constant("sky130_fd_pr__pfet_01v8_lvt")
 
     half = parameters.half_p
     weights = (
-        (half.gm_top * (1 - half.ratio_a) / half.gm, threshold_sigma(nfet, *sizes["xm1pt"])),
-        (half.gm_bottom * half.ratio_a / half.gm, threshold_sigma(nfet, *sizes["xm1pb"])),
-        (parameters.gm_mirror / half.gm, threshold_sigma(pfet, *sizes["xm1lo"])),
+        (half.gm_top * (1 - half.ratio_a) / half.gm, threshold_sigma(nfet_lvt, *sizes["xm1pt"])),
+        (half.gm_bottom * half.ratio_a / half.gm, threshold_sigma(nfet_lvt, *sizes["xm1pb"])),
+        (parameters.gm_mirror / half.gm, threshold_sigma(pfet_lvt, *sizes["xm1lo"])),
+        (half.gm_sink * half.ratio_a / half.gm, threshold_sigma(nfet, *sizes["xmbp"])),
+        (half.gm_source / half.gm, threshold_sigma(pfet_lvt, *sizes["xmsp"])),
     )
     return math.sqrt(2 * sum((weight * sigma) ** 2 for weight, sigma in weights))

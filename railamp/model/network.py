@@ -70,11 +70,18 @@ class Network:
 
     def transconductance(self, source, sink, plus, minus, value):
         """Current value * (v(plus) - v(minus)) leaving node source and entering node sink."""
+        self._controlled(self.g, source, sink, plus, minus, value)
+
+    def transcapacitance(self, source, sink, plus, minus, value):
+        """Current value * d/dt (v(plus) - v(minus)) leaving node source and entering node sink."""
+        self._controlled(self.c, source, sink, plus, minus, value)
+
+    def _controlled(self, matrix, source, sink, plus, minus, value):
         if not np.isfinite(value):
-            raise MeasureError(f"transconductance into {source} is not finite: {value}")
+            raise MeasureError(f"controlled source into {source} is not finite: {value}")
         for row, sign in ((self.node(source), 1), (self.node(sink), -1)):
             for column, polarity in ((self.node(plus), 1), (self.node(minus), -1)):
-                self._stamp(self.g, row, column, sign * polarity * value)
+                self._stamp(matrix, row, column, sign * polarity * value)
 
     def lag(self, node, plus, minus, gain, pole_hz):
         """Node that follows gain * (v(plus) - v(minus)) through one pole, loading nothing."""

@@ -1,6 +1,8 @@
 * stage-1 device sizes for the offset model test
-.subckt railamp_stage1 vdd vss inp inn out1 out1d fb_p fb_n vbn
-XM1pt out1d inp fb_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 mult=1 m=1
+.subckt railamp_stage1 vdd vss inp inn out1 out1d fb_p fb_n vbn vbs
+XM1pt out1d inp fb_p vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=60 nf=1 mult=1 m=1
 XM1pb fb_p inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1.2 W=20 nf=1 mult=1 m=1
-XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 mult=1 m=1
+XM1lo out1 out1d vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=60 nf=1 mult=1 m=1
+XMbp fb_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=25 nf=1 mult=1 m=1
+XMsp out1d vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1 mult=1 m=1
 .ends
