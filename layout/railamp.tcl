@@ -1,17 +1,19 @@
 # transistor sizes from build/netlist
 # name model W L drawn fingers
 set device_table {
-    M1pt  nfet_01v8_lvt  20   0.15 4
+    M1pt  nfet_01v8_lvt  60   0.35 12
     M1pb  nfet_01v8_lvt  20   1.2  4
-    M1nt  nfet_01v8_lvt  20   0.15 4
+    M1nt  nfet_01v8_lvt  60   0.35 12
     M1nb  nfet_01v8_lvt  20   1.2  4
     M1t0  nfet_01v8      10   1    1
     M1t1  nfet_01v8      10   1    1
     M1t2  nfet_01v8      10   1    1
-    Mbp   nfet_01v8      5    1    1
-    Mbn   nfet_01v8      5    1    1
-    M1ld  pfet_01v8_lvt  60   1    8
-    M1lo  pfet_01v8_lvt  60   1    8
+    Mbp   nfet_01v8      25   1    4
+    Mbn   nfet_01v8      25   1    4
+    Msp   pfet_01v8_lvt  80   2    4
+    Msn   pfet_01v8_lvt  80   2    4
+    M1ld  pfet_01v8_lvt  24   1.5  8
+    M1lo  pfet_01v8_lvt  24   1.5  8
     M2a   nfet_01v8_lvt  20   0.5  4
     M2b   nfet_01v8_lvt  20   0.5  4
     M2d   pfet_01v8_lvt  20   1    4
@@ -30,12 +32,12 @@ set device_table {
     Mns   pfet_01v8_lvt  10   1    1
     Mdn2  nfet_01v8_lvt  10   0.5  2
     Mdn1  nfet_01v8_lvt  2.5  0.5  1
-    Mip0  pfet_01v8_lvt  20   2    2
-    Mip1  pfet_01v8_lvt  20   2    2
-    Mip2  pfet_01v8_lvt  20   2    2
-    Mip3  pfet_01v8_lvt  20   2    2
-    Mip4  pfet_01v8_lvt  20   2    2
-    Mip5  pfet_01v8_lvt  20   2    2
+    Mip0  pfet_01v8_lvt  40   4    2
+    Mip1  pfet_01v8_lvt  40   4    2
+    Mip2  pfet_01v8_lvt  40   4    2
+    Mip3  pfet_01v8_lvt  40   4    2
+    Mip4  pfet_01v8_lvt  40   4    2
+    Mip5  pfet_01v8_lvt  40   4    2
     Mic0  nfet_01v8      10   1    1
     Mic1  nfet_01v8      10   1    1
     Mic2  nfet_01v8      10   1    1
@@ -53,6 +55,9 @@ set device_table {
     Mc1   nfet_01v8      10   1    1
     Mb1   nfet_01v8      10   1    1
     Mp1   pfet_01v8_lvt  10   1    1
+    Mc2   nfet_01v8      10   1    1
+    Mb2   nfet_01v8      10   1    1
+    Mp2   pfet_01v8_lvt  32   2    2
     Mgs0  pfet_01v8_lvt  10   1    1
     Mgs1  pfet_01v8_lvt  10   1    1
     Mgs2  pfet_01v8_lvt  10   1    1
@@ -72,20 +77,27 @@ set rb_segments 5
 set rc1_w 1.41
 set rc1_l 1.15
 set rc2_w 1.41
-set rc2_l 1.85
+set rc2_l 1
 set cc1_w 21
 set cc1_l 21
-set cc1_nx 2
-set cc1_ny 3
+set cc1_nx 1
+set cc1_ny 4
 set cc2_w 30
 set cc2_l 30
 set cc2_nx 1
 set cc2_ny 2
+set rfs_w 1.41
+set rfs_l 0.51
+set cfs_w 30
+set cfs_l 30
+set cfs_nx 1
+set cfs_ny 2
 
 # spacing of the upper PMOS stack and floating-source wells from every gate
 set well_gate_distance 2.5
 
 # drawing rules
+set spacing [dict create m1 0.14 m2 0.14 m3 0.3 m4 0.3]
 set contact_pitch 0.29
 set track_pitch 0.5
 set track_width 0.32
@@ -95,6 +107,12 @@ set trunk_space 0.4
 set break_gap 1.0
 set ring_gap 0.7
 set group_gap 2.5
+
+# the far column's tracks continue in fourth metal, which needs a wider pitch
+set far_track_pitch 0.7
+
+# largest distance from a diffusion to its guard ring, inside the 15 um of latch-up rule LU.3
+set tap_distance 14.5
 
 foreach {name model width length fingers} $device_table {
     set device($name) [dict create model $model W $width L $length fingers $fingers]
@@ -173,9 +191,9 @@ proc kit_cell {device parameters} {
 }
 
 # a transistor with its gate contact below only is centred on its outline, not on its diffusion
-proc diffusion_offset {device width length contact} {
+proc diffusion_offset {device width length} {
     global half_height
-    set cell [kit_cell $device [list w $width l $length nf 1 m 1 guard 0 topc 0 botc $contact]]
+    set cell [kit_cell $device [list w $width l $length nf 1 m 1 guard 0 topc 0 botc 1]]
     return [expr {[dict get $half_height $cell] - 0.13 - $width / 2.0}]
 }
 
@@ -219,12 +237,7 @@ proc is_finger {token} {
     return [expr {[llength $token] >= 2}]
 }
 
-# a dummy finger {dummy net L} has its gate and both ends on one net, and a finger
-# marked bridge has no gate contact of its own and is joined in poly to its neighbour
-proc is_bridged {token} {
-    return [expr {[lindex $token 0] ne "dummy" && [lindex $token 2] eq "bridge"}]
-}
-
+# a dummy finger {dummy net L} has its gate and both ends on one net
 proc finger_length {token} {
     global device
     lassign $token name gate length
@@ -261,27 +274,35 @@ proc gate_to_contact {model} {
     return 0.275
 }
 
-# the short top device has no gate contact of its own, because its contact would sit
-# closer than the poly spacing to the wide contact of the bottom device
-set stage1_a [list out1d {M1pt inp bridge} fb_p {M1pb inp} tail {M1nb inn} fb_n {M1nt inn bridge} out1]
-set stage1_b [list out1 {M1nt inn bridge} fb_n {M1nb inn} tail {M1pb inp} fb_p {M1pt inp bridge} out1d]
+# each half strip holds three top fingers and one bottom finger of the same width
+set stage1_a [list out1d {M1pt inp} fb_p {M1pt inp} out1d {M1pt inp} fb_p {M1pb inp} tail \
+    {M1nb inn} fb_n {M1nt inn} out1 {M1nt inn} fb_n {M1nt inn} out1]
+set stage1_b [lreverse $stage1_a]
 set stage1_end [list vss [list dummy vss [dict get $device(M1pt) L]] vss]
 
-set load1 [chain \
-    [list vdd [list dummy vdd 1] vdd] \
+set load1_end [list vdd [list dummy vdd [dict get $device(M1ld) L]] vdd]
+set load1 [chain $load1_end \
     [run M1ld out1d [expr {[fingers M1ld] / 2}] vdd out1d] [run M1lo out1d [fingers M1lo] vdd out1] \
-    [run M1ld out1d [expr {[fingers M1ld] / 2}] vdd out1d] \
-    [list vdd [list dummy vdd 1] vdd]]
+    [run M1ld out1d [expr {[fingers M1ld] / 2}] vdd out1d] $load1_end]
 set load2 [chain \
     [list vdd [list dummy vdd 1] vdd] \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] [run M2o x2 [fingers M2o] vdd gp] \
     [run M2d x2 [expr {[fingers M2d] / 2}] vdd x2] \
     [list vdd [list dummy vdd 1] vdd]]
 set pbias [list vncas {Mns vbp} vdd {Mgs0 vbp} gx {Mgs1 vbp} vdd]
-for {set i 0} {$i < 6} {incr i} {
-    lappend pbias [list Mip$i vbp] gp [list Mip$i vbp] vdd
-}
 lappend pbias {Mgs2 vbp} gx {Mgs3 vbp} vdd {Mp1 vbp} vbp
+
+# the current sources of gp in two rows, each with a ring of its own for the latch-up tap distance
+set gate_bias [list vdd {dummy vdd 4} vdd]
+for {set i 0} {$i < 6} {incr i 2} {
+    lappend gate_bias [list Mip$i vbp] gp [list Mip[expr {$i + 1}] vbp] vdd
+}
+lappend gate_bias {dummy vdd 4} vdd
+
+# split-node sources in ABBA pairs, and their diode
+set sources [list vdd {dummy vdd 2} vdd {Msp vbs} out1d {Msp vbs} vdd {Msn vbs} out1 {Msn vbs} \
+    vdd {Msn vbs} out1 {Msn vbs} vdd {Msp vbs} out1d {Msp vbs} vdd {dummy vdd 2} vdd]
+set source_diode [list vdd {dummy vdd 2} vdd {Mp2 vbs} vbs {Mp2 vbs} vdd {dummy vdd 2} vdd]
 
 set op_left [expr {[fingers Mop] / 4 * 2}]
 set output_p [chain \
@@ -340,8 +361,9 @@ set pair2 [chain \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] \
     [list vss [list dummy vss 0.5] vss]]
 set tail1 [list tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss]
-set bleed1 [list fb_p {Mbp vbn} vss | vss {Mbn vbn} fb_n]
-set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp]
+set bleed1 [list vss {dummy vss 1} vss {Mbp vbn} fb_p {Mbp vbn} vss {Mbn vbn} fb_n {Mbn vbn} \
+    vss {Mbn vbn} fb_n {Mbn vbn} vss {Mbp vbn} fb_p {Mbp vbn} vss {dummy vss 1} vss]
+set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp | vss {Mb2 vbn} nc2 {Mc2 ibias} vbs]
 set sink_n [list vpcas {Mps vbn} vss]
 for {set i 0} {$i < 6} {incr i 2} {
     set j [expr {$i + 1}]
@@ -349,26 +371,29 @@ for {set i 0} {$i < 6} {incr i 2} {
 }
 lappend sink_n {Mgk vbn} gy
 
-# groups from the top down on the right of the channel, as name, ring net, well (none, ring or gates),
-# rows and row placement (left, centre, or align followed by {ROW DEVICE REFERENCE} items, each putting
-# DEVICE under the first row's REFERENCE)
+# groups from the top down in two columns on the right of the channel, as name, column (near or far),
+# ring net, well (none, ring or gates), rows and row placement (left, centre, or align followed by
+# {ROW DEVICE REFERENCE} items, each putting DEVICE under the first row's REFERENCE)
 set groups [list \
-    [list loads vdd ring [list $load1 $load2 $pbias] left] \
-    [list output_p vdd ring [list $output_p $guard_p] left] \
-    [list floating_p gp gates [list $floating_p] left] \
-    [list upper_p pa gates [list $upper_p] left] \
-    [list output_n vss none [list $output_n $replica_n $diode_n $guard_pull] {align {1 Mgr Mon} {2 Mdn1 Mdn2}}] \
-    [list stage2 vss none [list $pair2 $tail2] left] \
-    [list stage1 vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
+    [list loads near vdd ring [list $load1 $load2 $pbias] left] \
+    [list sources near vdd ring [list $sources $source_diode] left] \
+    [list output_p near vdd ring [list $output_p $guard_p] left] \
+    [list floating_p near gp gates [list $floating_p] left] \
+    [list upper_p near pa gates [list $upper_p] left] \
+    [list bias_n near vss none [list $bias_n $sink_n $guard_sink] left] \
+    [list gate_bias_a far vdd ring [list $gate_bias] left] \
+    [list gate_bias_b far vdd ring [list $gate_bias] left] \
+    [list output_n far vss none [list $output_n $replica_n $diode_n $guard_pull] {align {1 Mgr Mon} {2 Mdn1 Mdn2}}] \
+    [list stage2 far vss none [list $pair2 $tail2] left] \
+    [list stage1 far vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
         [chain $stage1_end $stage1_b $stage1_a $stage1_end] $tail1 $bleed1] centre] \
-    [list bias_n vss none [list $bias_n $sink_n $guard_sink] left] \
 ]
 
 # nets that reach more than one terminal get a trunk
 set ports {vdd vss inp inn out ibias}
 set uses [dict create]
 foreach group $groups {
-    lassign $group name ring_net mode rows
+    lassign $group name side ring_net mode rows
     dict incr uses $ring_net 2
     foreach tokens $rows {
         foreach token $tokens {
@@ -381,7 +406,7 @@ foreach group $groups {
         }
     }
 }
-foreach net {ibias vbn out gp fb_p fb_n vss} {dict incr uses $net}
+foreach net {ibias vbn out gp gn fb_p fb_n vss} {dict incr uses $net}
 proc routed {net} {
     global uses ports
     if {[lsearch -exact $ports $net] >= 0} {return 1}
@@ -391,7 +416,7 @@ proc routed {net} {
 # check every device against its drawn fingers
 set drawn [dict create]
 foreach group $groups {
-    foreach tokens [lindex $group 3] {
+    foreach tokens [lindex $group 4] {
         set width [row_width_of $tokens]
         set model [row_model_of $tokens]
         foreach token $tokens {
@@ -417,11 +442,13 @@ snap internal
 box values 0 0 0 0
 
 # channel of vertical third-metal trunks, one for each routed net
+# the nets of the passives come first, so that their links from the left cross no other trunk
+set passive_nets {vss ibias vbn out fb_p gp fb_n gn}
 set trunk_nets {}
 foreach net [lsort [dict keys $uses]] {
-    if {[routed $net] && [lsearch -exact $ports $net] < 0 && $net ni {vdd vss}} {lappend trunk_nets $net}
+    if {[routed $net] && $net ni $ports && $net ni $passive_nets} {lappend trunk_nets $net}
 }
-set trunk_nets [concat {inp inn ibias out} $trunk_nets {vdd vss}]
+set trunk_nets [concat $passive_nets {inp inn} $trunk_nets vdd]
 set x 0
 foreach net $trunk_nets {
     set width [expr {$net in {vdd vss} ? $supply_trunk_width : $trunk_width}]
@@ -433,12 +460,23 @@ foreach net $trunk_nets {
 set channel_right $x
 set column_left [expr {$channel_right + 2.0}]
 
+# a far group's tracks rise at lift_x and cross the near column in fourth metal
+set lift_x {}
+
 proc track_to_trunk {net y x_end} {
-    global trunk_x trunk_y track_width
+    global trunk_x trunk_y track_width lift_x
     set half [expr {$track_width / 2.0}]
-    wire m2 $net [expr {$trunk_x($net) - 0.2}] [expr {$y - $half}] $x_end [expr {$y + $half}]
-    via2 $net $trunk_x($net) $y
-    lappend trunk_y($net) $y
+    if {$lift_x eq ""} {
+        wire m2 $net [expr {$trunk_x($net) - 0.2}] [expr {$y - $half}] $x_end [expr {$y + $half}]
+        via2 $net $trunk_x($net) $y
+        lappend trunk_y($net) $y
+        return
+    }
+    wire m2 $net [expr {$lift_x - 0.2}] [expr {$y - $half}] $x_end [expr {$y + $half}]
+    via2 $net $lift_x $y
+    wire m3 $net [expr {$lift_x - 0.37}] [expr {$y - 0.17}] [expr {$lift_x + 0.37}] [expr {$y + 0.17}]
+    rect via3 [expr {$lift_x - 0.16}] [expr {$y - 0.16}] [expr {$lift_x + 0.16}] [expr {$y + 0.16}]
+    link_to_trunk $net [expr {$lift_x + 0.2}] $y
 }
 
 proc link_to_trunk {net x y} {
@@ -476,18 +514,15 @@ proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
     set columns {}
     set gates {}
     set reach [dict create]
-    set segment 0
     foreach token $tokens {
         if {$token eq "|"} {
             set x [expr {$x + $break_gap}]
-            incr segment
         } elseif {[is_finger $token]} {
             set length [finger_length $token]
             set centre [expr {$x + $length / 2.0 + $contact_pitch / 2.0}]
-            set contact [expr {[is_bridged $token] ? 0 : 1}]
-            set offset [diffusion_offset $kit $width $length $contact]
-            place $kit [list w $width l $length nf 1 m 1 guard 0 topc 0 botc $contact] $centre [expr {$yc - $offset}]
-            lappend gates [list $centre [lindex $token 1] $length $segment $contact]
+            set offset [diffusion_offset $kit $width $length]
+            place $kit [list w $width l $length nf 1 m 1 guard 0 topc 0 botc 1] $centre [expr {$yc - $offset}]
+            lappend gates [list $centre [lindex $token 1] $length]
             set x [expr {$x + $length + $contact_pitch}]
         } else {
             if {[llength $columns] == 0 || [lindex $columns end 0] != $x} {
@@ -503,24 +538,8 @@ proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
         via1 $net $cx $ty
         extend reach $net,$ty $cx
     }
-    set bottom [expr {$yc - $width / 2.0}]
-    set count [llength $gates]
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $gates $k] gx net length segment contact
-        if {$contact} continue
-        set partner {}
-        foreach j [list [expr {$k + 1}] [expr {$k - 1}]] {
-            if {$j < 0 || $j >= $count || $partner ne ""} continue
-            lassign [lindex $gates $j] jx jnet jlength jsegment jcontact
-            if {$jnet eq $net && $jsegment == $segment && $jcontact} {set partner $jx}
-        }
-        if {$partner eq ""} {error "bridged finger at $gx has no neighbour on $net"}
-        rect poly [expr {min($gx - $length / 2.0, $partner)}] [expr {$bottom - 0.44}] \
-            [expr {max($gx + $length / 2.0, $partner)}] [expr {$bottom - 0.1}]
-    }
     foreach gate $gates {
-        lassign $gate gx net length segment contact
-        if {!$contact} continue
+        lassign $gate gx net length
         set ty [dict get $gate_tracks $net]
         wire m1 $net [expr {$gx - 0.13}] [expr {$ty - 0.16}] [expr {$gx + 0.13}] $pad
         via1 $net $gx $ty
@@ -588,10 +607,21 @@ proc row_span {tokens} {
 }
 
 # place the groups
-set y_cursor 0.0
+set y_cursor(near) 0.0
+set y_cursor(far) 0.0
+set near_right $column_left
 set well_checks {}
+set farthest_tap 0.0
 foreach group $groups {
-    lassign $group name ring_net mode rows placement
+    lassign $group name side ring_net mode rows placement
+    set pitch $track_pitch
+    set left_edge $column_left
+    set lift_x {}
+    if {$side eq "far"} {
+        set pitch $far_track_pitch
+        set left_edge [expr {$near_right + 1.5}]
+        set lift_x [expr {$left_edge + 0.4}]
+    }
     set spans [lmap tokens $rows {row_span $tokens}]
     set widest [tcl::mathfunc::max {*}$spans]
     set shifts [lmap tokens $rows {expr {0.0}}]
@@ -605,12 +635,13 @@ foreach group $groups {
         }
     }
     set ring_type [expr {$mode eq "none" ? "p" : "n"}]
-    set x0 [expr {$column_left + ($mode eq "gates" ? $well_gate_distance + 0.5 : 2.0)}]
+    set x0 [expr {$left_edge + ($mode eq "gates" ? $well_gate_distance + 0.5 : 2.0)}]
     set first_top {}
     set last_pad {}
     set span 0
     set row_results {}
-    set y $y_cursor
+    set diffusions {}
+    set y $y_cursor($side)
     foreach tokens $rows shift $shifts {
         if {$shift < 0} {error "$name: a row would start left of the group"}
         lassign [row_nets $tokens] sd_nets gate_nets
@@ -619,27 +650,29 @@ foreach group $groups {
         set sd_tracks [dict create]
         set gate_tracks [dict create]
         set n_sd [llength $sd_nets]
-        set top [expr {$y - 0.6 - ($n_sd - 1) * $track_pitch - 0.6}]
+        set top [expr {$y - 0.6 - ($n_sd - 1) * $pitch - 0.6}]
         if {$first_top eq "" && $mode eq "gates"} {
             set top [expr {min($top, $y - $well_gate_distance - 0.3)}]
         }
         set k 0
         foreach net $sd_nets {
-            dict set sd_tracks $net [expr {$top + 0.6 + ($n_sd - 1 - $k) * $track_pitch}]
+            dict set sd_tracks $net [expr {$top + 0.6 + ($n_sd - 1 - $k) * $pitch}]
             incr k
         }
         set yc [expr {$top - $width / 2.0}]
         set pad [expr {$yc - $width / 2.0 - [gate_to_contact $model]}]
         set k 0
         foreach net $gate_nets {
-            dict set gate_tracks $net [expr {$pad - 0.6 - $k * $track_pitch}]
+            dict set gate_tracks $net [expr {$pad - 0.6 - $k * $pitch}]
             incr k
         }
         lappend row_results [draw_row $tokens [expr {$x0 + $shift}] $yc $sd_tracks $gate_tracks]
+        lappend diffusions [list [expr {$x0 + $shift - 0.2}] [expr {$top - $width}] \
+            [expr {$x0 + $shift + [row_span $tokens] + 0.2}] $top]
         if {$first_top eq ""} {set first_top $top}
         set last_pad $pad
         set span [expr {max($span, $shift + [row_span $tokens])}]
-        set y [expr {$pad - 0.6 - ([llength $gate_nets] - 1) * $track_pitch - 0.7}]
+        set y [expr {$pad - 0.6 - ([llength $gate_nets] - 1) * $pitch - 0.7}]
     }
 
     # ring and well
@@ -652,14 +685,26 @@ foreach group $groups {
     set ring_y1 [expr {round($ring_y1 * 100) / 100.0}]
     set ring_y2 [expr {round($ring_y2 * 100) / 100.0}]
     guard $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_type gl
+    foreach box $diffusions {
+        lassign $box dx1 dy1 dx2 dy2
+        set cx [expr {min(max(($ring_x1 + $ring_x2) / 2.0, $dx1), $dx2)}]
+        set cy [expr {min(max(($ring_y1 + $ring_y2) / 2.0, $dy1), $dy2)}]
+        set distance [expr {min($cx - $ring_x1, $ring_x2 - $cx, $cy - $ring_y1, $ring_y2 - $cy)}]
+        if {$distance > $tap_distance} {
+            error [format "%s: diffusion %.2f um from its ring, %.1f um allowed" $name $distance $tap_distance]
+        }
+        set farthest_tap [expr {max($farthest_tap, $distance)}]
+    }
     set tie_y [expr {$first_top - 1.0}]
     wire m1 $ring_net [expr {$ring_x1 - 0.13}] [expr {$tie_y - 0.2}] [expr {$ring_x1 + 0.13}] [expr {$tie_y + 0.2}]
     via1 $ring_net $ring_x1 $tie_y
     track_to_trunk $ring_net $tie_y [expr {$ring_x1 + 0.2}]
     set bottom [expr {min($y, $ring_y1 - 0.3)}]
+    set right [expr {$ring_x2 + 0.3}]
     if {$mode eq "ring"} {
         rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
         set bottom [expr {min($bottom, $ring_y1 - 0.4)}]
+        set right [expr {$ring_x2 + 0.4}]
     } elseif {$mode eq "gates"} {
         lassign [lindex $row_results 0] columns gates diffusion_top pad
         set width [row_width_of [lindex $rows 0]]
@@ -683,11 +728,14 @@ foreach group $groups {
         }
         lappend well_checks [list $name [grid [expr {$well_x2 - $well_x1}]] [grid [expr {$well_y2 - $well_y1}]] $distances]
         set bottom [expr {min($bottom, $well_y1)}]
+        set right [expr {max($right, $well_x2)}]
     }
-    set group_box($name) [list $ring_x1 $bottom $ring_x2 $y_cursor]
-    set y_cursor [expr {$bottom - $group_gap}]
+    set group_box($name) [list $ring_x1 $bottom $right $y_cursor($side)]
+    set y_cursor($side) [expr {$bottom - $group_gap}]
+    if {$side eq "near"} {set near_right [expr {max($near_right, $right)}]}
 }
-set column_bottom $y_cursor
+set lift_x {}
+set column_bottom [expr {min($y_cursor(near), $y_cursor(far))}]
 
 # isolated wells must be alike
 lassign [lindex $well_checks 0] name_a width_a height_a distances_a
@@ -702,8 +750,64 @@ foreach distance [concat $distances_a $distances_b] {
     if {$distance < 2.0 || $distance > 3.0} {error "gate to well edge distance $distance um is outside 2 um to 3 um"}
 }
 puts "well check: $name_a and $name_b wells $width_a x $height_a um, every gate [lindex $distances_a 0] um from the edge"
+puts [format "tap check: every diffusion within %.2f um of its ring" $farthest_tap]
 
-# passives on the left of the channel, top to bottom
+# passives on the left of the channel in two columns, the outer one linked to the trunks in second
+# metal under the capacitors of the inner one, whose top plates take the fourth
+set passive_layer m4
+
+proc passive_link {net x y} {
+    global passive_layer
+    if {$passive_layer eq "m4"} {
+        stack $net $x $y
+    } else {
+        wire m1 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        via1 $net $x $y
+    }
+    passive_route $net $x $y
+}
+
+# free of other nets on a layer
+proc clear {layer net x1 y1 x2 y2} {
+    global wires spacing
+    set space [dict get $spacing $layer]
+    foreach shape $wires {
+        lassign $shape shape_layer other u1 v1 u2 v2
+        if {$shape_layer ne $layer || $other eq $net} continue
+        if {$u1 < $x2 + $space - 1e-6 && $u2 > $x1 - $space + 1e-6 && \
+                $v1 < $y2 + $space - 1e-6 && $v2 > $y1 - $space + 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a passive link runs to a jog beside the channel and on to its trunk at the nearest height
+# where it keeps its spacing from the tracks of the device columns
+proc passive_route {net x y} {
+    global passive_layer passive_right trunk_x trunk_y
+    set layer $passive_layer
+    set half [expr {$layer eq "m4" ? 0.2 : 0.16}]
+    set pad [expr {$layer eq "m4" ? 0.25 : 0.185}]
+    set xj [expr {$passive_right + 1.0}]
+    for {set step 0} {$step <= 80} {incr step} {
+        set dy [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+        set yj [expr {$y + $dy}]
+        set y1 [expr {min($y, $yj)}]
+        set y2 [expr {max($y, $yj)}]
+        if {[clear $layer $net [expr {$xj - $half}] [expr {$y1 - $half}] [expr {$xj + $half}] [expr {$y2 + $half}]] && \
+                [clear $layer $net $xj [expr {$yj - $half}] [expr {$trunk_x($net) + $pad}] [expr {$yj + $half}]]} {
+            wire $layer $net $x [expr {$y - $half}] [expr {$xj + $half}] [expr {$y + $half}]
+            wire $layer $net [expr {$xj - $half}] [expr {$y1 - $half}] [expr {$xj + $half}] [expr {$y2 + $half}]
+            wire $layer $net $xj [expr {$yj - $half}] $trunk_x($net) [expr {$yj + $half}]
+            if {$layer eq "m4"} {via3 $net $trunk_x($net) $yj} else {via2 $net $trunk_x($net) $yj}
+            lappend trunk_y($net) $yj
+            return
+        }
+    }
+    error "no free height for the $net link near y $y"
+}
+
 proc resistor_ends {length} {
     set body [expr {($length - 0.16) / 2.0}]
     return [list [expr {$body + 1.08}] [expr {$body + 2.16}]]
@@ -726,8 +830,7 @@ proc resistor_group {segments width length x_right y_top} {
     set ring_x1 [expr {round(([lindex $ends 0 0] - 0.705 - 1.2) * 100) / 100.0}]
     set ring_y1 [expr {round(($yc - $half_height - 1.2) * 100) / 100.0}]
     guard $ring_x1 $ring_y1 $ring_x2 $ring_y2 p gr
-    stack vss $ring_x2 $yc
-    link_to_trunk vss $ring_x2 $yc
+    passive_link vss $ring_x2 $yc
     return [list $ends [list $ring_x1 $ring_y1 $ring_x2 $ring_y2]]
 }
 
@@ -748,42 +851,71 @@ proc capacitor {width length nx ny x y bottom_net top_net} {
         lappend centres $ux
     }
     wire m4 $top_net [expr {[lindex $centres 0] - 0.3}] [expr {$strap_y - 0.3}] [expr {[lindex $centres end] + 0.3}] [expr {$strap_y + 0.3}]
-    set tongue_y [expr {$y - $half_y + 1.5}]
-    wire m3 $bottom_net [expr {$x + $half_x - 0.5}] [expr {$tongue_y - 0.5}] [expr {$x + $half_x + 1.5}] [expr {$tongue_y + 0.5}]
-    via3 $bottom_net [expr {$x + $half_x + 1.0}] $tongue_y
-    link_to_trunk $bottom_net [expr {$x + $half_x + 1.0}] $tongue_y
     return [list [lindex $centres end] $strap_y [expr {$x - $half_x}] [expr {$y - $half_y - 0.6}]]
 }
 
-set passive_right -2.0
-set y_passive 0.0
-set passive_left 0.0
-foreach {rc cc top_net far_net bottom_net} {rc1 cc1 n1 out fb_p rc2 cc2 n2 gp fb_n} {
+proc cap_size {width length nx ny} {
+    return [list [expr {$nx * ($width + 3.06) / 2.0 - 0.6}] [expr {$ny * ($length + 1.6) / 2.0 - 0.6}]]
+}
+
+# bottom plate tongue on the channel side
+proc plate_to_trunk {net x_edge y_bottom} {
+    global passive_layer
+    set tongue_y [expr {$y_bottom + 1.5}]
+    set x [expr {$x_edge + 1.0}]
+    wire m3 $net [expr {$x_edge - 0.5}] [expr {$tongue_y - 0.5}] [expr {$x_edge + 1.5}] [expr {$tongue_y + 0.5}]
+    if {$passive_layer eq "m4"} {via3 $net $x $tongue_y} else {via2 $net $x $tongue_y}
+    passive_route $net $x $tongue_y
+}
+
+# compensation branch: series resistor above its capacitor, lower end on the top plate strap
+proc compensation {rc cc top_net far_net bottom_net x_right y_top} {
+    global ${rc}_w ${rc}_l ${cc}_w ${cc}_l ${cc}_nx ${cc}_ny
     set cap_w [set ${cc}_w]
     set cap_l [set ${cc}_l]
     set nx [set ${cc}_nx]
     set ny [set ${cc}_ny]
-    set half_x [expr {$nx * ($cap_w + 3.06) / 2.0 - 0.6}]
-    set half_y [expr {$ny * ($cap_l + 1.6) / 2.0 - 0.6}]
-    set cap_x [expr {$passive_right - 3.0 - $half_x}]
+    lassign [cap_size $cap_w $cap_l $nx $ny] half_x half_y
+    set cap_x [expr {$x_right - 3.0 - $half_x}]
     set unit_right [expr {$cap_x - 0.73 + ($nx - 1) / 2.0 * ($cap_w + 3.06)}]
-
-    # series resistor above its capacitor, lower end on the top plate strap
-    lassign [resistor_group 1 [set ${rc}_w] [set ${rc}_l] [expr {$unit_right + 3.0}] $y_passive] ends ring
+    lassign [resistor_group 1 [set ${rc}_w] [set ${rc}_l] [expr {$unit_right + 3.0}] $y_top] ends ring
     lassign [lindex $ends 0] rx ry_low ry_high
-    stack $far_net $rx $ry_high
-    link_to_trunk $far_net $rx $ry_high
+    passive_link $far_net $rx $ry_high
     stack $top_net $rx $ry_low
     set cap_y [expr {[lindex $ring 1] - 1.5 - 2.1 - $half_y}]
     lassign [capacitor $cap_w $cap_l $nx $ny $cap_x $cap_y $bottom_net $top_net] strap_x strap_y left bottom
+    plate_to_trunk $bottom_net [expr {$cap_x + $half_x}] [expr {$cap_y - $half_y}]
     wire m4 $top_net [expr {$rx - 0.3}] [expr {$strap_y - 0.3}] [expr {$rx + 0.3}] $ry_low
     wire m4 $top_net [expr {min($rx, $strap_x) - 0.3}] [expr {$strap_y - 0.3}] [expr {max($rx, $strap_x) + 0.3}] [expr {$strap_y + 0.3}]
-    set passive_left [expr {min($passive_left, $left, [lindex $ring 0])}]
-    set y_passive [expr {$bottom - $group_gap}]
+    return [list [expr {min($left, [lindex $ring 0])}] $bottom [lindex $ring 1]]
 }
 
-# bias resistor in series segments, joined alternately at the top and the bottom
-lassign [resistor_group $rb_segments $rb_w [expr {$rb_l / $rb_segments}] $passive_right $y_passive] ends ring
+# inner column: Rc2 and Cc2, then the bypass of the floating source with gp on its top plate
+set passive_right -2.0
+lassign [compensation rc2 cc2 n2 gp fb_n $passive_right 0.0] inner_left bottom rc2_bottom
+lassign [cap_size $cfs_w $cfs_l $cfs_nx $cfs_ny] half_x half_y
+set cap_x [expr {$passive_right - 3.0 - $half_x}]
+set cap_y [expr {$bottom - $group_gap - 2.1 - $half_y}]
+lassign [capacitor $cfs_w $cfs_l $cfs_nx $cfs_ny $cap_x $cap_y nfs gp] strap_x strap_y left bottom
+passive_route gp $strap_x $strap_y
+lassign [resistor_group 1 $rfs_w $rfs_l [expr {$passive_right - 2.0}] [expr {$bottom - 1.0}]] ends ring
+lassign [lindex $ends 0] rx ry_low ry_high
+wire m1 nfs [expr {$rx - 0.2}] [expr {$ry_high - 0.2}] [expr {$rx + 0.2}] [expr {$ry_high + 0.2}]
+via1 nfs $rx $ry_high
+via2 nfs $rx $ry_high
+set nfs_x $rx
+set nfs_y [expr {($ry_high + $cap_y - $half_y) / 2.0}]
+wire m3 nfs [expr {$rx - 0.25}] [expr {$ry_high - 0.25}] [expr {$rx + 0.25}] [expr {$cap_y - $half_y + 1.0}]
+passive_link gn $rx $ry_low
+set inner_left [expr {min($inner_left, $left)}]
+set passive_bottom [lindex $ring 1]
+
+# outer column from below Rc2, so that its links pass under capacitors only: Rc1 and Cc1, then the
+# bias resistor in series segments joined alternately at the top and the bottom
+set passive_layer m2
+set outer_right [expr {$inner_left - 1.0}]
+lassign [compensation rc1 cc1 n1 out fb_p $outer_right $rc2_bottom] passive_left bottom
+lassign [resistor_group $rb_segments $rb_w [expr {$rb_l / $rb_segments}] $outer_right [expr {$bottom - $group_gap}]] ends ring
 for {set k 0} {$k < $rb_segments - 1} {incr k} {
     lassign [lindex $ends $k] x1 low1 high1
     lassign [lindex $ends [expr {$k + 1}]] x2 low2 high2
@@ -791,14 +923,12 @@ for {set k 0} {$k < $rb_segments - 1} {incr k} {
     wire m1 rb$k [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
 }
 lassign [lindex $ends 0] x low high
-stack ibias $x $low
-link_to_trunk ibias $x $low
+passive_link ibias $x $low
 lassign [lindex $ends end] x low high
 set y [expr {$rb_segments % 2 ? $high : $low}]
-stack vbn $x $y
-link_to_trunk vbn $x $y
+passive_link vbn $x $y
 set passive_left [expr {min($passive_left, [lindex $ring 0])}]
-set passive_bottom [lindex $ring 1]
+set passive_bottom [expr {min($passive_bottom, [lindex $ring 1])}]
 
 # trunks, with the ports run up to the top edge
 set y_top 1.0
@@ -823,13 +953,13 @@ foreach net $ports {
     net_label $net $trunk_x($net) [expr {$y_top - 0.2}] metal3
     port make [incr index]
 }
-foreach net {out1 gp gn fb_p fb_n} {
+foreach net {out1 out1d gp gn fb_p fb_n vbs} {
     lassign $trunk_span($net) y1 y2
     net_label $net $trunk_x($net) [expr {($y1 + $y2) / 2.0}] metal3
 }
+net_label nfs $nfs_x $nfs_y metal3
 
 # different nets on one layer must keep their spacing
-set spacing [dict create m1 0.14 m2 0.14 m3 0.3 m4 0.3]
 set clashes 0
 foreach layer {m1 m2 m3 m4} {
     set shapes [lsort -real -index 2 [lsearch -all -inline -index 0 $wires $layer]]

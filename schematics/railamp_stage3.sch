@@ -410,7 +410,7 @@ C {lab_pin.sym} 6600 -640 0 1 {name=l142 lab=nfs}
 N 6600 -560 6600 -530 {lab=nfs}
 N 6600 -470 6600 -440 {lab=gn}
 N 6620 -500 6640 -500 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 6600 -500 2 0 {name=Rfs W=1.41 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6600 -500 2 0 {name=Rfs W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6600 -560 0 1 {name=l143 lab=nfs}
 C {lab_pin.sym} 6600 -440 0 1 {name=l144 lab=gn}
 C {lab_pin.sym} 6640 -500 0 1 {name=l145 lab=vss}

@@ -100,7 +100,7 @@ DEVICES = {
         ("XMgt", "gs vbn vss vss", NFET, 1, 1, 1),
         ("XMgd", "gn gs vss vss", NFET_LVT, 8, 0.5, 1),
         ("XCfs", "gp nfs", CAP, 30, 30, None),
-        ("XRfs", "nfs gn vss", RES, 1.41, 0.5, None),
+        ("XRfs", "nfs gn vss", RES, 1.41, 0.51, None),
     ],
     "railamp_comp": [
         ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
