@@ -77,7 +77,7 @@ set rb_segments 5
 set rc1_w 1.41
 set rc1_l 1.15
 set rc2_w 1.41
-set rc2_l 1
+set rc2_l 0.51
 set cc1_w 21
 set cc1_l 21
 set cc1_nx 1

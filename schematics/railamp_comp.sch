@@ -8,9 +8,9 @@ T {shortest resistor, as the zero
 must stay as high as r_a allows} 230 -425 0 0 0.25 0.25 {}
 T {3.6 pf outer compensation from
 out to fb_p, four 21 um units} 230 -285 0 0 0.25 0.25 {}
-T {short, a longer one loses the
-gain margin of the inner loop
-while the output drives ma} 730 -425 0 0 0.25 0.25 {}
+T {shortest drawable, a longer one
+loses gain margin while the output
+pfet sources ma} 730 -425 0 0 0.25 0.25 {}
 T {3.6 pf inner compensation, two
 30 um units, less lets the falling
 edge of a large step undershoot} 730 -285 0 0 0.25 0.25 {}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 100 -350 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 140 -400 0 1 {name=l3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -260 0 0 {name=Cc1 model=cap_mim_m3_1 W=21 L=21 MF=4 spiceprefix=X}
 C {lab_pin.sym} 100 -210 0 1 {name=l4 lab=fb_p}
-C {sky130_fd_pr/res_high_po.sym} 600 -400 2 0 {name=Rc2 W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -400 2 0 {name=Rc2 W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -450 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 600 -350 0 1 {name=l6 lab=n2}
 C {lab_pin.sym} 640 -400 0 1 {name=l7 lab=vss}

@@ -105,7 +105,7 @@ DEVICES = {
     "railamp_comp": [
         ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
         ("XCc1", "n1 fb_p", CAP, 21, 21, None),
-        ("XRc2", "gp n2 vss", RES, 1.41, 1, None),
+        ("XRc2", "gp n2 vss", RES, 1.41, 0.51, None),
         ("XCc2", "n2 fb_n", CAP, 30, 30, None),
     ],
 }
