@@ -53,12 +53,35 @@ $(VENV)/.installed: requirements.txt
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
-# typical-corner benches of the whole amplifier
-BENCHES := ac loop step step800 linearity quiescent offset psrr noise powerup
+# typical-corner benches of the whole amplifier. Every bench runs and prints
+# its rows and the whole figure list of each run that is not a mismatch
+# sample, and only a bench that cannot run fails the target. signoff sim
+# exits with 1 for a missed row and for a failed run alike, so its report is
+# read instead: a failed run prints its reason where the figures go, and a
+# row whose figure was never printed is not measured
+BENCHES := ac loop kick step step20 step800 step_full drive linearity quiescent offset psrr noise powerup
+TYPICAL_RUNS := build/typical
+TYPICAL_SIM := signoff sim signoff/railamp.toml --corner tt -j 2
 
 .PHONY: typical
 typical: venv netlists layout
-	@for bench in $(BENCHES); do signoff sim signoff/railamp.toml $$bench --corner tt || exit 1; done
+	@mkdir -p $(TYPICAL_RUNS); failed=""; \
+	for bench in $(BENCHES); do \
+	  log=$(TYPICAL_RUNS)/$$bench.log; figures="^$$bench tt[^:]*: [A-Za-z_][A-Za-z0-9_]*="; \
+	  $(TYPICAL_SIM) $$bench --out $(TYPICAL_RUNS)/$$bench > $$log 2>&1; status=$$?; \
+	  cat $$log; \
+	  for run in $(TYPICAL_RUNS)/$$bench/spec/$$bench/tt*; do \
+	    case $$run in *_sample_*) continue;; esac; \
+	    echo "figures of $$bench $${run##*/}:"; \
+	    cat $$run/run.log $$run/post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' | sed 's/^/  /'; \
+	  done; \
+	  if [ $$status -gt 1 ] || ! grep -Eq "$$figures" $$log \
+	    || grep -Ev "$$figures" $$log | grep -Eq "^$$bench tt[^:]*: " \
+	    || grep -q "^row [^ ]*, not measured" $$log; then \
+	    failed="$$failed $$bench"; \
+	  fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "error: benches that could not run at tt:$$failed" >&2; exit 1; fi
 
 # drawn core; magic exits with 0 after an error in its script, so the GDS,
 # which the script writes last, is the sign that every check in it passed
@@ -172,6 +195,63 @@ model-checks: venv netlists layout
 crossings: venv netlists
 	$(call record,crossings,$(CROSSINGS_SIM),crossings,sim/crossings.toml,\
 	  --limits signoff/railamp.limits.toml --project signoff/railamp.toml)
+
+# largest DC output current in each direction on the extracted core
+DRIVE_SIM := signoff sim signoff/railamp.toml drive -j 2 --out $(RECORDS)/drive
+
+.PHONY: drive
+drive: venv netlists layout
+	$(call record,drive,$(DRIVE_SIM),points,signoff/railamp.toml)
+
+# offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
+OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300
+
+.PHONY: offset-300
+offset-300: venv netlists $(LVS_SCHEMATIC)
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); status=0; \
+	$(OFFSET_SIM) > $(RECORDS)/offset_300.log 2>&1 || status=1; \
+	{ echo "command: $(OFFSET_SIM)"; echo "commit: $(COMMIT)"; \
+	  echo "time: $$(( $$(date +%s) - start )) s"; echo; \
+	  grep -v '^Not a sign-off' $(RECORDS)/offset_300.log; } > runs/offset_300.txt; \
+	grep -q '^offset tt mismatch:' $(RECORDS)/offset_300.log || status=1; \
+	exit $$status
+
+# variants of the committed leaf netlists on the schematic: the remedies for
+# the falling-edge undershoot, and the sizings that the circuit left behind
+VARIANTS := split_only drive_limit out1_clamp faster_loop cc1_six stage2_scaled mirror_w60 rc2_l1 bypass
+VARIANT_STEP_SIM = signoff sim sim/variants.toml large_step -j 2 --at vstep=0.4 --at cload=20p,50p
+VARIANT_LOOP_SIM = signoff sim sim/variants.toml ac loop kick -j 2
+
+.PHONY: variants
+variants: venv netlists
+	@mkdir -p $(RECORDS)/variants
+	@status=0; \
+	{ echo "Variants of the circuit on the schematic"; echo; \
+	  echo "Each variant is written by python3 -m railamp.variants from the leaf netlists of the"; \
+	  echo "commit below and run at the five corners of signoff/railamp.limits.toml."; echo; } > $(RECORDS)/variants.txt; \
+	for variant in $(VARIANTS); do \
+	  folder=$(RECORDS)/variants/$$variant; \
+	  $(PYTHON) -m railamp.variants write $$variant --out $$folder/netlist || { status=1; continue; }; \
+	  $(PYTHON) -m railamp.variants describe $$variant | fold -s -w 100 >> $(RECORDS)/variants.txt; \
+	  echo >> $(RECORDS)/variants.txt; \
+	  start=$$(date +%s); \
+	  $(VARIANT_STEP_SIM) -D netlists=$$folder/netlist --out $$folder/step > $$folder/step.log || status=1; \
+	  $(PYTHON) -m railamp.records large-step --config sim/variants.toml --runs $$folder/step \
+	    --log $$folder/step.log --seconds $$(( $$(date +%s) - start )) \
+	    --command "$(VARIANT_STEP_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
+	    >> $(RECORDS)/variants.txt || status=1; \
+	  echo >> $(RECORDS)/variants.txt; \
+	  start=$$(date +%s); \
+	  $(VARIANT_LOOP_SIM) -D netlists=$$folder/netlist --out $$folder/loop > $$folder/loop.log || status=1; \
+	  $(PYTHON) -m railamp.records points --config sim/variants.toml --runs $$folder/loop \
+	    --log $$folder/loop.log --seconds $$(( $$(date +%s) - start )) \
+	    --command "$(VARIANT_LOOP_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
+	    >> $(RECORDS)/variants.txt || status=1; \
+	  echo >> $(RECORDS)/variants.txt; \
+	done; \
+	cp $(RECORDS)/variants.txt runs/variants.txt; \
+	exit $$status
 
 # sign-off of every configuration, then the open items
 CONFIGS := $(wildcard signoff/*.toml)

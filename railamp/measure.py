@@ -240,6 +240,56 @@ def excursion_figures(time, output, source):
     }
 
 
+def plateau_ring_figures(time, output, source, tail_seconds):
+    """Peak-to-peak of the output over the last tail_seconds of each window after an input edge, in mV.
+
+    fall and rise name the direction of the output, as in step_figures.
+    """
+    time, output, source, edges = step_record(time, output, source)
+    falls = []
+    rises = []
+    for edge in edges:
+        window = slice(edge.start, edge.end + 1)
+        window_time = time[window]
+        if window_time[-1] - tail_seconds <= edge.time:
+            raise MeasureError(f"the window after the edge at {edge.time:.6g} s is not longer than {tail_seconds:g} s")
+        tail = output[window][window_time >= window_time[-1] - tail_seconds]
+        if tail.size < 10:
+            raise MeasureError(
+                f"fewer than 10 samples in the last {tail_seconds:g} s after the edge at {edge.time:.6g} s"
+            )
+        (falls if edge.rising else rises).append(float(np.ptp(tail)) * 1e3)
+    return {"ring_mv": max(falls + rises), "ring_fall_mv": max(falls), "ring_rise_mv": max(rises)}
+
+
+def kick_figures(time, output, source, tail_seconds):
+    """Response of a loop to one small input step, and what is left of it at the end of the record.
+
+    ring_mv is the output's peak-to-peak over the last tail_seconds, and
+    kick_mv the move of its mean there from the output before the step,
+    about minus the input step while the loop holds the output.
+    """
+    time, output, source, amplitude = step_waveforms(time, output, source)
+    middle = (source.min() + source.max()) / 2
+    above = source >= middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if crossings.size != 1:
+        raise MeasureError(f"found {crossings.size} input edges where one is expected")
+    index = crossings[0]
+    fraction = (middle - source[index]) / (source[index + 1] - source[index])
+    edge_time = time[index] + fraction * (time[index + 1] - time[index])
+    step = source[-1] - source[0]
+    if abs(abs(step) - amplitude) > 0.01 * amplitude:
+        raise MeasureError("the input does not stay at its new level after the step")
+
+    if time[-1] - tail_seconds <= edge_time:
+        raise MeasureError(f"the record ends less than {tail_seconds:g} s after the input step")
+    tail = output[time >= time[-1] - tail_seconds]
+    if tail.size < 10:
+        raise MeasureError(f"fewer than 10 samples in the last {tail_seconds:g} s")
+    return {"kick_mv": float((tail.mean() - output[index]) * 1e3), "ring_mv": float(np.ptp(tail) * 1e3)}
+
+
 def extremes_figures(time, out1, load_current):
     """Range of the stage 1 output and the peak load current over a whole step record."""
     time = real_array(time, "time")
@@ -320,7 +370,7 @@ def probe_run(run, name, length):
     return ProbeRun(*(complex_array(values, f"{name} run {field}", length) for field, values in fields))
 
 
-def loop_response(frequency, voltage_run, current_run):
+def loop_response(frequency, voltage_run, current_run, reach_one=True):
     frequency = frequency_scale(frequency)
     voltage_run = probe_run(voltage_run, "voltage", frequency.size)
     current_run = probe_run(current_run, "current", frequency.size)
@@ -331,7 +381,7 @@ def loop_response(frequency, voltage_run, current_run):
         gain = loop_gain(voltage_run.inn, current_run.probe)
     if not np.all(np.isfinite(gain)):
         raise MeasureError("loop gain is not finite")
-    if np.abs(gain).max() < 1:
+    if reach_one and np.abs(gain).max() < 1:
         raise MeasureError("loop gain never reaches 1")
     return frequency, gain
 
@@ -376,6 +426,44 @@ def loop_figures(frequency, voltage_run, current_run):
     }
 
 
+def gain_margin_db(frequency, gain):
+    """Least -20 log10 |T| over the phase crossings of -180 degrees above the loop crossover.
+
+    Every crossing of -180 + 360 k degrees counts, falling or rising, so that
+    a loop whose phase comes back up through a peak is read as well. The
+    crossover is the first unity crossing, as in hf_peak_db. A loop gain that
+    stays below 1 over the whole sweep (an output driven out of regulation)
+    has no crossover, and every crossing in the sweep counts. Returns the
+    margin in dB and whether any crossing was found; with none, the margin
+    is read at the last frequency of the sweep.
+    """
+    magnitude = np.abs(gain)
+    phase = unwrapped_phase_deg(gain)
+    if magnitude.max() < 1:
+        crossover = 0.0
+    else:
+        crossings = unity_crossings(frequency, magnitude, phase)
+        if not crossings:
+            raise MeasureError("loop gain does not fall through 1 within the sweep")
+        crossover = crossings[0][0]
+
+    margins = []
+    turns = np.floor((phase + 180) / 360)
+    for index in np.flatnonzero(turns[:-1] != turns[1:]):
+        low, high = sorted((turns[index], turns[index + 1]))
+        for turn in np.arange(low + 1, high + 1):
+            target = 360 * turn - 180
+            fraction = (target - phase[index]) / (phase[index + 1] - phase[index])
+            log_frequency = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
+            if np.exp(log_frequency) <= crossover:
+                continue
+            log_magnitude = np.log(magnitude[index]) + fraction * np.log(magnitude[index + 1] / magnitude[index])
+            margins.append(-20 * log_magnitude / np.log(10))
+    if margins:
+        return float(min(margins)), True
+    return float(-20 * np.log10(magnitude[-1])), False
+
+
 def branch_figures(frequency, voltage_run, current_run):
     """Margin of a local loop broken inside the amplifier, at its least-margin crossover.
 
@@ -389,6 +477,33 @@ def branch_figures(frequency, voltage_run, current_run):
         raise MeasureError("loop gain does not fall through 1 within the sweep")
     margin, crossover = min((180 - (-phase) % 360, crossover) for crossover, phase in crossings)
     return {"pm_deg": margin, "crossover_mhz": crossover / 1e6}
+
+
+# drive
+
+def drive_limit(current, output, tolerance):
+    """Largest load current of a sweep from zero that keeps the output within tolerance of its value at zero.
+
+    current is the swept load current, starting at 0 and moving one way.
+    The output's first departure beyond tolerance is interpolated between the
+    sweep points, and a sweep that never leaves the tolerance has no answer.
+    """
+    current = real_array(current, "load current")
+    output = matching_real(output, "output", current.size)
+    if current[0] != 0:
+        raise MeasureError(f"the sweep starts at {current[0]:g} A, not at zero load")
+    steps = np.diff(current)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the load current does not move one way")
+    deviation = np.abs(output - output[0])
+    outside = np.flatnonzero(deviation > tolerance)
+    if outside.size == 0:
+        raise MeasureError(
+            f"the output stays within {tolerance * 1e3:g} mV up to {abs(current[-1]) * 1e3:g} mA, the end of the sweep"
+        )
+    last = outside[0]
+    fraction = (tolerance - deviation[last - 1]) / (deviation[last] - deviation[last - 1])
+    return float(abs(current[last - 1] + fraction * (current[last] - current[last - 1])))
 
 
 # linearity
@@ -519,3 +634,34 @@ def split_figures(ratio_a, r_a, rc1, cc1, ugf_hz):
         "fz1_mhz": fz1 / 1e6,
         "zero1_over_ugf": fz1 / ugf_hz,
     }
+
+
+def split_half_figures(gm_top, gmbs_top, gds_top, gm_bottom, gds_bottom, vds_bottom, vdsat_bottom):
+    """g_top / gm1 and the bottom device's Vds / Vdsat of one split-length half.
+
+    g_top is gm + gmbs + gds of the top device, the conductance that the
+    split node sees through it. gm1 is the short-circuit drain current of
+    the top device per volt on both gates, with the tail held still as in
+    differential operation. With a = g_top / (g_top + gds_bottom) that is
+    gm1 = a gm_bottom + (1 - a) gm_top. The split-node sink is left out, as
+    in split_ratio_a.
+    """
+    values = {
+        "gm_top": gm_top,
+        "gmbs_top": gmbs_top,
+        "gds_top": gds_top,
+        "gm_bottom": gm_bottom,
+        "gds_bottom": gds_bottom,
+        "vds_bottom": vds_bottom,
+        "vdsat_bottom": vdsat_bottom,
+    }
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+    for name in ("gm_top", "gds_top", "gm_bottom", "gds_bottom", "vds_bottom", "vdsat_bottom"):
+        if values[name] <= 0:
+            raise MeasureError(f"{name} is {values[name]:g}, where a positive value is expected")
+    g_top = gm_top + gmbs_top + gds_top
+    ratio = g_top / (g_top + gds_bottom)
+    gm1 = ratio * gm_bottom + (1 - ratio) * gm_top
+    return {"gtop_over_gm1": float(g_top / gm1), "bottom_vds_over_vdsat": float(vds_bottom / vdsat_bottom)}

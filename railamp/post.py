@@ -25,7 +25,7 @@ def large_step(directory, options):
     return large_step_measure.large_step_figures(data.real("time"), data.real("v(out)"), data.real("v(vin_src)"))
 
 
-def step(directory, options):
+def read_step(directory):
     data = Wrdata(directory / "step.txt")
     time = data.real("time")
     output = data.real("v(out)")
@@ -33,6 +33,56 @@ def step(directory, options):
     figures = measure.step_figures(time, output, source)
     figures.update(measure.excursion_figures(time, output, source))
     figures.update(measure.extremes_figures(time, data.real("v(xdut.out1)"), data.real("i(vload)")))
+    return figures, (time, output, source)
+
+
+def step(directory, options):
+    return read_step(directory)[0]
+
+
+# the full-swing step has plateaus of a few us, and its last 500 ns show any
+# ringing that is left
+FULL_STEP_TAIL_SECONDS = 500e-9
+
+
+def step_full(directory, options):
+    figures, waveforms = read_step(directory)
+    figures.update(measure.plateau_ring_figures(*waveforms, FULL_STEP_TAIL_SECONDS))
+    return figures
+
+
+# the kick bench records 1.5 us after the step, and the ringing is read over
+# its last 200 ns
+KICK_TAIL_SECONDS = 200e-9
+
+
+def kick(directory, options):
+    figures = {}
+    for point in options.boost:
+        data = Wrdata(directory / f"kick_{point}.txt")
+        waveforms = (data.real(name) for name in ("time", "v(out)", "v(vin_src)"))
+        result = measure.kick_figures(*waveforms, KICK_TAIL_SECONDS)
+        figures[f"kick_{point}_mv"] = result["kick_mv"]
+        figures[f"ring_{point}_mv"] = result["ring_mv"]
+    figures["ring_max_mv"] = max(figures[f"ring_{point}_mv"] for point in options.boost)
+    return figures
+
+
+DRIVE_TOLERANCE_V = 10e-3
+DRIVE_SWEEPS = {"source": 1, "sink": -1}
+
+
+def drive(directory, options):
+    figures = {}
+    for direction, sign in DRIVE_SWEEPS.items():
+        data = Wrdata(directory / f"drive_{direction}.txt")
+        if data.scale != "i-sweep":
+            raise measure.MeasureError(f"drive_{direction}.txt is not a sweep of a current source")
+        current = data.real("i-sweep")
+        if np.any(sign * current < 0):
+            raise measure.MeasureError(f"drive_{direction}.txt sweeps the load current the wrong way")
+        limit = measure.drive_limit(current, data.real("v(out)"), DRIVE_TOLERANCE_V)
+        figures[f"drive_{direction}_ma"] = limit * 1e3
     return figures
 
 
@@ -56,6 +106,17 @@ def probe_runs(directory, stem, vectors):
 LOOP_VECTORS = ("v(inn)", "v(fb)", "i(vprobe)")
 
 
+def loop_response(directory, stem, reach_one=True):
+    frequency, runs = probe_runs(directory, stem, LOOP_VECTORS)
+    return measure.loop_response(frequency, *runs, reach_one=reach_one)
+
+
+def gain_margin_db(frequency, gain):
+    # with no -180 degree crossing above the crossover the margin is read at
+    # the last frequency of the sweep, 1 GHz in the loop bench
+    return measure.gain_margin_db(frequency, gain)[0]
+
+
 def loop(directory, options):
     frequency, runs = probe_runs(directory, "loop", LOOP_VECTORS)
     figures = measure.loop_figures(frequency, *runs)
@@ -67,12 +128,21 @@ def loop(directory, options):
             figures[f"hf_peak_db{load}"] = measure.hf_peak_db(*measure.loop_response(frequency, *runs))
         peaks = []
         for point in options.boost:
-            frequency, runs = probe_runs(directory, f"loop_{point}{load}", LOOP_VECTORS)
-            peak = measure.hf_peak_db(*measure.loop_response(frequency, *runs))
+            frequency, gain = loop_response(directory, f"loop_{point}{load}")
+            peak = measure.hf_peak_db(frequency, gain)
             figures[f"hf_peak_{point}_db{load}"] = peak
+            figures[f"gm_{point}_db{load}"] = gain_margin_db(frequency, gain)
             peaks.append(peak)
         if peaks:
             figures[f"hf_peak_boost_db{load}"] = max(peaks)
+
+    # points judged by their gain margin alone, at the fixture's load
+    for point in options.margin:
+        frequency, gain = loop_response(directory, f"loop_{point}", reach_one=False)
+        figures[f"gm_{point}_db"] = gain_margin_db(frequency, gain)
+    points = options.boost + options.margin
+    if points:
+        figures["gm_boost_min_db"] = min(figures[f"gm_{point}_db"] for point in points)
     return figures
 
 
@@ -170,6 +240,11 @@ def instance_sizes(path, cell, instance):
     return sizes
 
 
+# the inp half (fb_p, which Cc1 drives) keeps the plain figure names
+HALVES = {"p": "", "n": "_n"}
+HALF_VECTORS = ("gm_top", "gmbs_top", "gds_top", "gm_bottom", "gds_bottom", "vds_bottom", "vdsat_bottom")
+
+
 def split(directory, options):
     netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST", "")
     corner = options.cap or os.environ.get("SIGNOFF_CAP", "")
@@ -183,18 +258,26 @@ def split(directory, options):
 
     point = Wrdata(directory / "split_op.txt")
     values = {}
-    for name in ("ratio_a", "r_a", "rc1"):
+    names = ["ratio_a", "r_a", "rc1"] + [f"{name}_{half}" for half in HALVES for name in HALF_VECTORS]
+    for name in names:
         vector = point.real(name)
         if vector.size != 1:
             raise measure.MeasureError(f"split_op.txt: {name} has {vector.size} values where one is expected")
         values[name] = float(vector[0])
 
     gain = ac(directory, options)
-    return measure.split_figures(values["ratio_a"], values["r_a"], values["rc1"], cc1, gain["ugf_mhz"] * 1e6)
+    figures = measure.split_figures(values["ratio_a"], values["r_a"], values["rc1"], cc1, gain["ugf_mhz"] * 1e6)
+    for half, suffix in HALVES.items():
+        half_figures = measure.split_half_figures(*(values[f"{name}_{half}"] for name in HALF_VECTORS))
+        figures.update({f"{name}{suffix}": value for name, value in half_figures.items()})
+    return figures
 
 
 BENCHES = {
     "step": step,
+    "step_full": step_full,
+    "kick": kick,
+    "drive": drive,
     "large_step": large_step,
     "ac": ac,
     "loop": loop,
@@ -224,14 +307,22 @@ def parser():
         action="append",
         default=[],
         metavar="POINT",
-        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point (repeatable)",
+        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point;"
+        " kick: read kick_POINT.txt (repeatable)",
+    )
+    result.add_argument(
+        "--margin",
+        action="append",
+        default=[],
+        metavar="POINT",
+        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt for the gain margin alone (repeatable)",
     )
     result.add_argument(
         "--load",
         action="append",
         default=[],
         metavar="TAG",
-        help="loop: also read the runs named with _TAG at each point, another load (repeatable)",
+        help="loop: also read the runs named with _TAG at idle and at each --boost point, another load (repeatable)",
     )
     result.add_argument("--netlist", help="split: netlist with railamp_comp (default: $SIGNOFF_NETLIST)")
     result.add_argument("--cap", help="split: kit cap corner typ, high or low (default: $SIGNOFF_CAP)")
@@ -244,13 +335,20 @@ def run(argv):
         raise UsageError("--vdd applies to linearity only")
     if options.exclude and options.bench != "noise":
         raise UsageError("--exclude applies to noise only")
-    if (options.boost or options.load) and options.bench != "loop":
-        raise UsageError("--boost and --load apply to loop only")
+    if (options.margin or options.load) and options.bench != "loop":
+        raise UsageError("--margin and --load apply to loop only")
+    if options.boost and options.bench not in ("loop", "kick"):
+        raise UsageError("--boost applies to loop and kick only")
+    if options.bench == "kick" and not options.boost:
+        raise UsageError("kick needs at least one --boost point")
     if (options.netlist or options.cap) and options.bench != "split":
         raise UsageError("--netlist and --cap apply to split only")
-    for name in options.boost + options.load:
-        if not re.fullmatch(r"[a-z0-9]+", name) or name == "boost":
-            raise UsageError(f"{name!r} is not a plain lower-case name other than boost")
+    for name in options.boost + options.margin + options.load:
+        if not re.fullmatch(r"[a-z0-9]+", name) or name in ("boost", "max"):
+            raise UsageError(f"{name!r} is not a plain lower-case name other than boost and max")
+    points = options.boost + options.margin
+    if len(set(points)) != len(points):
+        raise UsageError("a point is named twice in --boost and --margin")
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR", "")
     if not folder:

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from railamp import measure
 from railamp.measure import MeasureError, ProbeRun
+from railamp.wrdata import Wrdata
 
+CASES = Path(__file__).resolve().parent / "cases"
 BAND_RATIO = np.log(1000)
 
 
@@ -181,6 +185,71 @@ def test_excursion_rejects_garbled_arrays():
         measure.excursion_figures(TIME, output[:-1], trapezoid(TIME))
     with pytest.raises(MeasureError, match="does not step"):
         measure.excursion_figures(TIME, output, np.full(TIME.size, 0.9))
+
+
+def oscillating_plateau(time, rising_pp, falling_pp, period=40e-9):
+    """inverted_output with a sustained oscillation of the given peak-to-peak from 500 ns after each edge."""
+    output = inverted_output(time, 10e-9, 10e-9)
+    for start, stop, pp in [(1.5e-6, 3e-6, falling_pp), (3.5e-6, 5e-6, rising_pp)]:
+        late = (time >= start) & (time < stop)
+        output[late] += pp / 2 * np.cos(2 * np.pi * (time[late] - start) / period)
+    return output
+
+
+@pytest.mark.parametrize("falling_pp, rising_pp", [(20e-3, 4e-3), (4e-3, 20e-3)])
+def test_plateau_ring_both_orders(falling_pp, rising_pp):
+    output = oscillating_plateau(TIME, rising_pp, falling_pp)
+    figures = measure.plateau_ring_figures(TIME, output, trapezoid(TIME), 500e-9)
+    assert figures["ring_fall_mv"] == pytest.approx(falling_pp * 1e3, rel=1e-6)
+    assert figures["ring_rise_mv"] == pytest.approx(rising_pp * 1e3, rel=1e-6)
+    assert figures["ring_mv"] == pytest.approx(20, rel=1e-6)
+
+
+def test_plateau_ring_of_a_settled_step():
+    figures = measure.plateau_ring_figures(TIME, inverted_output(TIME, 10e-9, 30e-9), trapezoid(TIME), 500e-9)
+    assert figures["ring_mv"] < 1e-6
+
+
+def test_plateau_ring_needs_a_long_window():
+    output = inverted_output(TIME, 10e-9, 10e-9)
+    with pytest.raises(MeasureError, match="not longer"):
+        measure.plateau_ring_figures(TIME, output, trapezoid(TIME), 2.5e-6)
+    coarse = TIME[::2000]
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        measure.plateau_ring_figures(coarse, output[::2000], trapezoid(coarse), 500e-9)
+
+
+def kick_case(name):
+    data = Wrdata(CASES / f"kick_{name}.txt")
+    return data.real("time"), data.real("v(out)"), data.real("v(vin_src)")
+
+
+def test_kick_settled():
+    # a 10 mV step answered by a 20 MHz ring that decays with 30 ns
+    figures = measure.kick_figures(*kick_case("settled"), 200e-9)
+    assert figures["ring_mv"] < 1e-6
+    assert figures["kick_mv"] == pytest.approx(-10, abs=1e-6)
+
+
+def test_kick_ringing():
+    # the same step followed by a 12.5 MHz oscillation of 40 mV peak-to-peak about 0.89 V
+    figures = measure.kick_figures(*kick_case("ringing"), 200e-9)
+    assert figures["ring_mv"] == pytest.approx(40, rel=1e-6)
+
+
+def test_kick_rejects_other_inputs():
+    time, output, source = kick_case("settled")
+    with pytest.raises(MeasureError, match="does not step"):
+        measure.kick_figures(time, output, np.full(time.size, 0.9), 200e-9)
+    back = np.where(time > 1e-6, 0.9, source)
+    with pytest.raises(MeasureError, match="2 input edges"):
+        measure.kick_figures(time, output, back, 200e-9)
+    with pytest.raises(MeasureError, match="ends less than"):
+        measure.kick_figures(time, output, source, 1.6e-6)
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        measure.kick_figures(time, output, source, 50e-9)
+    with pytest.raises(MeasureError, match="points"):
+        measure.kick_figures(time, output[:-1], source, 200e-9)
 
 
 def test_extremes():
@@ -409,6 +478,67 @@ def test_hf_peak_needs_the_window_in_the_sweep():
         measure.hf_peak_db(10**DECADES, piecewise_gain([(0, 60), (9, 10)]))
 
 
+def loop_case(name):
+    data = Wrdata(CASES / f"loop_gain_{name}.txt")
+    return data.real("frequency"), data.complex("t")
+
+
+def test_gain_margin_of_a_double_pole():
+    # (1 MHz / jf) / (1 + jf / 4 MHz)^2 passes -180 degrees at 4 MHz with |T| = 1/8
+    frequency, gain = loop_case("double_pole")
+    margin, crossed = measure.gain_margin_db(frequency, gain)
+    assert crossed
+    assert margin == pytest.approx(20 * np.log10(8), abs=0.1)
+
+
+def test_gain_margin_without_a_crossing():
+    # (1 MHz / jf) / (1 + jf / 4 MHz) only nears -180 degrees, so 1 GHz is read
+    frequency, gain = loop_case("single_pole")
+    margin, crossed = measure.gain_margin_db(frequency, gain)
+    assert not crossed
+    assert margin == pytest.approx(20 * np.log10(1e3 * np.hypot(1, 250)), abs=1e-6)
+
+
+def phase_gain(levels_db, phases_deg):
+    """Loop gain straight in log-log and in phase between (decade, value) points on DECADES."""
+    decades, levels = zip(*levels_db)
+    magnitude = 10 ** (np.interp(DECADES, decades, levels) / 20)
+    decades, phases = zip(*phases_deg)
+    return magnitude * np.exp(1j * np.radians(np.interp(DECADES, decades, phases)))
+
+
+@pytest.mark.parametrize("first_db, second_db", [(-8, -3), (-3, -8)])
+def test_gain_margin_least_over_crossings_both_orders(first_db, second_db):
+    # the phase falls through -180 at 10^7 Hz, rises back through it at 10^8 Hz
+    # (a peak with rising phase) and falls again past 10^8.5 Hz
+    levels = [(0, 60), (6, 0), (7, first_db), (8, second_db), (9, -60)]
+    phases = [(0, 0), (6, -120), (7, -180), (7.5, -220), (8, -180), (8.25, -150), (8.5, -180), (9, -260)]
+    gain = phase_gain(levels, phases)
+    third_db = (second_db - 60) / 2
+    margin, crossed = measure.gain_margin_db(10**DECADES, gain)
+    assert crossed
+    assert margin == pytest.approx(-max(first_db, second_db, third_db), abs=1e-9)
+
+
+def test_gain_margin_leaves_out_crossings_below_the_crossover():
+    # -180 degrees with |T| = 100 at 100 Hz lies below the crossover at 1 MHz
+    levels = [(0, 60), (2, 40), (6, 0), (7, -12), (9, -40)]
+    gain = phase_gain(levels, [(0, -90), (2, -180), (4, -100), (7, -180), (9, -200)])
+    assert measure.gain_margin_db(10**DECADES, gain) == (pytest.approx(12, abs=1e-9), True)
+
+
+def test_gain_margin_of_a_loop_below_one():
+    # an output out of regulation: |T| never reaches 1, and every crossing counts
+    gain = phase_gain([(0, -30), (5, -30), (7, -50), (9, -90)], [(0, 0), (5, -90), (6, -180), (9, -270)])
+    assert measure.gain_margin_db(10**DECADES, gain) == (pytest.approx(40, abs=1e-9), True)
+
+
+def test_gain_margin_needs_a_crossover():
+    gain = phase_gain([(0, 60), (9, 10)], [(0, 0), (9, -90)])
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.gain_margin_db(10**DECADES, gain)
+
+
 def branch_gain(phases):
     """A loop through a capacitor: |T| rises, peaks and falls through 1 at 1 MHz and 10 MHz."""
     magnitude = 10 ** (np.interp(DECADES, [0, 5, 6.1, 6.5, 7.1, 9], [-120, 20, -2, 10, -2, -40]) / 20)
@@ -563,3 +693,62 @@ def test_split_zero():
     assert figures["r_a_kohm"] == pytest.approx(1.7)
     with pytest.raises(MeasureError, match="outside"):
         measure.split_figures(1.2, 1.7e3, 0.55e3, cc1, 25e6)
+
+
+def test_split_half_known_values():
+    # top: g_top = 1.0 + 0.2 + 0.05 mS; bottom in triode: gm 0.2 mS, gds 0.25 mS
+    figures = measure.split_half_figures(1e-3, 0.2e-3, 0.05e-3, 0.2e-3, 0.25e-3, 0.05, 0.1)
+    g_top, gm_top, gm_bottom, gds_bottom = 1.25e-3, 1e-3, 0.2e-3, 0.25e-3
+    gm1 = (gm_top * gds_bottom + g_top * gm_bottom) / (g_top + gds_bottom)
+    assert gm1 == pytest.approx(1e-3 / 3, rel=1e-12)
+    assert figures["gtop_over_gm1"] == pytest.approx(3.75, rel=1e-12)
+    assert figures["bottom_vds_over_vdsat"] == pytest.approx(0.5, rel=1e-12)
+
+
+def test_split_half_limits():
+    # a shorted bottom device leaves the top device alone, so gm1 is its gm
+    alone = measure.split_half_figures(1e-3, 0.2e-3, 0.05e-3, 0.2e-3, 1e3, 0.05, 0.1)
+    assert alone["gtop_over_gm1"] == pytest.approx(1.25, rel=1e-6)
+
+    # a bottom device with no gds makes the half a plain device of gm_bottom
+    plain = measure.split_half_figures(1e-3, 0.2e-3, 0.05e-3, 0.2e-3, 1e-12, 0.05, 0.1)
+    assert plain["gtop_over_gm1"] == pytest.approx(6.25, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        (1e-3, 0.2e-3, 0.05e-3, 0.2e-3, -0.25e-3, 0.05, 0.1),
+        (1e-3, 0.2e-3, 0.05e-3, 0.2e-3, 0.25e-3, 0.05, 0.0),
+        (0.0, 0.2e-3, 0.05e-3, 0.2e-3, 0.25e-3, 0.05, 0.1),
+        (1e-3, float("nan"), 0.05e-3, 0.2e-3, 0.25e-3, 0.05, 0.1),
+    ],
+)
+def test_split_half_rejects_bad_values(values):
+    with pytest.raises(MeasureError):
+        measure.split_half_figures(*values)
+
+
+# drive
+
+def test_drive_limit_interpolates_the_exit():
+    current = np.arange(0, 11) * 0.5e-3
+    output = 0.9 - 0.5 * current - 16 * np.clip(current - 3e-3, 0, None)
+    # 9.75 mV at 3.5 mA and 18 mV at 4 mA
+    assert measure.drive_limit(current, output, 10e-3) == pytest.approx(3.5e-3 + 0.5e-3 * 0.25 / 8.25, rel=1e-9)
+    assert measure.drive_limit(-current, 1.8 - output, 10e-3) == pytest.approx(3.5e-3 + 0.5e-3 * 0.25 / 8.25, rel=1e-9)
+    assert measure.drive_limit(current, output, 5e-3) == pytest.approx(3e-3 + 0.5e-3 * 3.5 / 8.25, rel=1e-9)
+
+
+def test_drive_limit_rejects_bad_sweeps():
+    current = np.arange(0, 11) * 0.5e-3
+    output = 0.9 - 16 * np.clip(current - 3e-3, 0, None)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.drive_limit(current[:6], output[:6], 10e-3)
+    with pytest.raises(MeasureError, match="zero load"):
+        measure.drive_limit(current[1:], output[1:], 10e-3)
+    with pytest.raises(MeasureError, match="one way"):
+        measure.drive_limit(np.r_[current, 1e-3], np.r_[output, 0.9], 10e-3)
+    with pytest.raises(MeasureError, match="points"):
+        measure.drive_limit(current, output[:-1], 10e-3)
+

@@ -169,6 +169,80 @@ def test_usage_errors(tmp_path):
     failed(post("loop", "--dir", str(tmp_path), "--boost", "boost"))
     failed(post("loop", "--dir", str(tmp_path), "--load", "../20p"))
     failed(post("ac", "--dir", str(tmp_path), "--cap", "typ"))
+    failed(post("kick", "--dir", str(tmp_path), "--margin", "sink"))
+    failed(post("step_full", "--dir", str(tmp_path), "--load", "20p"))
+    assert "--boost" in failed(post("kick", "--dir", str(tmp_path)))
+    assert "twice" in failed(post("loop", "--dir", str(tmp_path), "--boost", "sink", "--margin", "sink"))
+    failed(post("kick", "--dir", str(tmp_path), "--boost", "max"))
+
+
+# kick and full-swing step
+
+@pytest.mark.parametrize("sink, source", [("ringing", "settled"), ("settled", "ringing")])
+def test_kick_worst_point_both_orders(sink, source, tmp_path):
+    shutil.copy(CASES / f"kick_{sink}.txt", tmp_path / "kick_sink.txt")
+    shutil.copy(CASES / f"kick_{source}.txt", tmp_path / "kick_source.txt")
+    values = figures(post("kick", "--dir", str(tmp_path), "--boost", "sink", "--boost", "source"))
+
+    # the ringing case holds 40 mV peak-to-peak to its end, the settled one nothing
+    ringing, settled = ("sink", "source") if sink == "ringing" else ("source", "sink")
+    assert values[f"ring_{ringing}_mv"] == pytest.approx(40, rel=1e-6)
+    assert values[f"ring_{settled}_mv"] < 1e-6
+    assert values[f"kick_{settled}_mv"] == pytest.approx(-10, abs=1e-6)
+    assert values["ring_max_mv"] == pytest.approx(40, rel=1e-6)
+
+
+def test_kick_point_missing(tmp_path):
+    shutil.copy(CASES / "kick_settled.txt", tmp_path / "kick_sink.txt")
+    assert "kick_source.txt" in failed(post("kick", "--dir", str(tmp_path), "--boost", "sink", "--boost", "source"))
+
+
+def test_kick_garbled(tmp_path):
+    shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "kick_sink.txt")
+    failed(post("kick", "--dir", str(tmp_path), "--boost", "sink"))
+
+
+def test_step_full_ringing(tmp_path):
+    step_file(tmp_path, 10e-9, 20e-9)
+    data = Wrdata(tmp_path / "step.txt")
+    vectors = {name: data.real(name) for name in ("time", "v(out)", "v(vin_src)", "v(xdut.out1)", "i(vload)")}
+    time = vectors["time"]
+
+    # 8 mV peak-to-peak at 25 MHz over the last 500 ns of the falling output's window
+    late = (time >= 0.4e-6) & (time < 1e-6)
+    vectors["v(out)"][late] += 4e-3 * np.cos(2 * np.pi * 25e6 * (time[late] - 0.4e-6))
+    write_wrdata(tmp_path / "step.txt", vectors)
+    values = figures(post("step_full", "--dir", str(tmp_path)))
+    assert values["ring_fall_mv"] == pytest.approx(8, rel=1e-3)
+    assert values["ring_rise_mv"] < 1e-3
+    assert values["ring_mv"] == values["ring_fall_mv"]
+    assert values["unsettled_edges"] == 1
+    assert values["load_peak_ma"] > 1
+
+
+# drive
+
+def test_drive_case():
+    # the loop holds the output to 0.5 mV/mA up to 3 mA of source and 2 mA of
+    # sink, then it falls by 16 mV/mA and rises by 24 mV/mA
+    values = figures(post("drive", "--dir", str(CASES / "drive")))
+    assert values["drive_source_ma"] == pytest.approx(3.5 + 0.5 * 0.25 / 8.25, rel=1e-5)
+    assert values["drive_sink_ma"] == pytest.approx(2 + 0.5 * 9 / 12.25, rel=1e-5)
+
+
+def test_drive_directions_swapped(tmp_path):
+    shutil.copy(CASES / "drive" / "drive_source.txt", tmp_path / "drive_sink.txt")
+    shutil.copy(CASES / "drive" / "drive_sink.txt", tmp_path / "drive_source.txt")
+    assert "wrong way" in failed(post("drive", "--dir", str(tmp_path)))
+
+
+def test_drive_needs_a_current_sweep(tmp_path):
+    shutil.copy(CASES / "drive" / "drive_source.txt", tmp_path / "drive_source.txt")
+    text = (CASES / "drive" / "drive_sink.txt").read_text()
+    (tmp_path / "drive_sink.txt").write_text(text.replace("i-sweep", "v-sweep", 1))
+    assert "current source" in failed(post("drive", "--dir", str(tmp_path)))
+    (tmp_path / "drive_sink.txt").unlink()
+    assert "drive_sink.txt" in failed(post("drive", "--dir", str(tmp_path)))
 
 
 def test_ac(tmp_path):
@@ -185,6 +259,7 @@ def test_ac(tmp_path):
 
 
 LOOP_FREQUENCY = np.logspace(0, 9, 181)
+LOOP_VECTORS = ("v(inn)", "v(fb)", "i(vprobe)")
 
 
 def write_loop(folder, stem, peak_db, names=("v(inn)", "v(fb)", "i(vprobe)")):
@@ -221,6 +296,53 @@ def test_loop_boosted_points(sink, source, tmp_path):
     assert values["hf_peak_boost_db_20p"] == pytest.approx(-1, abs=1e-6)
 
 
+MARGIN_OPTIONS = LOOP_OPTIONS + ["--margin", "sink4", "--margin", "source4"]
+
+
+@pytest.mark.parametrize("sink4, source4", [(4, -6), (-6, 4)])
+def test_loop_gain_margins(sink4, source4, tmp_path):
+    # write_loop's phase passes -180 degrees at 10^7.5 Hz, halfway from -20 dB
+    # at 10^7 Hz to the shelf at 10^8 Hz, so the margin is (20 - peak) / 2
+    peaks = {"loop": -10, "loop_sink": -3, "loop_source": -9, "loop_sink4": sink4, "loop_source4": source4}
+    for stem, peak in peaks.items():
+        write_loop(tmp_path, stem, peak)
+    for stem in ("loop", "loop_sink", "loop_source"):
+        write_loop(tmp_path, f"{stem}_20p", peaks[stem] + 2)
+    values = figures(post("loop", "--dir", str(tmp_path), *MARGIN_OPTIONS))
+
+    assert values["gm_sink_db"] == pytest.approx(11.5, abs=1e-6)
+    assert values["gm_source_db"] == pytest.approx(14.5, abs=1e-6)
+    assert values["gm_sink_db_20p"] == pytest.approx(10.5, abs=1e-6)
+    assert values["gm_sink4_db"] == pytest.approx((20 - sink4) / 2, abs=1e-6)
+    assert values["gm_source4_db"] == pytest.approx((20 - source4) / 2, abs=1e-6)
+    assert values["gm_boost_min_db"] == pytest.approx(8, abs=1e-6)
+    assert values["hf_peak_boost_db"] == pytest.approx(-3, abs=1e-6)
+    assert "hf_peak_sink4_db" not in values
+
+
+def test_loop_margin_point_below_one(tmp_path):
+    # an output driven out of regulation: |T| of -26 dB and less, and no crossover
+    for stem in ("loop", "loop_sink", "loop_source"):
+        write_loop(tmp_path, stem, -10)
+    frequency = LOOP_FREQUENCY
+    gain = 0.05 / (1 + 1j * frequency / 1e4) ** 3
+    inn = -1 / (1 + gain)
+    ones = np.ones_like(gain)
+    for run, vectors in {"v": (inn, inn + 1, 0 * ones), "i": (ones, ones, -ones)}.items():
+        write_wrdata(tmp_path / f"loop_sink4_{run}.txt", {"frequency": frequency, **dict(zip(LOOP_VECTORS, vectors))})
+    values = figures(post("loop", "--dir", str(tmp_path), "--boost", "sink", "--boost", "source", "--margin", "sink4"))
+
+    # three equal poles pass -180 degrees at sqrt(3) times the pole, where |T| is 0.05 / 8
+    assert values["gm_sink4_db"] == pytest.approx(20 * np.log10(8 / 0.05), abs=0.05)
+
+
+def test_loop_margin_file_missing(tmp_path):
+    for stem in ("loop", "loop_sink", "loop_source", "loop_20p", "loop_sink_20p", "loop_source_20p", "loop_sink4"):
+        write_loop(tmp_path, stem, -10)
+    (tmp_path / "loop_sink4_i.txt").unlink()
+    assert "loop_sink4_i.txt" in failed(post("loop", "--dir", str(tmp_path), *MARGIN_OPTIONS))
+
+
 def test_loop_boosted_file_missing(tmp_path):
     for stem in ["loop", "loop_sink", "loop_source", "loop_20p", "loop_sink_20p"]:
         write_loop(tmp_path, stem, -10)
@@ -248,8 +370,22 @@ XCc2 n2 fb_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1
 """
 
 
-def split_files(folder, comp=COMP):
-    op = " vdd ratio_a r_a rc1\n 1.8 0.7 1.7e3 0.55e3\n"
+# both halves of stage 1 at their operating point: gm, gmbs and gds of the top
+# device, gm and gds of the bottom device, and the bottom device's Vds and Vdsat
+HALVES = {
+    "p": (1e-3, 0.2e-3, 0.05e-3, 0.2e-3, 0.25e-3, 0.05, 0.1),
+    "n": (0.9e-3, 0.2e-3, 0.05e-3, 0.2e-3, 0.25e-3, 0.045, 0.1),
+}
+HALF_NAMES = ("gm_top", "gmbs_top", "gds_top", "gm_bottom", "gds_bottom", "vds_bottom", "vdsat_bottom")
+
+
+def split_files(folder, comp=COMP, halves=HALVES):
+    names = ["vdd", "ratio_a", "r_a", "rc1"]
+    values = [1.8, 0.7, 1.7e3, 0.55e3]
+    for half, numbers in halves.items():
+        names += [f"{name}_{half}" for name in HALF_NAMES]
+        values += list(numbers)
+    op = " " + " ".join(names) + "\n " + " ".join(f"{value:g}" for value in values) + "\n"
     (folder / "split_op.txt").write_text(op)
     frequency = np.logspace(0, 9, 91)
     gain = 1e5 / (1 + 1j * frequency / 100)
@@ -285,6 +421,22 @@ def test_split_at_each_cap_corner(tmp_path):
 def test_split_garbled_netlist(comp, message, tmp_path):
     netlist = split_files(tmp_path, comp)
     assert message in failed(post("split", "--dir", str(tmp_path), SIGNOFF_NETLIST=netlist, SIGNOFF_CAP="typ"))
+
+
+def test_split_halves(tmp_path):
+    netlist = split_files(tmp_path)
+    values = figures(post("split", "--dir", str(tmp_path), "--netlist", netlist, "--cap", "typ"))
+
+    # g_top / gm1 = g_top (g_top + gds_b) / (gm_t gds_b + g_top gm_b)
+    assert values["gtop_over_gm1"] == pytest.approx(1.25 * 1.5 / (1.0 * 0.25 + 1.25 * 0.2), rel=1e-5)
+    assert values["gtop_over_gm1_n"] == pytest.approx(1.15 * 1.4 / (0.9 * 0.25 + 1.15 * 0.2), rel=1e-5)
+    assert values["bottom_vds_over_vdsat"] == pytest.approx(0.5, rel=1e-5)
+    assert values["bottom_vds_over_vdsat_n"] == pytest.approx(0.45, rel=1e-5)
+
+
+def test_split_needs_both_halves(tmp_path):
+    netlist = split_files(tmp_path, halves={"p": HALVES["p"]})
+    assert "gm_top_n" in failed(post("split", "--dir", str(tmp_path), "--netlist", netlist, "--cap", "typ"))
 
 
 def test_split_needs_corner_and_kit(tmp_path):
