@@ -138,7 +138,7 @@ LOAD_SWEEP_SIM := signoff sim sim/sweeps.toml load_sweep -j 2 --out $(RECORDS)/l
 SUPPLY_SWEEP_SIM := signoff sim sim/sweeps.toml supply_sweep -j 2 --at vdd=1.62,1.71,1.8,1.89,1.98 --out $(RECORDS)/supply_sweep
 MODEL_CHECKS_LOOP := signoff sim sim/model_checks.toml loop_load --corner ss_cold,ff_hot --at cload=20p,200p -j 2 --out $(RECORDS)/model_checks
 MODEL_CHECKS_AC := signoff sim sim/model_checks.toml ac --corner ff_hot --at vdd=1.62 --out $(RECORDS)/model_checks_ac
-CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step quiescent headroom -j 2 --out $(RECORDS)/crossings
+CROSSINGS_SIM := signoff sim sim/crossings.toml ac loop step step20 step_full quiescent headroom -j 2 --out $(RECORDS)/crossings
 
 # a record with failed runs is still written, and the target then fails;
 # the arguments are the record's stem, the simulation, the record's kind, its
@@ -202,6 +202,14 @@ DRIVE_SIM := signoff sim signoff/railamp.toml drive -j 2 --out $(RECORDS)/drive
 .PHONY: drive
 drive: venv netlists layout
 	$(call record,drive,$(DRIVE_SIM),points,signoff/railamp.toml)
+
+# kicks at the boosted points with 20 pF on the extracted core, below the
+# load range for a standing load current
+KICK_20P_SIM := signoff sim signoff/railamp.toml kick --at cload=20p -j 2 --out $(RECORDS)/kick_20p
+
+.PHONY: kick-20p
+kick-20p: venv netlists layout
+	$(call record,kick_20p,$(KICK_20P_SIM),points,signoff/railamp.toml)
 
 # offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
 OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300

@@ -5,8 +5,9 @@ The plan of the amplifier was reviewed before the circuit was designed, by
 reading and hand calculation against the specification. Each case below is a
 fault that was shown in the plan, with the change made and the bench or run
 that covers it. Benches are those of ``signoff/railamp.toml``; recorded runs
-are in ``runs/``. A second reading of the plan added case S1, and the review
-of the first circuit added N1 to N14. Benches of ``sim/schematic.toml`` run on
+are in ``runs/``. A second reading of the plan added case S1, the review
+of the first circuit added N1 to N14, and the review of the drawn core and
+of its repair added N15 to N23. Benches of ``sim/schematic.toml`` run on
 the schematic only, because they read device parameters. The rows of the
 model bench are those of ``signoff/railamp.toml``.
 
@@ -236,3 +237,75 @@ model bench are those of ``signoff/railamp.toml``.
      - ``loop`` prints ``hf_peak_db`` at the quiescent point and with either
        output device at 1.2 mA, at 50 pF and 20 pF.
      - row ``hf_peak_boost`` (pending)
+   * - N15
+     - A full-swing step leaves a sustained oscillation at tt, because the
+       Cc1 current of the step pumps ``fb_p`` and turns the ``inp`` top
+       device off.
+     - serious
+     - A 25 uA standing current through each top device, sunk at ``fb_p``
+       and ``fb_n`` (matched nfet_01v8 sinks) and returned into ``out1d``
+       and ``out1`` (matched pfet_01v8_lvt sources from ``vbs``).
+     - rows ``step_full_settled`` and ``step20_settled``; ``powerup``;
+       ``offset`` and ``runs/offset_300.txt``
+   * - N16
+     - The loop is unstable for small signals while the output NMOS sinks a
+       few mA.
+     - serious
+     - When the floating-source NMOS cuts off, ``gn`` is fed only by the
+       common-gate PMOS and adds an integrating pole inside the Cc1 loop. Cfs
+       (two 30 um units) with Rfs from ``gp`` to ``gn`` bypasses the floating
+       source at high frequency. Rc2 is at its shortest drawable length.
+     - rows ``boost_gain_margin`` and ``boost_ring`` (six boosted points);
+       ``hf_peak_boost`` (pending); ``runs/variants.txt``
+   * - N17
+     - The split node changes character across the corners.
+     - serious
+     - Top devices W 60 / L 0.35 um. The bottom device stays in triode at
+       every corner.
+     - ``split`` of ``sim/schematic.toml`` (``gtop_over_gm1``,
+       ``bottom_vds_over_vdsat``, ``split_ratio_a``, R_A); rows
+       ``doublet_split`` and ``doublets_beyond_ugf`` (pending);
+       ``inn_pole_margin``
+   * - N18
+     - The drive guard and the output drive are not what the datasheet
+       states.
+     - moderate
+     - The datasheet states the DC drive as measured and the guard as a
+       transient limit, with the peak load current of the step benches.
+     - ``drive`` bench, ``runs/drive.txt``; ``load_peak_ma`` of ``step``,
+       ``step20`` and ``step_full``
+   * - N19
+     - The DC gain misses 80 dB inside the specified range.
+     - serious
+     - Mirror and Mip bank at longer L, the sources sized for the hot
+       corners (N20).
+     - row ``dc_gain_supply`` (1.62 V and 1.98 V at every corner);
+       ``runs/crossings.txt``
+   * - N20
+     - The PMOS sources have no headroom when hot.
+     - serious
+     - Sources W 80 / L 2 um, biased from their own diode on ``vbs``.
+     - row ``dc_gain_supply``; ``headroom`` of ``sim/schematic.toml``
+       (``margin_split_source_v``, ``margin_split_source_d_v``)
+   * - N21
+     - Longer stage-2 devices lower the hot low-supply gain.
+     - serious
+     - Stage 2 keeps its sizes. Scaling it in W with L took the boosted
+       gain margin below 6 dB, and the DC gain holds 80 dB without it.
+     - row ``dc_gain_supply``; variant ``stage2_scaled`` of
+       ``runs/variants.txt``
+   * - N22
+     - The standing current alone does not bring the zeros far enough.
+     - serious
+     - As N17. The boosted loop peak is judged by the boosted gain margin
+       and the kicks, and ``hf_peak_boost`` stays pending.
+     - rows ``hf_peak_boost`` (pending), ``boost_gain_margin``,
+       ``doublet_split`` and ``doublets_beyond_ugf`` (pending)
+   * - N23
+     - Cutting Cc1 makes the boost and the undershoot worse.
+     - serious
+     - With the bypass of N16 in place the reverse holds: Cc1 at six units
+       lifts the boosted peak above 0 dB at the ff corners, so Cc1 has four
+       units.
+     - variants ``cc1_six`` and ``bypass`` of ``runs/variants.txt``;
+       ``unity_gain_frequency`` at ss_hot
