@@ -230,6 +230,7 @@ offset-300: venv netlists $(LVS_SCHEMATIC)
 VARIANTS := split_only drive_limit out1_clamp faster_loop cc1_six stage2_scaled mirror_w60 rc2_l1 bypass
 VARIANT_STEP_SIM = signoff sim sim/variants.toml large_step -j 2 --at vstep=0.4 --at cload=20p,50p
 VARIANT_LOOP_SIM = signoff sim sim/variants.toml ac loop kick -j 2
+VARIANT_MODEL_SIM = signoff sim sim/variants_model.toml model -j 2
 
 .PHONY: variants
 variants: venv netlists
@@ -255,6 +256,13 @@ variants: venv netlists
 	  $(PYTHON) -m railamp.records points --config sim/variants.toml --runs $$folder/loop \
 	    --log $$folder/loop.log --seconds $$(( $$(date +%s) - start )) \
 	    --command "$(VARIANT_LOOP_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
+	    >> $(RECORDS)/variants.txt || status=1; \
+	  echo >> $(RECORDS)/variants.txt; \
+	  start=$$(date +%s); \
+	  $(VARIANT_MODEL_SIM) -D netlists=$$folder/netlist --out $$folder/model > $$folder/model.log || status=1; \
+	  $(PYTHON) -m railamp.records points --config sim/variants_model.toml --runs $$folder/model \
+	    --log $$folder/model.log --seconds $$(( $$(date +%s) - start )) \
+	    --command "$(VARIANT_MODEL_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
 	    >> $(RECORDS)/variants.txt || status=1; \
 	  echo >> $(RECORDS)/variants.txt; \
 	done; \
