@@ -131,7 +131,8 @@ plots: venv netlists layout
 
 # records outside the sign-off, each written whole to runs/
 RECORDS := build/records
-COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- || echo ", with uncommitted changes")
+# the records and plots that these targets write do not count as changes
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff-index --quiet HEAD -- . ':!runs' ':!doc/*.png' || echo ", with uncommitted changes")
 LARGE_STEP_SIM := signoff sim sim/large_step.toml large_step -j 2 --at vstep=0.1,0.2,0.4,0.8 --at cload=20p,50p,200p --out $(RECORDS)/large_step
 LOAD_ENDS_SIM := signoff sim sim/load_ends.toml large_step -j 2 --at vstep=0.4 --at cload=20p,200p --out $(RECORDS)/load_ends
 LOAD_SWEEP_SIM := signoff sim sim/sweeps.toml load_sweep -j 2 --out $(RECORDS)/load_sweep
