@@ -204,13 +204,12 @@ DRIVE_SIM := signoff sim signoff/railamp.toml drive -j 2 --out $(RECORDS)/drive
 drive: venv netlists layout
 	$(call record,drive,$(DRIVE_SIM),points,signoff/railamp.toml)
 
-# kicks at the boosted points with 20 pF on the extracted core, below the
-# load range for a standing load current
-KICK_20P_SIM := signoff sim signoff/railamp.toml kick --at cload=20p -j 2 --out $(RECORDS)/kick_20p
+# kicks at the boosted points at the ends of the load range, on the extracted core
+KICK_LOAD_ENDS_SIM := signoff sim sim/load_ends.toml kick --at cload=20p,200p -j 2 --out $(RECORDS)/kick_load_ends
 
-.PHONY: kick-20p
-kick-20p: venv netlists layout
-	$(call record,kick_20p,$(KICK_20P_SIM),points,signoff/railamp.toml)
+.PHONY: kick-load-ends
+kick-load-ends: venv netlists layout
+	$(call record,kick_load_ends,$(KICK_LOAD_ENDS_SIM),points,sim/load_ends.toml)
 
 # offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
 OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300

@@ -56,7 +56,11 @@ def find_runs(folders, bench):
         bench_folder = folder / "spec" / bench
         if not bench_folder.is_dir():
             raise PlotError(f"{folder}: no run of bench {bench} ({bench_folder} is missing)")
-        corners = [path for path in bench_folder.iterdir() if path.is_dir()]
+        # points that a row adds to a corner (tt_vdd_1.62) are left out
+        corners = [
+            path for path in bench_folder.iterdir()
+            if path.is_dir() and not re.search(r"_[a-z]+_[-+\d.]+[a-z]*$", path.name)
+        ]
         if not corners:
             raise PlotError(f"{bench_folder}: no corner folders")
         runs.extend(read_run(corner) for corner in corners)
@@ -82,7 +86,16 @@ def read_run(run):
     load = re.search(r"^cload\s+out\s+\S+\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE)
     if not load:
         raise PlotError(f"{deck_path}: no load capacitor cload on out")
-    load_pf = spice_number(load.group(1)) * 1e12
+    value = load.group(1)
+
+    # the fixture gives the load as a parameter, which the deck's last .param line sets
+    parameter = re.fullmatch(r"\{(\w+)\}", value)
+    if parameter:
+        settings = re.findall(rf"^\.param\b.*?\b{parameter.group(1)}\s*=\s*([^\s{{}}]+)", deck, re.MULTILINE | re.IGNORECASE)
+        if not settings:
+            raise PlotError(f"{deck_path}: no .param sets the load {value}")
+        value = settings[-1]
+    load_pf = spice_number(value) * 1e12
 
     # signoff writes the netlist it simulated beside the deck, with a
     # comment line that names a Magic extraction
