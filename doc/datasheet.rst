@@ -12,8 +12,9 @@ pole-zero cancellation, the technique of Saxena and Baker, "Design of
 multi-stage op-amps with indirect compensation" (sections "Indirect
 Compensation in Three-Stage Op-amps" and "Pole-zero cancelled Class-AB Op-amp
 2"). Both compensation currents return through the low-impedance middle nodes
-of a split-length nfet_01v8_lvt input pair. Each compensation capacitor
-(cap_mim_m3_1) has a res_high_po resistor in series.
+of a split-length nfet_01v8_lvt input pair, and a standing current through
+each top device keeps those nodes low-impedance during large steps. Each
+compensation capacitor (cap_mim_m3_1) has a res_high_po resistor in series.
 
 Block diagram
 -------------
@@ -22,7 +23,7 @@ Block diagram
 
                  ibias (10 uA in)
                       |
-                +-----------+  vbn, vbp, vbnc
+                +-----------+  vbn, vbp, vbs
                 |   bias    |--------------------------------+
                 +-----------+                                |
       inp (0.9 V)  +-----------+ out1  +-----------+ gp  +-----------+
@@ -33,12 +34,17 @@ Block diagram
                       +-----|---- Rc2 -- Cc2 ---------+                  |
                             +---- Rc1 -- Cc1 ----------------------------+
 
-Stage 1 is an nfet_01v8_lvt pair (W 20 um) whose halves are each split into a
-short saturated top device (L 0.15 um) and a triode bottom device (L 1.2 um).
-Its load is a pfet_01v8_lvt mirror of 60 um2 a device. A 5 uA bleed sink on
-each split node (``fb_p``, ``fb_n``) keeps both top devices conducting when
-the pair is overdriven, so the split nodes stay low-impedance during a large
-step.
+Stage 1 is an nfet_01v8_lvt pair whose halves are each split into a
+saturated top device (W 60 um, L 0.35 um) and a triode bottom device (W 20 um,
+L 1.2 um). Its load is a pfet_01v8_lvt mirror of W 24 um and L 1.5 um. Each
+top device carries a standing current of 25 uA beyond the pair's signal
+current. The current is sunk at the split node (``fb_p``, ``fb_n``) by a
+matched nfet_01v8 sink (``XMbp``, ``XMbn``, W 25 um, L 1 um) and returned into
+``out1d`` and ``out1`` by a matched pfet_01v8_lvt source (``XMsp``, ``XMsn``,
+W 80 um, L 2 um), so the mirror load still carries only the pair's current.
+The sources take their gate from ``vbs``, which a branch of the bias cell
+(``XMc2``, ``XMb2`` and the diode ``XMp2`` of W 32 um, L 2 um) sets from the
+reference current. ``vbs`` is internal and is not a port.
 ``out1`` is the drain of the ``inn`` half and ``out1d`` the mirror diode on
 the ``inp`` half. Stage 2 is an inverting nfet_01v8_lvt differential pair
 whose output current enters ``gp``. Its output current is zero at balance, so
@@ -47,13 +53,19 @@ loops alone.
 
 Stage 3 is a common-source pfet_01v8_lvt and nfet_01v8_lvt output pair. A
 floating current source of 60 uA between ``gp`` and ``gn`` is held by one
-translinear loop of each flavour at L 0.5 um. A drive guard on ``gn`` (a 1/178
-replica of the output NMOS, a sense device against a 1 uA sink, and a
-pull-down) acts from 2.4 mA to 3.4 mA of output current and bounds the
-undershoot of large falling steps. Cc1 (six 21 um units, 5.4 pF nominal) runs
-from ``out`` to ``fb_p`` through Rc1, and Cc2 (two 30 um units, 3.6 pF
-nominal) from ``gp`` to ``fb_n`` through Rc2. Cc1 and Cc2 are computed from W,
-L and m with the kit's nominal area capacitance.
+translinear loop of each flavour at L 0.5 um. The current source of ``gp`` is
+a bank of six pfet_01v8_lvt devices of W 40 um and L 4 um (``XMip0`` to
+``XMip5``). Cfs (cap_mim_m3_1, two 30 um units, about 3.6 pF nominal) in
+series with Rfs (res_high_po, W 1.41 um, L 0.51 um) bypasses the floating
+source from ``gp`` to ``gn``, so ``gn`` follows ``gp`` at high frequency also
+when the output NMOS sinks several mA and the floating-source NMOS is cut off.
+A drive guard on ``gn`` (a 1/178 replica of the output NMOS, a sense device
+against a 1 uA sink, and a pull-down) acts during large falling steps and
+bounds their undershoot (section Output drive). Cc1 (four 21 um units, about
+3.6 pF nominal) runs from ``out`` to ``fb_p`` through Rc1 (L 1.15 um), and Cc2
+(two 30 um units, about 3.6 pF nominal) from ``gp`` to ``fb_n`` through Rc2
+(L 0.51 um). Both resistors are res_high_po of W 1.41 um. Cc1, Cc2 and Cfs are
+computed from W, L and m with the kit's nominal area capacitance.
 
 Ports
 -----
@@ -110,39 +122,48 @@ Operating conditions
      - 0.2 V to vdd - 0.2 V
      - incremental gain row
    * - Load
-     - 50 pF, and 50 pF to 200 pF for large steps
+     - 50 pF. Steps settle from 20 pF to 200 pF, and a standing load current
+       is allowed from 50 pF to 200 pF.
      - see below
    * - Feedback network
      - gain of -1, 20 kOhm res_high_po (W 1.41 um, L 85.6 um) in and back
      - every testbench places the amplifier in this circuit
    * - Quiescent supply current
-     - 460 uA at tt, 354 uA (ss_cold) to 570 uA (ff_hot)
-     - extracted, ``runs/quiescent_corners.txt``
+     - 477 uA to 549 uA over 30 mismatch samples at tt
+     - extracted, sign-off run. 416 uA to 607 uA at the four crossings on the
+       schematic (crossings record).
 
 The input source of every testbench has 50 Ohm, the steps have 2 ns edges,
 and ``inp`` is held at 0.9 V through 1 kOhm.
 
-The load range for large steps is 50 pF to 200 pF. Every step of 100 mV to
-800 mV settles at the five corners and at the four crossings with 50 pF and
-with 200 pF (``runs/large_step.txt``, schematic), and the 400 mV step settles
-at the five corners with 200 pF on the extracted core (``runs/load_ends.txt``).
-At 20 pF the 400 mV step leaves a sustained oscillation near 35 MHz on the
-extracted core at tt, ff_cold and ff_hot (``runs/load_ends.txt``), and on the
-schematic the 800 mV step does so at tt, ss_cold, ss_hot and ff_cold and at
-two crossings. The compensation zeros are set by Rc1, Rc2, Cc1, Cc2 and the
-split nodes and do not follow the poles p2 and p3, which move with the load. A
-light load therefore leaves loop gain near 1 at high frequency while the
-output stage carries a large current. With one output device at 1.2 mA and
-20 pF the loop gain peak reaches +3.5 dB at ss_cold (``runs/loop_corners.txt``,
-extracted), and at ff_hot the quiescent loop gain itself crosses 1 a second
-time near 57 MHz with 20 pF (``runs/model_checks.txt``, extracted).
+Without a standing load current, steps settle from 20 pF to 200 pF. Every step
+of 100 mV to 800 mV settles at the five corners and at the four crossings
+with 20 pF, 50 pF and 200 pF on the schematic, the slowest edge in 486 ns
+(800 mV at ss_hot with 200 pF, large-step record). On the extracted core the
+400 mV step settles at the five corners with 20 pF and with 200 pF
+(load-ends record), and the rows ``step20_settled`` and ``step_full_settled``
+hold the 400 mV step at 20 pF and the full-swing step at 50 pF at every corner
+(sign-off run). No row bounds the excursion away from 50 pF. On the extracted
+core the excursion of the 400 mV step reaches 12.7 % at 20 pF (ff_cold) and
+11.5 % to 14.4 % at 200 pF (load-ends record).
+
+With a standing load current the load must be 50 pF to 200 pF. At 20 pF the
+loop oscillates at every corner once the output carries a standing current of
+a few mA. The kick bench asks 1.2 mA, 2.5 mA and 4 mA of the output in each
+direction and applies a 10 mV input step, and at 20 pF the worst of these
+points is left ringing with 199 mV to 356 mV peak-to-peak, always with
+1.2 mA of sink (kick record, extracted). At 50 pF the same points settle
+(row ``boost_ring``). The compensation zeros are set by Rc1, Rc2, Cc1, Cc2 and
+the split nodes and do not follow the poles p2 and p3, which move with the
+load and with the output current. This case stands on the project's pending
+list.
 
 The specification's rows hold at 50 pF. Over the load range the model and the
 extracted core show two limits (section Load and supply). The phase margin of
-the gain of -1 loop falls below 55 deg at ss_cold above about 130 pF, to
-49.0 deg at 200 pF on the extracted core, although the 400 mV step still
-settles there in 328 ns. In the model the open-loop unity-gain frequency
-falls below 8 MHz at ss_hot above about 155 pF.
+the gain of -1 loop at ss_cold falls below 55 deg between 100 pF and 140 pF
+in the model, and to 44.8 deg at 200 pF on the extracted core, although the
+400 mV step still settles there. In the model the open-loop unity-gain
+frequency falls below 8 MHz at ss_cold and ss_hot with 200 pF.
 
 Characteristics
 ---------------
@@ -187,10 +208,12 @@ these:
      - low
 
 The figures come from the runs listed here. The sign-off figures are those of
-one ``make check`` on a clean clone of commit c2d5c51, which the project
-overview also lists under Results. The circuit has not changed since commit
-fb6da43, and every row that ran there reads the same figures. The records
-are kept in ``runs/``, each with the command that wrote it.
+one ``signoff run signoff/railamp.toml`` on commit 4e3205a, and the core
+sign-off is ``signoff run signoff/railamp_core.toml`` on the same commit. The
+records are kept in ``runs/``, each with the command that wrote it. Every
+record was written on commit 4e3205a except the headroom, stability and
+zero-ratio records, which hold earlier circuits and are kept for their
+history.
 
 .. list-table::
    :header-rows: 1
@@ -200,50 +223,62 @@ are kept in ``runs/``, each with the command that wrote it.
      - Command or record
      - Netlist
    * - sign-off
-     - ``signoff run signoff/railamp.toml`` in ``make check``, commit c2d5c51
+     - ``signoff run signoff/railamp.toml``, commit 4e3205a
      - extracted
    * - core sign-off
-     - ``signoff run signoff/railamp_core.toml`` in the same ``make check``
+     - ``signoff run signoff/railamp_core.toml``, commit 4e3205a
      - extracted
+   * - model run
+     - the ``model`` bench of the sign-off run
+     - model, with the extracted core beside it
    * - offset record
      - ``runs/offset_300.txt``, 300 mismatch samples at tt
      - schematic
-   * - loop record
-     - ``runs/loop_corners.txt``, loop bench at the five corners
-     - extracted
-   * - quiescent record
-     - ``runs/quiescent_corners.txt``, quiescent bench at the five corners
-     - extracted
    * - large-step record
      - ``runs/large_step.txt`` (``make large-step``)
      - schematic
    * - crossings record
      - ``runs/crossings.txt`` (``make crossings``)
      - schematic
-   * - headroom record
-     - ``runs/headroom_ss_cold.txt``, headroom bench at ss_cold, 1.62 V and
-       1.98 V
-     - schematic
-   * - zero-ratio record
-     - ``runs/zero_ratio_attempts.txt``, sizings up to commit 241f85f
-     - schematic
-   * - model run
-     - the ``model`` bench of the same sign-off run
-     - model, with the extracted core beside it
    * - load-ends record
      - ``runs/load_ends.txt`` (``make load-ends``), 400 mV step at 20 pF and
        200 pF
      - extracted
+   * - drive record
+     - ``runs/drive.txt`` (``make drive``), drive bench at the five corners
+     - extracted
+   * - kick record
+     - ``runs/kick_load_ends.txt``, kick bench at the five corners with 20 pF
+     - extracted
+   * - variants record
+     - ``runs/variants.txt`` (``make variants``), variants of the circuit at
+       the five corners
+     - schematic
    * - sweep records
      - ``runs/load_sweep.txt`` (``make load-sweep``) and
        ``runs/supply_sweep.txt`` (``make supply-sweep``)
      - model
    * - model-check record
-     - ``runs/model_checks.txt`` (``make model-checks``), the points where the
-       sweeps predict a row failing
+     - ``runs/model_checks.txt`` (``make model-checks``), the ends of the
+       load range and the low supply at ff_hot
      - extracted
+   * - split bench
+     - ``signoff sim sim/schematic.toml split`` at the five corners, commit
+       cef6bb5, whose schematics are those of 4e3205a, not kept as a record
+     - schematic
+   * - headroom record
+     - ``runs/headroom_ss_cold.txt``, headroom bench at ss_cold, 1.62 V and
+       1.98 V, circuit of commit fb6da43
+     - schematic
+   * - stability record
+     - ``runs/stability_attempts.txt``, sizings before the split-node
+       current
+     - schematic
+   * - zero-ratio record
+     - ``runs/zero_ratio_attempts.txt``, sizings up to commit 241f85f
+     - schematic
    * - plots
-     - ``make plots`` on commit 58947ce
+     - ``make plots`` on commit 6daf15f, with the circuit of 4e3205a
      - extracted
 
 The table holds every row of the specification, its stretch rows, the rows
@@ -267,31 +302,31 @@ prints its figure.
      - Status
    * - DC open-loop gain
      - >= 80 dB
-     - 85.3 dB
-     - 81.8 dB
+     - 95.4 dB
+     - 87.4 dB
      - ff_hot
      - extracted
      - sign-off
      - met
    * - Unity-gain frequency into 50 pF
      - >= 8 MHz
-     - 21.1 MHz
-     - 16.4 MHz
+     - 19.8 MHz
+     - 14.9 MHz
      - ss_hot
      - extracted
      - sign-off
      - met
    * - Phase margin, gain of -1 loop
      - >= 55 deg
-     - 100.5 deg
-     - 84.1 deg
+     - 87.8 deg
+     - 77.3 deg
      - ss_cold
      - extracted
      - sign-off
      - met
    * - Settling of the 400 mV step to 0.1 %, typical corner
      - <= 500 ns
-     - 272 ns
+     - 170 ns
      -
      - tt only
      - extracted
@@ -299,23 +334,23 @@ prints its figure.
      - met
    * - Settling of the 400 mV step to 0.1 %
      - <= 500 ns
-     - 272 ns
-     - 337 ns
-     - ff_hot
+     - 170 ns
+     - 217 ns
+     - ss_hot
      - extracted
      - sign-off
      - met
    * - Incremental gain error, output 0.2 V to vdd - 0.2 V
      - <= 0.5 %
-     - 0.034 %
-     - 0.096 %
+     - 0.012 %
+     - 0.049 %
      - ff_hot
      - extracted
      - sign-off
      - met
    * - Quiescent power, reference included
      - <= 1.1 mW
-     - 0.845 mW
+     - 0.935 mW
      -
      - tt only
      - extracted
@@ -323,7 +358,7 @@ prints its figure.
      - met
    * - Offset sigma, untrimmed, 30 samples
      - <= 4 mV
-     - 2.97 mV
+     - 1.95 mV
      -
      - tt only
      - extracted
@@ -331,7 +366,7 @@ prints its figure.
      - met
    * - Offset sigma, untrimmed, 300 samples
      - <= 4 mV
-     - 3.19 mV
+     - 2.00 mV
      -
      - tt only
      - schematic
@@ -339,33 +374,33 @@ prints its figure.
      - met
    * - Model unity-gain frequency against the transistors
      - within 15 %
-     - +6.5 %
-     - +9.6 %
+     - +3.1 %
+     - +5.7 %
      - ss_cold
      - model and extracted
      - model run
      - met
    * - PSRR at 1 MHz (stretch)
      - >= 30 dB
-     - 23.9 dB
-     - 21.9 dB
-     - ff_hot
+     - 24.2 dB
+     - 22.0 dB
+     - ss_hot
      - extracted
      - sign-off
      - missed
    * - Input noise at 1 MHz (stretch)
      - <= 30 nV/rtHz
-     - 18.5 nV/rtHz
-     - 24.4 nV/rtHz
+     - 26.2 nV/rtHz
+     - 32.1 nV/rtHz
      - ff_hot
      - extracted
      - sign-off
-     - met
+     - missed
    * - Settling of the drawn core
      - <= 500 ns
-     - 272 ns
-     - 337 ns
-     - ff_hot
+     - 170 ns
+     - 217 ns
+     - ss_hot
      - extracted
      - core sign-off
      - met
@@ -393,6 +428,22 @@ prints its figure.
      - extracted
      - sign-off
      - met
+   * - Loop gain peak with one output device at 1.2 mA (own row)
+     - <= -6 dB
+     - -5.3 dB
+     - -4.0 dB
+     - ss_cold
+     - extracted
+     - sign-off
+     - missed, pending
+   * - Excursion of the 400 mV step (own row)
+     - <= 10 %
+     - 0.0 %
+     - 4.7 %
+     - ff_cold
+     - extracted
+     - sign-off
+     - met
    * - 800 mV step, 0.5 V to 1.3 V, edges that do not settle (own row)
      - 0
      - 0
@@ -401,25 +452,59 @@ prints its figure.
      - extracted
      - sign-off
      - met
-   * - Excursion of the 400 mV step (own row)
-     - <= 10 %
-     - 16.2 %
-     - 20.6 %
+   * - Gain margin at six boosted points, 1.2 mA, 2.5 mA and 4 mA each way
+       (own row)
+     - >= 6 dB
+     - 6.8 dB
+     - 6.7 dB
      - ff_hot
      - extracted
      - sign-off
-     - missed, pending
-   * - Loop gain peak with one output device at 1.2 mA (own row)
-     - <= -6 dB
-     - -1.9 dB
-     - +0.47 dB
-     - ss_cold
+     - met
+   * - Ringing after a 10 mV kick at the six boosted points (own row)
+     - <= 1 mV
+     - 1.3e-8 mV
+     - 1.3e-8 mV
+     - ff_cold
      - extracted
      - sign-off
-     - missed, pending
+     - met
+   * - Full-swing step, 0.3 V to vdd - 0.3 V, edges that do not settle
+       (own row)
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - sign-off
+     - met
+   * - 400 mV step at 20 pF, edges that do not settle (own row)
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - sign-off
+     - met
+   * - DC open-loop gain at 1.62 V and 1.98 V (own row)
+     - >= 80 dB
+     - 93.9 dB (1.62 V), 96.7 dB (1.98 V)
+     - 84.5 dB
+     - ff_hot, 1.62 V
+     - extracted
+     - sign-off
+     - met
+   * - Excursion of the 400 mV step at 1.62 V and 1.98 V (own row)
+     - <= 10 %
+     - 0.0 %
+     - 7.4 %
+     - ff_cold, 1.62 V
+     - extracted
+     - sign-off
+     - met
    * - Supply current spread (sigma/mean), 30 samples (own row)
      - <= 0.10
-     - 0.031
+     - 0.037
      -
      - tt only
      - extracted
@@ -427,7 +512,7 @@ prints its figure.
      - met
    * - Supply current of every sample (own row)
      - 258.8 uA to 690 uA
-     - 437 uA to 488 uA
+     - 477 uA to 549 uA
      -
      - tt only
      - extracted
@@ -435,74 +520,83 @@ prints its figure.
      - met
    * - Settling of every sample (own row)
      - <= 500 ns
-     - 284 ns worst
+     - 177 ns worst
      -
      - tt only
      - extracted
      - sign-off
      - met
-   * - Output after power-up (own row)
-     - within 5 mV
-     - 2.4 mV
-     - 3.3 mV
-     - ss_cold
-     - extracted
-     - sign-off
-     - met
-   * - Supply current after power-up (own row)
-     - within 2 %
-     -
-     - 0.0001 %
-     - ss_cold
-     - extracted
-     - sign-off
-     - met
    * - Lower zero within 1.5 times its pole, fitted at 50 pF (own row)
      - <= 1.5
-     - 2.24
-     - 2.46
+     - 1.17
+     - 1.40
      - ss_hot
      - fit to extracted
      - model run
-     - missed, pending
+     - met
    * - Both doublets above the unity-gain frequency, fitted (own row)
      - >= 1
-     - 0.55
-     - 0.39
-     - ff_hot
+     - 1.02
+     - 0.54
+     - ss_cold
      - fit to extracted
      - model run
      - missed, pending
    * - ``gn`` pole over the loop crossover (own row)
      - >= 5
-     - 9.98
-     - 5.33
-     - ss_cold
+     - 35.7
+     - 6.4
+     - ff_hot
      - model
      - model run
      - met
    * - Input pole at ``inn`` over the loop crossover (own row)
      - >= 5
-     - 17.1
-     - 8.65
-     - ss_cold
+     - 7.8
+     - 6.5
+     - ff_cold
      - model
      - model run
      - met
    * - Stage-1 mirror pole over the loop crossover (own row)
      - >= 5
-     - 16.0
-     - 12.5
-     - ss_cold
+     - 6.9
+     - 5.7
+     - ff_cold
      - model
      - model run
+     - met
+   * - Output after power-up (own row)
+     - within 5 mV
+     - 0.9 mV
+     - 1.5 mV
+     - ff_hot
+     - extracted
+     - sign-off
+     - met
+   * - Supply current after power-up (own row)
+     - within 2 %
+     - 0.0 %
+     - 0.0001 %
+     - ff_cold
+     - extracted
+     - sign-off
      - met
 
 The specification asks for quiescent power and offset on the schematic and for
 noise from ``.noise`` on the schematic. All three are judged here on the
 extracted netlist, and the offset is also given from 300 schematic samples.
-The specification's power row holds at tt alone. At ff_hot the quiescent power
-is 1.15 mW (quiescent record).
+The specification's power row holds at tt alone. At ff, 105 C and 1.98 V with
+high resistors and capacitors the schematic draws 1.22 mW (crossings record).
+
+The boosted points ask a current of the output through a resistor from
+``out`` to either rail. The loop gain peak row takes the highest loop gain
+from four times the crossover to 1 GHz with one output device at 1.2 mA. The
+gain margin row takes the least margin at the loop gain's -180 degree
+crossings above the first unity crossing, over all six points. The kick row
+holds what is left of a 10 mV input step over the last 200 ns of a 1.5 us run
+at the same points, because a loop gain with right-half-plane poles can show
+a margin and still oscillate.
 
 The offset rows and the rows of samples use fixed-seed mismatch at tt, where
 the kit's mismatch models apply. The power-up rows ramp ``vdd`` from 0 V in
@@ -521,11 +615,11 @@ Open-loop response
    ss_hot, the worst corner for the unity-gain frequency. The dots mark the
    unity-gain frequency.
 
-The plot was made by ``make plots``. It reads 85.3 dB and 21.1 MHz at tt and
-83.0 dB and 16.4 MHz at ss_hot, which agree with the sign-off. The phase of A
-at its unity-gain frequency is not the stability margin of the amplifier. The
-margin is that of the gain of -1 loop, broken at ``inn`` by double injection
-in the loop bench.
+The plot is made by ``make plots``. In the sign-off run the open-loop gain is
+95.4 dB and the unity-gain frequency 19.8 MHz at tt, and 92.5 dB and 14.9 MHz
+at ss_hot. The phase of A at its unity-gain frequency is not the stability
+margin of the amplifier. The margin is that of the gain of -1 loop, broken at
+``inn`` by double injection in the loop bench.
 
 Step response
 -------------
@@ -535,15 +629,75 @@ Step response
    :alt: Falling and rising output of the 400 mV step at tt and ff_hot
 
    The 400 mV inverting step of the extracted amplifier (output 1.1 V to
-   0.7 V and back), at tt and at ff_hot, the slowest corner. The lower plots
-   show the output against its final value, with the 0.1 % band (0.4 mV)
-   shaded and the settling time of each edge dotted.
+   0.7 V and back), at tt and at ff_hot. The lower plots show the output
+   against its final value, with the 0.1 % band (0.4 mV) shaded and the
+   settling time of each edge dotted.
 
-The plot was made by ``make plots``, with the step bench at a relative
-tolerance of 1e-5. The rising output settles last, in 272 ns at tt and
-337 ns at ff_hot, as in the sign-off. The falling output undershoots by
-16.2 % of the step at tt and by 20.6 % at ff_hot, which misses the project's
-row of 10 %.
+The plot is made by ``make plots``, with the step bench at a relative
+tolerance of 1e-5. In the sign-off run the falling output settles last, in
+170 ns at tt and 188 ns at ff_hot, and neither edge goes beyond its final
+value by more than 0.001 % of the step at these two corners. The slowest
+corner is ss_hot, at 217 ns. The largest excursion is 4.7 % at ff_cold, and
+7.4 % at ff_cold with 1.62 V, against the project's 10 %.
+
+Output drive
+------------
+
+The DC drive is the largest load current in each direction that keeps the
+output within 10 mV of 0.9 V (drive record, extracted). The peak load current
+is the largest current into the load capacitance over both edges of a step
+bench (sign-off run, extracted). At every corner it flows on the falling edge,
+where the output NMOS sinks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 18 20
+
+   * - Corner
+     - DC sink
+     - DC source
+     - Peak, 400 mV step, 50 pF
+     - Peak, 400 mV step, 20 pF
+     - Peak, full-swing step, 50 pF
+   * - tt
+     - 2.67 mA
+     - 6.46 mA
+     - 1.92 mA
+     - 1.02 mA
+     - 5.74 mA
+   * - ss_cold
+     - 3.25 mA
+     - 7.42 mA
+     - 1.86 mA
+     - 0.95 mA
+     - 4.34 mA
+   * - ss_hot
+     - 3.27 mA
+     - 4.39 mA
+     - 1.48 mA
+     - 0.83 mA
+     - 3.64 mA
+   * - ff_cold
+     - 2.31 mA
+     - 9.49 mA
+     - 2.49 mA
+     - 1.31 mA
+     - 5.88 mA
+   * - ff_hot
+     - 2.16 mA
+     - 5.08 mA
+     - 1.67 mA
+     - 0.95 mA
+     - 4.39 mA
+
+Over the five corners the output sinks at least 2.16 mA (ff_hot) and
+sources at least 4.39 mA (ss_hot) of DC load current. The drive guard is
+a transient limit. It pulls ``gn`` down when the output NMOS runs
+ahead of the loop on a large falling edge, which bounds the undershoot
+(design failures, "Undershoot of the 400 mV step"). During the edge the
+output sinks more than its DC figure, up to 5.88 mA at ff_cold in the
+full-swing step, where the DC sink figure is 2.31 mA, so the DC figures do
+not bound the current of a step.
 
 Model
 -----
@@ -554,25 +708,29 @@ of the circuit, one group of elements a block, and it takes every parameter
 from simulations of the blocks at the corner where it is used.
 
 Stage 1 keeps both halves of the split-length pair. The top device (L
-0.15 um) has a transconductance gm_t and a conductance g_top = gm_t + gmbs_t +
+0.35 um) has a transconductance gm_t and a conductance g_top = gm_t + gmbs_t +
 gds_t seen from the split node, and the triode bottom device (L 1.2 um) has
-gm_b and the conductance g_bottom = gds_b. A current injected at the split node
-reaches the stage output only in the share a = g_top / (g_top + g_bottom),
-and the node's impedance is R_A = 1 / (g_top + g_bottom). The half acts as one
-device of transconductance gm1 = gm_t (1 - a) + gm_b a, so that the
-open-loop unity-gain frequency is near gm1 / (2 pi a Cc1). The ``inp`` half
-drives ``out1`` through the mirror diode ``out1d``, which gives the mirror
-pole. Stage 2 is a transconductance gm2 into ``gp``, half of it through its
-own mirror and its pole. Stage 3 is gm3p from ``gp`` and gm3n from ``gn``,
-and ``gn`` follows ``gp`` through the floating source as k / (1 + s / w_gn),
-which is the ``gn`` pole. The outer branch runs from ``out`` through Rc1 and
-Cc1 to ``fb_p``, and the inner one from ``gp`` through Rc2 and Cc2 to
-``fb_n``, so that the zeros follow from Rc1 + R_A and Rc2 + R_A and both
-capacitors together. Rf, Rin and the gate capacitance at ``inn`` form the
-input pole. The transfer function, its poles and its zeros follow from the
-nodal matrices by a generalised eigenvalue solution.
+gm_b and the conductance g_bottom = gds_b. The sink of the standing current is
+a third path out of the split node with the conductance g_sink, and the
+source adds its conductance at the drain node. A current injected at the
+split node reaches the stage output only in the share a = g_top / (g_top +
+g_bottom + g_sink), and the node's impedance is R_A = 1 / (g_top + g_bottom +
+g_sink). The half acts as one device of transconductance gm1 = gm_t (1 - a) +
+gm_b a, so that the open-loop unity-gain frequency is near gm1 / (2 pi a Cc1).
+The ``inp`` half drives ``out1`` through the mirror diode ``out1d``, which
+gives the mirror pole. Stage 2 is a transconductance gm2 into ``gp``, half of
+it through its own mirror and its pole. Stage 3 is gm3p from ``gp`` and gm3n
+from ``gn``. ``gn`` is a node of its own with its conductance and
+capacitance, driven from ``gp`` by the floating source's transconductance
+behind one pole and tied to ``gp`` by Cfs in series with Rfs. The outer
+branch runs from ``out`` through Rc1 and Cc1 to ``fb_p``, and the inner one
+from ``gp`` through Rc2 and Cc2 to ``fb_n``, so that the zeros follow from
+Rc1 + R_A and Rc2 + R_A and both capacitors together. Rf, Rin and the gate
+capacitance at ``inn`` form the input pole. The transfer function, its poles
+and its zeros follow from the nodal matrices by a generalised eigenvalue
+solution.
 
-The parameters come from five ngspice runs at the corner, each on the
+The parameters come from six ngspice runs at the corner, each on the
 schematic netlists of the leaf cells with its real neighbours as loads:
 
 .. list-table::
@@ -585,17 +743,22 @@ schematic netlists of the leaf cells with its real neighbours as loads:
    * - operating point
      - the whole schematic amplifier in the testbench
      - DC levels that bias the other runs
+   * - bypass
+     - Cfs and Rfs between ``gp`` and ``gn`` at their operating point
+     - Cfs, Rfs
    * - stage 1
      - bias, stage 1, stage 2 as the load of ``out1`` and ``out1d``
-     - gm, gmbs and gds of the four pair devices and the mirror, node
-       capacitances from the device terminals, ``out1`` impedance, noise
+     - gm, gmbs and gds of the four pair devices, the sinks, the sources and
+       the mirror, node capacitances from the device terminals, ``out1``
+       impedance, noise
    * - stage 2
      - bias, stage 2 driven at ``out1``, stage 3 and 50 pF as its load
      - gm2, conductance and capacitance at ``gp``, mirror pole, noise
    * - stage 3
      - bias, stage 3 driven at ``gp``, with the load capacitance
-     - gm3p, gm3n, the ``gn`` pole, output conductance and capacitance,
-       Rf at its bias, noise
+     - gm3p, gm3n, conductance and capacitance of ``gn``, the floating
+       source's drive of ``gn``, output conductance and capacitance, Rf at
+       its bias, noise
    * - compensation
      - the compensation cell driven across each branch
      - Rc1, Cc1, Rc2, Cc2
@@ -603,139 +766,121 @@ schematic netlists of the leaf cells with its real neighbours as loads:
 The device parameters are read by probes on the schematic, because the
 extracted netlist has none (design review, case N6). The wiring
 capacitance that only the drawn core has is read from the extracted netlist
-by net name and added to the nodes of the model. The offset sigma comes from
-the kit's threshold mismatch constants and the device areas: in each half
-the top device weighs gm_t (1 - a) / gm1, the bottom device gm_b a / gm1,
-and the mirror gm_mirror / gm1. The noise at 1 MHz comes from the noise
-currents of the three stage runs, carried to the input through the model.
-The settling is that of the linear closed loop, so it leaves out slewing.
+by net name and added to the nodes of the model, and the wiring on ``gn`` goes
+into the stage-3 run. The offset sigma comes from the kit's threshold
+mismatch constants and the device areas. In each half the top device weighs
+gm_t (1 - a) / gm1, the bottom device gm_b a / gm1, the sink gm_sink a / gm1,
+the source gm_source / gm1 and the mirror gm_mirror / gm1. The noise at 1 MHz
+comes from the noise currents of the three stage runs, carried to the input
+through the model. The settling is that of the linear closed loop, so it
+leaves out slewing.
+
+The bypass makes ``gn`` / ``gp`` a pole and a zero close together near the
+loop band, so no single pole stands for ``gn``. The ``gn`` pole row takes the
+lower of two readings, the frequency where ``gn`` lags ``gp`` by 45 degrees
+in the stage-3 run and the one pole that lags as much as ``gn`` at the
+crossover.
 
 The ``model`` bench of ``signoff/railamp.toml`` runs all of this at each
 corner, runs the ac, loop and step testbenches on the extracted core at the
 same corner, and prints both. The locked row holds the model's unity-gain
-frequency within 15 % of the extracted core's.
+frequency within 15 % of the extracted core's. The model's gain, phase
+margin, settling, offset and noise are printed as well and are held to no
+row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 16 16 16 18 18
 
    * - Corner
-     - f_un model
      - f_un extracted
-     - Error
-     - PM model
-     - PM extracted
-     - Gain model / extracted
+     - Model error
+     - ``gn`` pole / crossover
+     - ``inn`` pole / crossover
+     - Mirror pole / crossover
    * - tt
-     - 22.5 MHz
-     - 21.1 MHz
-     - +6.5 %
-     - 101.1 deg
-     - 100.5 deg
-     - 85.2 / 85.3 dB
+     - 19.8 MHz
+     - +3.1 %
+     - 35.7
+     - 7.8
+     - 6.9
    * - ss_cold
-     - 20.6 MHz
-     - 18.8 MHz
-     - +9.6 %
-     - 81.3 deg
-     - 84.1 deg
-     - 83.2 / 82.9 dB
+     - 16.1 MHz
+     - +5.7 %
+     - 143
+     - 6.8
+     - 8.8
    * - ss_hot
-     - 18.0 MHz
-     - 16.4 MHz
-     - +9.5 %
-     - 100.8 deg
-     - 99.9 deg
-     - 83.4 / 83.0 dB
+     - 14.9 MHz
+     - +3.6 %
+     - 177
+     - 9.1
+     - 8.2
    * - ff_cold
-     - 31.1 MHz
-     - 31.2 MHz
-     - -0.4 %
-     - 102.9 deg
-     - 103.2 deg
-     - 92.0 / 89.4 dB
+     - 28.5 MHz
+     - +3.0 %
+     - 9.6
+     - 6.5
+     - 5.7
    * - ff_hot
-     - 31.1 MHz
-     - 31.1 MHz
-     - 0.0 %
-     - 105.3 deg
-     - 105.8 deg
-     - 84.3 / 81.8 dB
+     - 23.7 MHz
+     - +3.6 %
+     - 6.4
+     - 8.9
+     - 5.7
 
-The model's settling of the 400 mV step is 259 ns at tt and 342 ns at ff_hot,
-against 272 ns and 337 ns on the extracted core. Its offset sigma at tt is
-3.10 mV, against 2.97 mV from 30 extracted samples and 3.19 mV from 300
-schematic samples. Its input noise at 1 MHz is 18.3 nV/rtHz at tt and
-24.7 nV/rtHz at ff_hot, against 18.5 nV/rtHz and 24.4 nV/rtHz from ``.noise``
-on the extracted core. The model reads the DC gain 2.6 dB high at ff_cold
-and 2.5 dB high at ff_hot. At tt the split ratio a is 0.70 and R_A is
-1.33 kOhm. a falls to 0.51 at ss_cold and rises to 0.93 at the ff corners,
-where R_A reaches 2.1 kOhm at ff_hot.
+The model reads the unity-gain frequency 3.0 % to 5.7 % above the extracted
+core at the five corners (model run). The ``gn`` pole is far above the
+crossover at the ss corners and comes closest at the ff corners, 6.4 times at
+ff_hot. The input pole and the mirror pole keep at least 6.5 and 5.7 times
+the crossover, both at ff_cold.
+
+The split bench (``signoff sim sim/schematic.toml split``, schematic) reads
+the split node directly. Over the five corners g_top / gm1 is 3.23 to 3.45,
+and the bottom device keeps Vds / Vdsat at 0.38 to 0.48, so it stays in
+triode at every corner.
 
 Poles and zeros
 ~~~~~~~~~~~~~~~
 
 The bench also fits six poles and four zeros to the extracted core's
-open-loop gain from 1 Hz to 300 MHz, with an rms error of at most 0.04 dB and
-0.26 deg. The two lowest zeros are z1 and z2. Each is paired with the nearest
-non-dominant pole, and p2 and p3 come out as a complex pair at every corner.
+open-loop gain from 1 Hz to 300 MHz. The two lowest zeros are z1 and z2. Each
+is paired with the nearest non-dominant pole. The split of a doublet is the
+ratio of its zero and its pole, the larger over the smaller, and its position
+is the lower of the two over the unity-gain frequency.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 20 40 40
 
    * - Corner
-     - p2, p3
-     - z1
-     - z2
-     - Split 1
-     - Split 2
-     - Lowest / f_un
+     - Larger split of the two doublets
+     - Lower position of the two doublets
    * - tt
-     - 26.0 MHz
-     - 11.6 MHz
-     - 39.5 MHz
-     - 2.24
-     - 1.52
-     - 0.55
+     - 1.17
+     - 1.02
    * - ss_cold
-     - 18.7 MHz
-     - 10.2 MHz
-     - 40.3 MHz
-     - 1.84
-     - 2.16
+     - 1.25
      - 0.54
    * - ss_hot
-     - 21.6 MHz
-     - 8.8 MHz
-     - 40.4 MHz
-     - 2.46
-     - 1.87
-     - 0.54
+     - 1.40
+     - 0.995
    * - ff_cold
-     - 32.3 MHz
-     - 20.1 MHz
-     - 20.1 MHz
-     - 1.60
-     - 1.60
-     - 0.65
+     - 1.02
+     - 0.96
    * - ff_hot
-     - 27.6 MHz
-     - 12.0 MHz
-     - 23.4 MHz
-     - 2.30
-     - 1.18
-     - 0.39
+     - 1.06
+     - 0.85
 
-The lower zero sits below its pole by 1.6 to 2.5 times and below the
-unity-gain frequency at every corner, so both doublet rows are missed. The
-zero z1 is near 1 / (2 pi (Rc1 + R_A) Cc1), and a positive Rc1 can only lower
-it (design review, case N10). The recorded sizings of
-``runs/zero_ratio_attempts.txt`` moved the ratio of the outer zero to the
-unity-gain frequency by at most 1.3 times.
-The poles that must stay above five times the loop crossover do so at every
-corner: the ``gn`` pole by 5.3 times at ss_cold at least, the input pole by
-8.7 times and the mirror pole by 12.5 times.
+Each zero lies within 1.40 times its pole at every corner, so the row
+``doublet_split`` is met. The lower doublet lies below the unity-gain
+frequency at four corners, at 0.54 times f_un at ss_cold, so
+``doublets_beyond_ugf`` is missed. The zero z1 is near 1 / (2 pi (Rc1 + R_A)
+Cc1), and a positive Rc1 can only lower it (design review, case N10). The
+recorded sizings of the zero-ratio record moved the ratio of the outer zero
+to the unity-gain frequency by at most 1.3 times. Among the variants of the
+variants record whose model ran, none puts the lower doublet above f_un at
+every corner.
 
 Load and supply
 ---------------
@@ -760,9 +905,22 @@ to 1.98 V with 50 pF. Each point takes its own block runs.
    The same figures against the supply with 50 pF, at the process and
    temperature of each corner (model, ``runs/supply_sweep.txt``).
 
-The model predicts these rows failing away from the corners' own points,
-and each point was run once on the extracted core
-(``runs/model_checks.txt``):
+Over the supply at 50 pF every figure that the specification bounds stays
+inside its limit in the model. The lowest DC gain is 86.1 dB at ff_hot
+process and temperature with 1.62 V, the lowest unity-gain frequency
+15.4 MHz at ss_hot and the lowest phase margin 75.1 deg at ss_cold, both at
+1.62 V (sweep records).
+
+Over the load the model shows two limits. The phase margin at 200 pF is below
+55 deg at four corners, 42.8 deg at ss_cold to 53.6 deg at ss_hot, and only
+ff_hot keeps 56.0 deg. At ss_cold it falls below 55 deg between 100 pF and
+140 pF. The unity-gain frequency falls below 8 MHz at 200 pF at ss_cold
+(7.8 MHz) and ss_hot (6.7 MHz), and the specification sets its 8 MHz at
+50 pF. Toward 20 pF the lower doublet falls to 0.18 to 0.42 times f_un, and at
+200 pF both doublets lie above it.
+
+The ends of the load range and the low supply at ff_hot were each run once
+on the extracted core (model-check record):
 
 .. list-table::
    :header-rows: 1
@@ -774,27 +932,35 @@ and each point was run once on the extracted core
      - Extracted
    * - ss_cold, 200 pF
      - phase margin >= 55 deg
-     - 45.2 deg
-     - 49.0 deg
+     - 42.8 deg
+     - 44.8 deg
+   * - ss_cold, 20 pF
+     - phase margin >= 55 deg
+     - 95.3 deg
+     - 97.0 deg
+   * - ff_hot, 200 pF
+     - phase margin >= 55 deg
+     - 56.0 deg
+     - 56.3 deg
    * - ff_hot, 20 pF
      - phase margin >= 55 deg
-     - 40.5 deg, loop gain peak +1.1 dB
-     - 52.2 deg, loop gain peak +0.27 dB
+     - 109.6 deg, loop gain peak -3.0 dB
+     - 110.1 deg, loop gain peak -3.6 dB
    * - ff_hot process and temperature, 1.62 V
      - DC gain >= 80 dB
-     - 79.1 dB
-     - 77.6 dB
+     - 86.1 dB
+     - 84.5 dB
 
-At 20 pF the loop gain of ff_hot crosses 1 a second time, which agrees with
-the oscillation of the 400 mV step there (``runs/load_ends.txt``). A small
-signal model cannot show that oscillation itself, so the 400 mV step was run
-on the extracted core at both ends of the load range. At 200 pF it settles
-at every corner, in 328 ns at worst (ss_cold), with 3.6 % excursion. The
-phase margin at 200 pF and ss_cold is therefore a small-signal shortfall
-outside the specification's 50 pF. The DC gain at ff_hot process and
-temperature with 1.62 V is the crossing already listed as unmet below. The
-unity-gain frequency in the model falls from 8.4 MHz at 140 pF to 6.9 MHz at
-200 pF at ss_hot, and the specification sets its 8 MHz at 50 pF.
+A small-signal model cannot show large-signal behaviour, so the 400 mV step
+was run on the extracted core at both ends of the load range. At 200 pF it
+settles at every corner, in 459 ns at worst (ss_cold), with 11.5 % to 14.4 %
+excursion, and at 20 pF it settles at every corner as well (load-ends
+record). The phase margin at 200 pF and ss_cold is therefore a small-signal
+shortfall outside the specification's 50 pF. The DC gain at ff_hot process
+and temperature with 1.62 V is the point of the row ``dc_gain_supply``, met
+with 84.5 dB. Note that the model-check record ran the phase margin at
+200 pF only at ss_cold and ff_hot, so the model's shortfall at tt, ss_hot and
+ff_cold has not been run on the extracted core.
 
 Layout
 ------
@@ -807,13 +973,31 @@ Layout
    ``make layout``.
 
 The whole amplifier is drawn by one Magic Tcl script with the kit's device
-generators. Stage 1 is a common-centroid array of two rows with dummies at
-both ends, and each half keeps its split-length pair on one diffusion strip.
-The mirror loads are interdigitated, and the translinear stack devices are
-interdigitated with the output devices. Cc1 and Cc2 keep their bottom plates on
-``fb_p`` and ``fb_n``, where the plate's capacitance meets a low impedance.
-The core measures 114.4 um by 222.7 um (0.0255 mm2) and passes DRC and LVS
-(core sign-off).
+generators. The devices are placed in two columns to the right of a channel
+of vertical trunks, and the passives in two columns to its left.
+
+Stage 1 is a common-centroid array of two rows with dummies at both ends. Each
+row holds the two halves in ABBA order, the second row mirrors the first, and
+each half keeps its split-length pair on one diffusion strip. The split-node
+sinks ``Mbp`` and ``Mbn`` form a row of their own in ABBA order, four
+fingers of W 6.25 um each, with end dummies. The split-node sources ``Msp``
+and ``Msn`` are in ABBA order, four fingers of W 20 um each, with end dummies
+at L 2 um, in a ``vdd``-ringed well of their own, and the bias diode ``Mp2``
+(two fingers of W 16 um with dummies) is placed below them. The stage-1 and
+stage-2 mirror loads are interdigitated, the stage-1 mirror with end dummies
+at L 1.5 um. The translinear stack devices are interdigitated with the output
+devices. The ``gp`` sources ``Mip0`` to ``Mip5`` have two fingers of W 20 um
+each, one in each of two rows, and each row has a guard ring of its own.
+Every diffusion lies within 14.5 um of its guard ring, which the script
+checks.
+
+The inner passive column holds Rc2 and Cc2, a column of two units, and
+below them Cfs, a 1 x 2 array with ``gp`` on its top plate, with Rfs beside
+it. The outer column holds Rc1, Cc1 as a column of four units, and the bias
+resistor. Cc1 and Cc2 keep their bottom plates on ``fb_p`` and ``fb_n``,
+where the plate's capacitance meets a low impedance. The core measures
+163.4 um by 165.2 um (26994 um2, 0.0270 mm2) and passes DRC and LVS (core
+sign-off).
 
 Changes from the published design
 ---------------------------------
@@ -848,52 +1032,88 @@ points below.
      - No signal-path device is cascoded. The gain comes from three simple
        stages, a split-length pair with a mirror load, a differential pair
        with a mirror load and a common-source output pair.
-     - At 1.62 V and ss_cold the stacks keep only about 0.1 V of saturation
-       margin (0.129 V at the stage 1 tail, 0.149 V at the stage 2 tail and
-       0.103 V at the source that feeds the NMOS stack, headroom record). A
-       cascode does not fit, and the specification's 80 dB must come from
-       three stages.
+     - At ss, -40 C and 1.62 V (low resistors and capacitors) the stacks keep
+       little saturation margin, 0.154 V at the stage 1 tail, 0.071 V at the
+       stage 2 tail and 0.103 V at the source that feeds the NMOS stack
+       (crossings record). A cascode does not fit, and the
+       specification's 80 dB must come from three stages.
    * - Split-length sizing
-     - Pair halves of W 20 um with a top device of L 0.15 um and a bottom
-       device of L 1.2 um, near the first inversion level. A 5 uA bleed sink
-       on each split node.
-     - The pole at ``inn`` (Rf || Rin with the pair's gate capacitance,
-       0.17 pF at ss_cold in the headroom record) must stay well above the
-       loop crossover of 4.6 MHz to 8.6 MHz (loop record). A stronger
-       inversion level raises the offset sigma to about 4.3 mV (design
-       failures, "Outer compensation zero below the unity-gain frequency").
-       The bleed sinks keep the split nodes low-impedance when the pair is
-       overdriven, so that both compensation branches keep working during a
-       large step (design failures, "Sustained oscillation after large
-       steps").
+     - Pair halves with a top device of W 60 um, L 0.35 um and a bottom
+       device of W 20 um, L 1.2 um.
+     - The top device stays near weak inversion and the bottom device in
+       triode at every corner (split bench, design review, case N17). The
+       pole at ``inn`` (Rf || Rin with the pair's gate capacitance, 0.23 pF
+       to 0.25 pF at the crossings in the crossings record) stays at least
+       6.5 times above the loop crossover (row ``inn_pole_margin``).
+   * - Split-node current
+     - A standing current of 25 uA through each top device, sunk at its split
+       node by a matched nfet_01v8 sink and returned into its drain node by a
+       matched pfet_01v8_lvt source from ``vbs``.
+     - Without it, the current of Cc1 on the rising edge of a full-swing
+       step pumps ``fb_p`` up, turns the ``inp`` top device off and opens the
+       outer loop (design failures, "Full-swing step on the drawn core",
+       design review, case N15). The sources see only the mirror diode's
+       Vsg, so they are sized for a low Vdsat (case N20).
+   * - Bypass of the floating source
+     - Cfs (two 30 um units) in series with Rfs (L 0.51 um) from ``gp`` to
+       ``gn``.
+     - While the output NMOS sinks a few mA, the floating-source NMOS cuts
+       off and ``gn`` adds an integrating pole inside the Cc1 loop, and the
+       loop oscillates for small signals. The bypass keeps ``gn`` tied to
+       ``gp`` at high frequency, and Rfs damps Cfs against the output stage
+       (design failures, "Loop unstable while the output NMOS sinks a few
+       mA", design review, case N16). It also makes ``gn`` follow ``gp`` on a
+       falling edge, which brought the undershoot within 10 % (design
+       failures, "Falling-edge undershoot after the split-node repair").
    * - Output drive guard in place of a clamp
-     - A guard on ``gn`` turns on a pull-down from 2.4 mA (ff_hot) to 3.4 mA
-       of output current. Its pull-down carries at most 0.5 nA with the output
-       at 0.2 V, 0.9 V and vdd - 0.2 V at the five corners (guard bench of
-       ``sim/schematic.toml``, schematic).
+     - A guard on ``gn`` pulls ``gn`` down when the output NMOS runs ahead of
+       the loop on a large falling edge. It is a transient limit, and the DC
+       drive is stated as measured (section Output drive).
      - ``gn`` is discharged only by its 60 uA sink while the output NMOS
-       carries 4 mA to 5 mA, so without the guard the falling edge undershot by
-       up to 96 % at ff_cold on the schematic. A clamp conducts at the
-       quiescent point and loads ``gp`` and ``gn``, which costs DC gain
-       (design failures, "Undershoot of the 400 mV step").
+       carries several mA, so the falling edge undershoots without the
+       guard. A clamp conducts at the quiescent point and loads ``gp`` and
+       ``gn``, which costs DC gain (design failures, "Undershoot of the
+       400 mV step", design review, case N18).
+   * - DC gain over the supply range
+     - The stage-1 mirror is W 24 um, L 1.5 um and the ``gp`` source bank
+       W 40 um, L 4 um a device. Stage 2 keeps its sizes.
+     - The DC gain must hold 80 dB at both supply ends at every corner's
+       process and temperature, and is lowest at ff, 105 C and 1.62 V
+       (design review, case N19). Scaling stage 2 in W with L took the
+       boosted gain margin below 6 dB (case N21). The mirror's width is set
+       by its pole at the ff corners (design failures, "Mirror pole at the ff
+       corners").
    * - Pole-zero placement
-     - Rc1 and Rc2 are short (W 1.41 um, L 1.15 um and L 1.85 um, 0.54 kOhm
-       and 0.70 kOhm at tt), so that the zeros are set mostly by R_A and the
-       capacitors. The zeros stay below p2 and p3 (section Poles and zeros).
+     - Rc1 and Rc2 are short (W 1.41 um, L 1.15 um and L 0.51 um), so that
+       the zeros are set mostly by R_A and the capacitors. Each zero lies
+       within 1.40 times its pole, but the lower doublet lies below f_un at
+       four corners (section Poles and zeros).
      - A positive series resistor only lowers a zero, so it cannot put the
-       zeros on p2 and p3 (design review, case N10).
+       zeros on p2 and p3 (design review, case N10). Rc2 is the shortest
+       that the kit's generator draws clean, and keeps 6 dB of gain margin
+       while the output PMOS sources 4 mA (design failures, "Gain margin at
+       4 mA of source on the extracted core").
    * - Drawable passives
-     - Every res_high_po is 1.41 um wide. Cc1 is an array of six 21 um
-       cap_mim_m3_1 units and Cc2 of two 30 um units, each with m on the kit
-       device.
+     - Every res_high_po is 1.41 um wide, and none is shorter than 0.51 um.
+       Cc1 is an array of four 21 um cap_mim_m3_1 units, and Cc2 and Cfs are
+       two 30 um units each, each with m on the kit device.
      - The kit's generators draw res_high_po only at widths of 0.35, 0.69,
        1.41, 2.85 and 5.73 um, and cap_mim_m3_1 only up to 30 um a side. A
        resistor of another width cannot match in LVS (design review, case
-       N3).
+       N3). At L 0.5 um the resistor fails DRC (design failures, "Bypass
+       resistor at L 0.5 um fails DRC").
+   * - Compensation capacitors
+     - Cc1 has four units and Cc2 two, about 3.6 pF each.
+     - With the bypass in place, six units of Cc1 lift the boosted loop peak
+       above 0 dB at the ff corners and lower the unity-gain frequency at
+       ss_hot (design failures, "Cc1 at six units with the bypass", design
+       review, case N23).
    * - Load
-     - 50 pF, with large steps settled from 50 pF to 200 pF.
-     - The gate of the laser bias-current sink is 50 pF. The range is bounded
-       below by the oscillation at 20 pF (Operating conditions).
+     - 50 pF. Steps settle from 20 pF to 200 pF, and a standing load current
+       is allowed from 50 pF to 200 pF.
+     - The gate of the laser bias-current sink is 50 pF. At 20 pF the loop
+       oscillates once the output carries a standing current of a few mA
+       (Operating conditions).
 
 Minimum supply of the output stage
 ----------------------------------
@@ -902,7 +1122,9 @@ The output stage needs the most supply at ss and -40 C, where the PMOS
 translinear stack leaves ``vpcas`` at vdd minus two Vsg. ``vpcas`` must stay at
 least 50 mV above the Vdsat of the device that sinks it, and the current
 source that feeds the NMOS stack at ``vncas`` is held to the same 50 mV. The
-headroom record gives both margins at ss_cold at two supplies:
+headroom record gives both margins at ss_cold at two supplies. It was taken on
+an earlier circuit whose translinear loops and their bias are those of the
+present one.
 
 .. list-table::
    :header-rows: 1
@@ -925,45 +1147,55 @@ Each margin rises by about 0.97 V per volt of supply. The last column is the
 supply at which the margin falls to 50 mV, extrapolated linearly from the two
 operating points and not simulated at that supply. The minimum supply of the
 output stage is therefore 1.57 V at ss and -40 C, 50 mV below the lowest
-specified supply of 1.62 V. Every other margin of the headroom record is at
-least 0.10 V at 1.62 V. Of those that fall with the supply, the stage 2 tail
-comes next, and it reaches its own 0.1 V at 1.56 V by the same
-extrapolation.
+specified supply of 1.62 V. On the present circuit the crossings record
+reads the same margins within 4 mV, 0.113 V and 0.103 V at ss, -40 C and
+1.62 V (low resistors and capacitors) and 0.468 V and 0.453 V at ss, -40 C
+and 1.98 V (high resistors and capacitors).
+
+Other margins of the present circuit are smaller at 1.62 V. At the four
+crossings the ``gn`` sink and the reference keep 42 mV at ff, 105 C and
+1.62 V and 67 mV at ss, -40 C and 1.62 V, and the stage 2 tail keeps 71 mV at
+ss, -40 C and 1.62 V, all with low resistors and capacitors (crossings
+record). Every row that runs at the crossings holds there except the loop
+gain peak, which is pending.
 
 Unmet and stretch rows
 ----------------------
 
 In the sign-off run, ``signoff/railamp.toml`` ends in ``SIGNOFF OPEN``, which
 means that every row that fails there stands on the pending list of the
-project. The drawn core (``signoff/railamp_core.toml``) ends in
-``SIGNOFF PASS``. With the release bars (``make release-check``,
-``runs/release_check.txt``) the amplifier's sign-off fails on four rows,
-``hf_peak_boost``, ``step_excursion``, ``doublet_split`` and
-``doublets_beyond_ugf``, so no release can be cut yet. The rows and cases below are unmet or open, and the two
-stretch rows are given with them.
+project. The two failing rows are ``hf_peak_boost`` and
+``doublets_beyond_ugf``. The drawn core (``signoff/railamp_core.toml``) ends
+in ``SIGNOFF PASS``. With the release bars of ``signoff run --release`` no
+item may be open, so no release can be cut while either row is pending. The
+rows and cases below are unmet or open, and the two stretch rows are given
+with them.
 
-* The excursion of the 400 mV step is 20.6 % at ff_hot on the extracted core,
-  against the project's 10 %. The schematic reads 7.3 % at worst
-  (``runs/stability_attempts.txt``).
-* The loop gain peak with one output device at 1.2 mA is +0.47 dB at ss_cold on
-  the extracted core and +2.8 dB on the schematic, against the project's
-  -6 dB, after the recorded attempts of ``runs/stability_attempts.txt``.
-* Both doublet rows are missed. The lower zero sits 1.6 to 2.5 times
-  below its pole and at 0.39 to 0.65 times the unity-gain frequency (section
-  Poles and zeros).
-* The PSRR at 1 MHz is a stretch row and is missed at every corner, 23.9 dB at
-  tt and 21.9 dB at ff_hot. It gates nothing.
-* The input noise at 1 MHz is a stretch row and is met, 24.4 nV/rtHz at
-  ff_hot against 30 nV/rtHz.
-* At the crossings the DC gain is 78.8 dB at ff, 105 C and 1.62 V, below the
-  specification's 80 dB, and the excursion of the 400 mV step is 10.7 % at
-  ss, -40 C and 1.98 V (crossings record, schematic). On the extracted core
-  the DC gain at ff, 105 C and 1.62 V is 77.6 dB (model-check record).
-* Below 50 pF large steps are not supported. At 20 pF the 400 mV step
-  oscillates on the extracted core at tt, ff_cold and ff_hot (Operating
-  conditions).
-* Above about 130 pF the phase margin at ss_cold is below 55 deg, 49.0 deg at
-  200 pF on the extracted core, although large steps settle there (section
-  Load and supply).
+* The loop gain peak with one output device at 1.2 mA is -4.0 dB at ss_cold
+  on the extracted core (sign-off run) and -5.2 dB at ss_hot on the schematic
+  (variant ``bypass`` of the variants record), against the project's -6 dB,
+  after the recorded attempts of the stability and variants records. At the
+  crossings it reads -3.7 dB at ff, 105 C and 1.98 V with high resistors and
+  capacitors, and -5.6 dB at ss, -40 C and 1.98 V (crossings record). The gain
+  margin at all six boosted points and the kicks there are met (rows
+  ``boost_gain_margin`` and ``boost_ring``).
+* The lower doublet lies at 0.54 (ss_cold), 0.85 (ff_hot), 0.96 (ff_cold) and
+  0.995 (ss_hot) times the unity-gain frequency, and at 1.02 at tt, so
+  ``doublets_beyond_ugf`` is missed at four corners (section Poles and
+  zeros).
+* The PSRR at 1 MHz is a stretch row and is missed at every corner, 24.2 dB at
+  tt, 22.0 dB at ss_hot and 26.5 dB at best (ff_cold). It gates nothing.
+* The input noise at 1 MHz is a stretch row and is missed at two corners,
+  31.0 nV/rtHz at ss_hot and 32.1 nV/rtHz at ff_hot against 30 nV/rtHz, with
+  26.2 nV/rtHz at tt (design failures, "Input noise at the hot corners"). It
+  gates nothing.
+* At 20 pF the loop oscillates at every corner once the output carries a
+  standing current of a few mA, 199 mV to 356 mV peak-to-peak at the worst
+  boosted point (kick record). Steps without a standing current settle at
+  20 pF (Operating conditions).
+* The phase margin at 200 pF is 44.8 deg at ss_cold on the extracted core
+  (model-check record), against the 55 deg that the specification sets at
+  50 pF, although the 400 mV step settles there (section Load and supply).
+  The model also puts it below 55 deg at 200 pF at tt, ss_hot and ff_cold.
 * The fully differential variant with common-mode feedback in the output
   stage is not built.

@@ -120,8 +120,11 @@ are recorded in ``runs/stability_attempts.txt``:
    the output edge. The worst excursion is 7.2 % at tt on the schematic.
 
 The adopted circuit keeps ``K2`` with 5 uA bleed sinks and a W 20 um pair and
-reads 7.3 % on the schematic. On the extracted core the excursion rises to
-20.6 % at ff_hot (``signoff run``), so the row stays pending.
+reads 7.3 % on the schematic. On the extracted core the excursion rose to
+20.6 % at ff_hot (``signoff run``). The split-node repair and the bypass of
+the floating source, described below, brought it to 4.7 % at ff_cold and
+7.4 % at ff_cold with 1.62 V on the extracted core (``signoff run``), and the
+row is met.
 
 In normal operation the guard's pull-down carries at most 0.5 nA and its
 sense 7.5 nA, with the output at 0.2 V, 0.9 V and vdd - 0.2 V at the five
@@ -192,3 +195,141 @@ the unity-gain frequency 10.6 % above the extracted core there. The stage-3
 run now carries the load capacitance, and the model subtracts it from the
 measured output capacitance. The ``gn`` pole then reads 51 MHz and the error
 8.6 %. Adding the stage-2 mirror pole later moved the error to +9.5 %.
+
+Full-swing step on the drawn core
+---------------------------------
+
+On the extracted core at tt, a step of the output from 0.3 V to 1.5 V left
+a 22.8 MHz oscillation for the whole plateau, and the 400 mV step at 20 pF
+did the same at tt, ff_cold and ff_hot. During the rising edge Cc1 pushes
+about 0.3 mA into ``fb_p`` while only the tail and the 5 uA bleed can take it
+away, so ``fb_p`` was pumped up, the ``inp`` top device turned off and the
+outer loop opened. Each top device now carries a standing current of 25 uA,
+sunk at ``fb_p`` and ``fb_n`` by matched nfet_01v8 sinks (W 25 um, L 1 um)
+and returned into ``out1d`` and ``out1`` by matched pfet_01v8_lvt sources
+(W 80 um, L 2 um) from a diode on ``vbs``. The sources see only the mirror
+diode's Vsg, so they are sized for a low Vdsat. The top devices went to
+W 60 um and L 0.35 um, which keeps them near weak inversion and the bottom
+devices in triode at every corner (``split`` of ``sim/schematic.toml``). The
+full-swing step and the 400 mV step at 20 pF now settle at every corner on
+the extracted core (rows ``step_full_settled`` and ``step20_settled``).
+
+Loop unstable while the output NMOS sinks a few mA
+--------------------------------------------------
+
+With the split-node current alone, a 10 mV input step at the boosted points
+rings for good at every corner, 213 mV to 348 mV peak-to-peak at the end of
+the run, and the gain margin at ss_cold is -7.1 dB (variant ``split_only``
+of ``runs/variants.txt``). When the output NMOS sinks 1.2 mA or more, the
+floating-source NMOS cuts off, and ``gn`` is driven only through the
+common-gate PMOS. ``gn`` then adds an integrating pole inside the Cc1 loop,
+and the loop gain shows a peak with rising phase, which is the sign of
+right-half-plane poles in the loop gain. The -180 degree criterion alone can
+then pass while the loop oscillates, so the kicks at the boosted points are
+a row of their own (``boost_ring``). A bypass of the floating source, Cfs
+(two 30 um cap_mim_m3_1 units) in series with Rfs from ``gp`` to ``gn``,
+keeps ``gn`` tied to ``gp`` at high frequency, and Rfs damps the resonance of
+Cfs with the output stage. With the bypass no kick
+rings (below 1e-8 mV), and the least gain margin over the six boosted points
+is 7.4 dB on the schematic (variant ``bypass``) and 6.7 dB on the extracted
+core (``signoff run``).
+
+Gain margin at 4 mA of source on the extracted core
+---------------------------------------------------
+
+With Rc2 at L 1 um, the boosted gain margin at 4 mA of source read 6.1 dB at
+ff_hot on the schematic (variant ``rc2_l1`` of ``runs/variants.txt``) but
+5.2 dB at tt and 5.5 dB at ff_cold and ff_hot on the extracted core (loop
+bench on the core drawn at commit 0007b7b). The -180 degree crossing sits
+near 120 MHz there, where Rc2 in series with Cc2 lifts the inner loop's gain.
+Rc2 went to L 0.51 um, the shortest that the kit's generator draws clean,
+and the extracted margin rose to 6.7 dB at worst. A longer Rfs helped by
+about as much but weakens the bypass of the previous entry.
+
+Falling-edge undershoot after the split-node repair
+---------------------------------------------------
+
+The split-node current did not cure the undershoot of the 400 mV step:
+23.0 % at ss_hot with 50 pF and 57.6 % at ff_cold with 20 pF (variant
+``split_only`` of ``runs/variants.txt``). The remedies tried, each recorded
+there with its figures, were these:
+
+#. A peak-drive limit matched to what the loop can follow, the guard's
+   replica at twice the width (``drive_limit``): 0.3 % at 50 pF and 15.5 %
+   at 20 pF, but the guard then holds the output NMOS below the 1.2 mA of the
+   boosted point, so the loop bench cannot close the loop there at four
+   corners, and the kick at ss_cold rings at 77 mV.
+#. A bound on the swing of ``out1``, two opposed diodes from ``out1`` to
+   ``out1d`` (``out1_clamp``): no change (23.0 % and 57.3 %), because
+   ``out1`` stays within a threshold of ``out1d`` during the edge.
+#. A faster loop, Cc1 at three units (``faster_loop``): worse, 29.2 % and
+   65.3 %, with the phase margin down to 65.5 degrees at ss_cold.
+#. The bypass of the floating source (``bypass``), chosen for the loop
+   above: 0.6 % at 50 pF and 0.0 % at 20 pF on the schematic, because the
+   output NMOS gate now follows ``gp`` during the edge instead of running
+   ahead of the loop.
+
+On the extracted core the worst excursion is 4.7 % at ff_cold, 7.4 % at
+ff_cold with 1.62 V, and 12.7 % at 20 pF at ff_cold, where no row applies
+(``signoff run``, ``runs/load_ends.txt``).
+
+Stage 2 scaled for gain
+-----------------------
+
+Scaling stage 2 in W with L (pair W 40 um, L 1 um, mirror W 40 um, L 2 um),
+as planned for the DC gain at ff, 105 C, 1.62 V, added 2 dB to 3 dB of DC
+gain but took the least boosted gain margin to 0.2 dB at tt, and the kicks
+at tt and ss_cold kept ringing at 0.46 mV and 0.65 mV (variant
+``stage2_scaled`` of ``runs/variants.txt``). The slower ``gp`` node of the
+larger devices sits inside the Cc2 loop. Stage 2 kept its sizes. The longer
+mirror and Mip bank hold the DC gain at 84.5 dB at ff_hot with 1.62 V on the
+extracted core (row ``dc_gain_supply``).
+
+Cc1 at six units with the bypass
+--------------------------------
+
+The plan was to keep Cc1 at six units. With the bypass in place, six units
+lifted the boosted loop peak to +0.6 dB at ff_cold and +0.3 dB at ff_hot,
+against -9.9 dB and -6.8 dB with four units (variants ``cc1_six`` and
+``bypass`` of ``runs/variants.txt``), and lowered the unity-gain frequency
+at ss_hot from 14.4 MHz to 13.1 MHz. Cc1 has four units.
+
+Mirror pole at the ff corners
+-----------------------------
+
+With the stage-1 mirror at W 60 um and L 1.5 um, the model put the ``out1d``
+pole only 4.2 and 4.0 times above the loop crossover at ff_cold and ff_hot,
+against the project's 5 (variant ``mirror_w60`` of ``runs/variants.txt``).
+The mirror carries the pair current alone, so it sits in weak inversion and
+its gm does not depend on W, while its gate capacitance does. At W 24 um the
+ratio is 5.7 at worst on the extracted core (``signoff run``). The tail
+node of stage 2 keeps 76 mV of saturation margin at ss_cold
+(``headroom`` of ``sim/schematic.toml``).
+
+Bypass resistor at L 0.5 um fails DRC
+-------------------------------------
+
+The kit's generator draws ``res_high_po`` of W 1.41 um and L 0.5 um with a
+poly body of 0.34 um in Magic, below the 0.35 um of rule poly.1a. A drawn
+length of 0.505 um passes DRC but extracts as 0.51 um, outside LVS's 1 %.
+Rfs and Rc2 are both L 0.51 um in the schematic and the layout.
+
+Oscillation at 20 pF with a standing load current
+-------------------------------------------------
+
+At 20 pF the loop oscillates at every corner once the output carries a
+standing current of a few mA. The kicks at the boosted points ring at
+199 mV to 356 mV peak-to-peak at worst (``runs/kick_load_ends.txt``), although the 400 mV step at 20 pF
+settles at every corner on the extracted core. Not fixed. The load range for
+a standing load current stays 50 pF to 200 pF, and the row is on the pending
+list.
+
+Input noise at the hot corners
+------------------------------
+
+After the repair the input noise at 1 MHz is 31.0 nV/rtHz at ss_hot and
+32.1 nV/rtHz at ff_hot, above the stretch row of 30 nV/rtHz (``signoff
+run``), against 24.4 nV/rtHz at worst before. The repair added the
+split-node sinks and sources, the bypass resistor and a shorter Rc2 in the
+signal path. The contributions were not broken down per device, and no fix
+was tried. The row gates nothing and stays on the pending list.

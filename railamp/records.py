@@ -286,8 +286,8 @@ def meets(row, value):
         return False
     if "max" in row and value > row["max"]:
         return False
-    # a lone max met only by a negative figure is a sign error, not a pass
-    return not ("max" in row and "min" not in row and value < 0)
+    # a lone max of zero or more met only by a negative figure is a sign error, not a pass
+    return not ("max" in row and "min" not in row and row["max"] >= 0 and value < 0)
 
 
 def row_cells(row, runs_by_point, benches, corners):

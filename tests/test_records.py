@@ -320,6 +320,8 @@ def test_meets():
     assert records.meets({"min": -2, "max": 2}, -1.5)
     assert not records.meets({"min": -2, "max": 2}, 2.5)
     assert not records.meets({"max": 500}, -1)
+    assert records.meets({"max": -6}, -10.27)
+    assert not records.meets({"max": -6}, -3.7)
 
 
 def test_spice_number():
