@@ -211,6 +211,13 @@ KICK_LOAD_ENDS_SIM := signoff sim sim/load_ends.toml kick --at cload=20p,200p -j
 kick-load-ends: venv netlists layout
 	$(call record,kick_load_ends,$(KICK_LOAD_ENDS_SIM),points,sim/load_ends.toml)
 
+# split-node figures and the input pole at the five corners, on the schematic
+SPLIT_SIM := signoff sim sim/schematic.toml split -j 2 --out $(RECORDS)/split
+
+.PHONY: split
+split: venv netlists
+	$(call record,split,$(SPLIT_SIM),points,sim/schematic.toml)
+
 # offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
 OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300
 

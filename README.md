@@ -180,6 +180,7 @@ make model-checks # the points where the sweeps predict a failing row, on the ex
 make drive        # the largest DC output current each way on the extracted core, runs/drive.txt
 make kick-load-ends # kicks at the boosted points at 20 pF and 200 pF on the extracted core, runs/kick_load_ends.txt
 make offset-300   # offset over 300 mismatch samples at tt on the schematic, runs/offset_300.txt
+make split        # split-node ratio, g_top / gm1 and the bottom device's Vds / Vdsat on the schematic, runs/split.txt
 make variants     # variants of the circuit and the undershoot remedies on the schematic, runs/variants.txt
 make release-check # signoff run signoff/railamp.toml --release, runs/release_check.txt
 ```
