@@ -262,9 +262,8 @@ history.
      - ``runs/model_checks.txt`` (``make model-checks``), the ends of the
        load range and the low supply at ff_hot
      - extracted
-   * - split bench
-     - ``signoff sim sim/schematic.toml split`` at the five corners, commit
-       cef6bb5, whose schematics are those of 4e3205a, not kept as a record
+   * - split record
+     - ``runs/split.txt`` (``make split``), split bench at the five corners
      - schematic
    * - headroom record
      - ``runs/headroom_ss_cold.txt``, headroom bench at ss_cold, 1.62 V and
@@ -835,10 +834,10 @@ crossover at the ss corners and comes closest at the ff corners, 6.4 times at
 ff_hot. The input pole and the mirror pole keep at least 6.5 and 5.7 times
 the crossover, both at ff_cold.
 
-The split bench (``signoff sim sim/schematic.toml split``, schematic) reads
-the split node directly. Over the five corners g_top / gm1 is 3.23 to 3.45,
-and the bottom device keeps Vds / Vdsat at 0.38 to 0.48, so it stays in
-triode at every corner.
+The split bench (split record, schematic) reads the split node directly.
+Over the five corners g_top / gm1 is 3.23 to 3.45, the split ratio a is 0.78
+to 0.84, R_A is 0.64 kOhm to 0.93 kOhm, and the bottom device keeps
+Vds / Vdsat at 0.38 to 0.48, so it stays in triode at every corner.
 
 Poles and zeros
 ~~~~~~~~~~~~~~~

@@ -262,7 +262,7 @@ model bench are those of ``signoff/railamp.toml``.
      - serious
      - Top devices W 60 / L 0.35 um. The bottom device stays in triode at
        every corner.
-     - ``split`` of ``sim/schematic.toml`` (``gtop_over_gm1``,
+     - ``runs/split.txt``, ``split`` of ``sim/schematic.toml`` (``gtop_over_gm1``,
        ``bottom_vds_over_vdsat``, ``split_ratio_a``, R_A); rows
        ``doublet_split`` and ``doublets_beyond_ugf`` (pending);
        ``inn_pole_margin``
