@@ -246,32 +246,23 @@ variants: venv netlists
 	{ echo "Variants of the circuit on the schematic"; echo; \
 	  echo "Each variant is written by python3 -m railamp.variants from the leaf netlists of the"; \
 	  echo "commit below and run at the five corners of signoff/railamp.limits.toml."; echo; } > $(RECORDS)/variants.txt; \
+	section() { \
+	  start=$$(date +%s); \
+	  $$1 -D netlists=$$folder/netlist --out $$folder/$$4 > $$folder/$$4.log || status=1; \
+	  $(PYTHON) -m railamp.records $$2 --config $$3 --runs $$folder/$$4 \
+	    --log $$folder/$$4.log --seconds $$(( $$(date +%s) - start )) \
+	    --command "$$1 -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
+	    >> $(RECORDS)/variants.txt || status=1; \
+	  echo >> $(RECORDS)/variants.txt; \
+	}; \
 	for variant in $(VARIANTS); do \
 	  folder=$(RECORDS)/variants/$$variant; \
 	  $(PYTHON) -m railamp.variants write $$variant --out $$folder/netlist || { status=1; continue; }; \
 	  $(PYTHON) -m railamp.variants describe $$variant | fold -s -w 100 >> $(RECORDS)/variants.txt; \
 	  echo >> $(RECORDS)/variants.txt; \
-	  start=$$(date +%s); \
-	  $(VARIANT_STEP_SIM) -D netlists=$$folder/netlist --out $$folder/step > $$folder/step.log || status=1; \
-	  $(PYTHON) -m railamp.records large-step --config sim/variants.toml --runs $$folder/step \
-	    --log $$folder/step.log --seconds $$(( $$(date +%s) - start )) \
-	    --command "$(VARIANT_STEP_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
-	    >> $(RECORDS)/variants.txt || status=1; \
-	  echo >> $(RECORDS)/variants.txt; \
-	  start=$$(date +%s); \
-	  $(VARIANT_LOOP_SIM) -D netlists=$$folder/netlist --out $$folder/loop > $$folder/loop.log || status=1; \
-	  $(PYTHON) -m railamp.records points --config sim/variants.toml --runs $$folder/loop \
-	    --log $$folder/loop.log --seconds $$(( $$(date +%s) - start )) \
-	    --command "$(VARIANT_LOOP_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
-	    >> $(RECORDS)/variants.txt || status=1; \
-	  echo >> $(RECORDS)/variants.txt; \
-	  start=$$(date +%s); \
-	  $(VARIANT_MODEL_SIM) -D netlists=$$folder/netlist --out $$folder/model > $$folder/model.log || status=1; \
-	  $(PYTHON) -m railamp.records points --config sim/variants_model.toml --runs $$folder/model \
-	    --log $$folder/model.log --seconds $$(( $$(date +%s) - start )) \
-	    --command "$(VARIANT_MODEL_SIM) -D netlists=$$folder/netlist" --commit '$(COMMIT)' \
-	    >> $(RECORDS)/variants.txt || status=1; \
-	  echo >> $(RECORDS)/variants.txt; \
+	  section "$(VARIANT_STEP_SIM)" large-step sim/variants.toml step; \
+	  section "$(VARIANT_LOOP_SIM)" points sim/variants.toml loop; \
+	  section "$(VARIANT_MODEL_SIM)" points sim/variants_model.toml model; \
 	done; \
 	cp $(RECORDS)/variants.txt runs/variants.txt; \
 	exit $$status

@@ -433,9 +433,9 @@ def gain_margin_db(frequency, gain):
     a loop whose phase comes back up through a peak is read as well. The
     crossover is the first unity crossing, as in hf_peak_db. A loop gain that
     stays below 1 over the whole sweep (an output driven out of regulation)
-    has no crossover, and every crossing in the sweep counts. Returns the
-    margin in dB and whether any crossing was found; with none, the margin
-    is read at the last frequency of the sweep.
+    has no crossover, and every crossing in the sweep counts. With no
+    crossing the margin is read at the last frequency of the sweep (1 GHz in
+    the loop bench), so every point has a finite figure.
     """
     magnitude = np.abs(gain)
     phase = unwrapped_phase_deg(gain)
@@ -460,8 +460,8 @@ def gain_margin_db(frequency, gain):
             log_magnitude = np.log(magnitude[index]) + fraction * np.log(magnitude[index + 1] / magnitude[index])
             margins.append(-20 * log_magnitude / np.log(10))
     if margins:
-        return float(min(margins)), True
-    return float(-20 * np.log10(magnitude[-1])), False
+        return float(min(margins))
+    return float(-20 * np.log10(magnitude[-1]))
 
 
 def branch_figures(frequency, voltage_run, current_run):

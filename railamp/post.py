@@ -111,12 +111,6 @@ def loop_response(directory, stem, reach_one=True):
     return measure.loop_response(frequency, *runs, reach_one=reach_one)
 
 
-def gain_margin_db(frequency, gain):
-    # with no -180 degree crossing above the crossover the margin is read at
-    # the last frequency of the sweep, 1 GHz in the loop bench
-    return measure.gain_margin_db(frequency, gain)[0]
-
-
 def loop(directory, options):
     frequency, runs = probe_runs(directory, "loop", LOOP_VECTORS)
     figures = measure.loop_figures(frequency, *runs)
@@ -131,7 +125,7 @@ def loop(directory, options):
             frequency, gain = loop_response(directory, f"loop_{point}{load}")
             peak = measure.hf_peak_db(frequency, gain)
             figures[f"hf_peak_{point}_db{load}"] = peak
-            figures[f"gm_{point}_db{load}"] = gain_margin_db(frequency, gain)
+            figures[f"gm_{point}_db{load}"] = measure.gain_margin_db(frequency, gain)
             peaks.append(peak)
         if peaks:
             figures[f"hf_peak_boost_db{load}"] = max(peaks)
@@ -139,7 +133,7 @@ def loop(directory, options):
     # points judged by their gain margin alone, at the fixture's load
     for point in options.margin:
         frequency, gain = loop_response(directory, f"loop_{point}", reach_one=False)
-        figures[f"gm_{point}_db"] = gain_margin_db(frequency, gain)
+        figures[f"gm_{point}_db"] = measure.gain_margin_db(frequency, gain)
     points = options.boost + options.margin
     if points:
         figures["gm_boost_min_db"] = min(figures[f"gm_{point}_db"] for point in points)
@@ -214,8 +208,8 @@ def mim_constants(corner):
     return corner_parameter(text, "sw_cap_mim_ca", path), corner_parameter(text, "sw_cap_mim_dw", path) * 1e6
 
 
-def instance_sizes(path, cell, instance):
-    """W, L and m of one instance in a subcircuit of a SPICE netlist, m being 1 when absent."""
+def instance_line(path, cell, instance):
+    """One instance line of a subcircuit of a SPICE netlist, its continuation lines joined."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -227,7 +221,13 @@ def instance_sizes(path, cell, instance):
     line = re.search(rf"^{instance}\s.*$", body.group(0), re.MULTILINE | re.IGNORECASE)
     if not line:
         raise UsageError(f"{path}: no instance {instance} in {cell}")
-    values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line.group(0))}
+    return line.group(0)
+
+
+def instance_sizes(path, cell, instance):
+    """W, L and m of one instance in a subcircuit of a SPICE netlist, m being 1 when absent."""
+    line = instance_line(path, cell, instance)
+    values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
     sizes = []
     for key, default in (("w", None), ("l", None), ("m", "1")):
         value = values.get(key, default)

@@ -10,38 +10,34 @@ CLAMP_DEVICE = (
     "sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"
 )
 
+NO_BYPASS = [
+    ("railamp_stage3", r"^XCfs .*$", ""),
+    ("railamp_stage3", r"^XRfs .*$", ""),
+]
+
 # each variant is the committed leaf netlists with edits: (cell, pattern, replacement)
 # on whole instance lines, or (cell, None, line) to add a line before .ends
 VARIANTS = {
     "split_only": (
         "split-node current alone: the committed cells without the bypass Cfs and Rfs of the floating source",
-        [
-            ("railamp_stage3", r"^XCfs .*$", ""),
-            ("railamp_stage3", r"^XRfs .*$", ""),
-        ],
+        NO_BYPASS,
     ),
     "drive_limit": (
         "split_only with a peak-drive limit: the guard replica Mgr at W 0.84 in place of 0.42, which halves the output NMOS current at which the guard pulls gn down",
-        [
-            ("railamp_stage3", r"^XCfs .*$", ""),
-            ("railamp_stage3", r"^XRfs .*$", ""),
+        NO_BYPASS + [
             ("railamp_stage3", r"^(XMgr .* L=0\.5) W=0\.42 ", r"\1 W=0.84 "),
         ],
     ),
     "out1_clamp": (
         "split_only with a bound on the swing of out1: two opposed nfet_01v8_lvt diodes (W 1, L 0.5) between out1 and out1d, which hold out1 within one threshold of the mirror diode",
-        [
-            ("railamp_stage3", r"^XCfs .*$", ""),
-            ("railamp_stage3", r"^XRfs .*$", ""),
+        NO_BYPASS + [
             ("railamp_stage1", None, f"XMcla out1 out1 out1d vss {CLAMP_DEVICE}"),
             ("railamp_stage1", None, f"XMclb out1d out1d out1 vss {CLAMP_DEVICE}"),
         ],
     ),
     "faster_loop": (
         "split_only with a faster loop: Cc1 at three 21 um units in place of four",
-        [
-            ("railamp_stage3", r"^XCfs .*$", ""),
-            ("railamp_stage3", r"^XRfs .*$", ""),
+        NO_BYPASS + [
             ("railamp_comp", r"^(XCc1 .*) MF=4 m=4$", r"\1 MF=3 m=3"),
         ],
     ),

@@ -486,17 +486,13 @@ def loop_case(name):
 def test_gain_margin_of_a_double_pole():
     # (1 MHz / jf) / (1 + jf / 4 MHz)^2 passes -180 degrees at 4 MHz with |T| = 1/8
     frequency, gain = loop_case("double_pole")
-    margin, crossed = measure.gain_margin_db(frequency, gain)
-    assert crossed
-    assert margin == pytest.approx(20 * np.log10(8), abs=0.1)
+    assert measure.gain_margin_db(frequency, gain) == pytest.approx(20 * np.log10(8), abs=0.1)
 
 
 def test_gain_margin_without_a_crossing():
     # (1 MHz / jf) / (1 + jf / 4 MHz) only nears -180 degrees, so 1 GHz is read
     frequency, gain = loop_case("single_pole")
-    margin, crossed = measure.gain_margin_db(frequency, gain)
-    assert not crossed
-    assert margin == pytest.approx(20 * np.log10(1e3 * np.hypot(1, 250)), abs=1e-6)
+    assert measure.gain_margin_db(frequency, gain) == pytest.approx(20 * np.log10(1e3 * np.hypot(1, 250)), abs=1e-6)
 
 
 def phase_gain(levels_db, phases_deg):
@@ -515,22 +511,20 @@ def test_gain_margin_least_over_crossings_both_orders(first_db, second_db):
     phases = [(0, 0), (6, -120), (7, -180), (7.5, -220), (8, -180), (8.25, -150), (8.5, -180), (9, -260)]
     gain = phase_gain(levels, phases)
     third_db = (second_db - 60) / 2
-    margin, crossed = measure.gain_margin_db(10**DECADES, gain)
-    assert crossed
-    assert margin == pytest.approx(-max(first_db, second_db, third_db), abs=1e-9)
+    assert measure.gain_margin_db(10**DECADES, gain) == pytest.approx(-max(first_db, second_db, third_db), abs=1e-9)
 
 
 def test_gain_margin_leaves_out_crossings_below_the_crossover():
     # -180 degrees with |T| = 100 at 100 Hz lies below the crossover at 1 MHz
     levels = [(0, 60), (2, 40), (6, 0), (7, -12), (9, -40)]
     gain = phase_gain(levels, [(0, -90), (2, -180), (4, -100), (7, -180), (9, -200)])
-    assert measure.gain_margin_db(10**DECADES, gain) == (pytest.approx(12, abs=1e-9), True)
+    assert measure.gain_margin_db(10**DECADES, gain) == pytest.approx(12, abs=1e-9)
 
 
 def test_gain_margin_of_a_loop_below_one():
     # an output out of regulation: |T| never reaches 1, and every crossing counts
     gain = phase_gain([(0, -30), (5, -30), (7, -50), (9, -90)], [(0, 0), (5, -90), (6, -180), (9, -270)])
-    assert measure.gain_margin_db(10**DECADES, gain) == (pytest.approx(40, abs=1e-9), True)
+    assert measure.gain_margin_db(10**DECADES, gain) == pytest.approx(40, abs=1e-9)
 
 
 def test_gain_margin_needs_a_crossover():

@@ -7,27 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.write_cases import write as write_wrdata
 from railamp.wrdata import Wrdata, WrdataError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
-
-
-def write_wrdata(path, vectors):
-    names = []
-    columns = []
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    lines = [" ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def post(*arguments, **environment):

@@ -6,6 +6,7 @@ import numpy as np
 
 from railamp.measure import MeasureError
 from railamp.model.amplifier import Half, Parameters
+from railamp.post import UsageError, instance_line
 from railamp.wrdata import Wrdata, WrdataError
 
 LEAVES = ("railamp_bias", "railamp_stage1", "railamp_stage2", "railamp_stage3", "railamp_comp")
@@ -313,20 +314,9 @@ BYPASS = ("xcfs", "xrfs")
 
 def instance_lines(netlist, cell, instances):
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BlockError(f"{netlist}: cannot read ({error.strerror})") from None
-    text = re.sub(r"\n\+", " ", text)
-    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise BlockError(f"{netlist}: no subcircuit {cell}")
-    lines = []
-    for instance in instances:
-        line = re.search(rf"^{instance}\s.*$", body.group(0), re.MULTILINE | re.IGNORECASE)
-        if not line:
-            raise BlockError(f"{netlist}: no instance {instance} in {cell}")
-        lines.append(line.group(0))
-    return lines
+        return [instance_line(netlist, cell, instance) for instance in instances]
+    except UsageError as error:
+        raise BlockError(str(error)) from None
 
 
 def bypass_branch(directory, header, stage3_netlist, op):
