@@ -148,8 +148,8 @@ instead of four, which the phase margin row must catch, Rc1 drawn and
 netlisted 11.5 um long instead of 1.15 um, which roughly doubles the loop
 crossover and which the model's `inn_pole_margin` row must catch, and a via
 left out at the `ibias` end of the bias resistor, which LVS must catch.
-`.ci/run` runs `make check` on a clean clone. On commit e7b889a with an
-empty HOME it passed in 5 min 28 s on 8 cores, with `SIGNOFF OPEN` for
+`.ci/run` runs `make check` on a clean clone. On commit be0e291 with an
+empty HOME it passed in 5 min 24 s on 8 cores, with `SIGNOFF OPEN` for
 `signoff/railamp.toml` and `SIGNOFF PASS` for `signoff/railamp_core.toml`.
 `signoff run signoff/railamp.toml --release` applies the release bars and
 names what still stands between the IP and a release
