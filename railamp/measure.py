@@ -665,3 +665,148 @@ def split_half_figures(gm_top, gmbs_top, gds_top, gm_bottom, gds_bottom, vds_bot
     ratio = g_top / (g_top + gds_bottom)
     gm1 = ratio * gm_bottom + (1 - ratio) * gm_top
     return {"gtop_over_gm1": float(g_top / gm1), "bottom_vds_over_vdsat": float(vds_bottom / vdsat_bottom)}
+
+
+# fully differential
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    return max(values, key=abs)
+
+
+def differential_step_figures(time, outp, outn, vip, vin, band_fraction=1e-3):
+    """Step figures of a fully differential amplifier in a gain of -1 on each side.
+
+    Settling and excursion are those of outp - outn against vip - vin, as in
+    step_figures and excursion_figures. rise_overshoot_*_pct is how far each
+    output's rising edge passes its final value, in percent of that side's
+    input step.
+    """
+    time = real_array(time, "time")
+    outp = matching_real(outp, "v(outp)", time.size)
+    outn = matching_real(outn, "v(outn)", time.size)
+    vip = matching_real(vip, "v(vip_src)", time.size)
+    vin = matching_real(vin, "v(vin_src)", time.size)
+
+    figures = step_figures(time, outp - outn, vip - vin, band_fraction)
+    figures.update(excursion_figures(time, outp - outn, vip - vin))
+    for side, output, source in [("p", outp, vip), ("n", outn, vin)]:
+        figures[f"rise_overshoot_{side}_pct"] = excursion_figures(time, output, source)["excursion_rise_pct"]
+    figures["rise_overshoot_pct"] = max(figures["rise_overshoot_p_pct"], figures["rise_overshoot_n_pct"])
+    return figures
+
+
+def common_mode_figures(time, outp, outn, out1p, out1n, tails, load_currents):
+    """Extremes of the output and stage-1 common modes over a run, the least stage-2 tail margin and the peak load current.
+
+    tails holds Vds - Vdsat of each stage-2 tail device over the run.
+    """
+    time = real_array(time, "time")
+    outp = matching_real(outp, "v(outp)", time.size)
+    outn = matching_real(outn, "v(outn)", time.size)
+    out1p = matching_real(out1p, "v(xdut.out1p)", time.size)
+    out1n = matching_real(out1n, "v(xdut.out1n)", time.size)
+    if not tails:
+        raise MeasureError("no stage-2 tail margin")
+    tails = [matching_real(tail, "tail margin", time.size) for tail in tails]
+    if not load_currents:
+        raise MeasureError("no load current")
+    load_currents = [matching_real(current, "load current", time.size) for current in load_currents]
+
+    out_cm = (outp + outn) / 2
+    out1_cm = (out1p + out1n) / 2
+    return {
+        "out_cm_min_v": float(out_cm.min()),
+        "out_cm_max_v": float(out_cm.max()),
+        "out1_cm_min_v": float(out1_cm.min()),
+        "out1_cm_max_v": float(out1_cm.max()),
+        "tail2_margin_min_v": float(min(tail.min() for tail in tails)),
+        "load_peak_ma": float(max(np.abs(current).max() for current in load_currents) * 1e3),
+    }
+
+
+def common_mode_step_figures(time, outp, outn, vocm_source, band_fraction=1e-2):
+    """Settling and excursion of the output common mode after each edge of a step on vocm.
+
+    The common mode follows vocm, so the figures of step_figures and
+    excursion_figures are taken against the inverted source. diff_move_mv is
+    the largest move of outp - outn from its value at the start of the run.
+    """
+    time = real_array(time, "time")
+    outp = matching_real(outp, "v(outp)", time.size)
+    outn = matching_real(outn, "v(outn)", time.size)
+    vocm_source = matching_real(vocm_source, "v(vocm_src)", time.size)
+
+    common = (outp + outn) / 2
+    figures = step_figures(time, common, -vocm_source, band_fraction)
+    figures.update(excursion_figures(time, common, -vocm_source))
+    figures = {f"cm_{name}": value for name, value in figures.items()}
+    difference = outp - outn
+    figures["diff_move_mv"] = float(np.abs(difference - difference[0]).max() * 1e3)
+    return figures
+
+
+def common_mode_error_figures(outp, outn, vocm, vdd, headroom=0.2, reach=0.02):
+    """Output common mode against vocm over the points of a differential sweep, in mV.
+
+    cm_error_mv is the largest magnitude over the points with both outputs
+    from headroom to vdd - headroom, with its sign, and cm_error_mid_mv the
+    error at the point of least outp - outn.
+    """
+    outp = real_array(outp, "outp")
+    outn = matching_real(outn, "outn", outp.size)
+    vocm = matching_real(vocm, "vocm", outp.size)
+    low = headroom
+    high = vdd - headroom
+    for name, output in [("outp", outp), ("outn", outn)]:
+        if output.min() > low + reach or output.max() < high - reach:
+            raise MeasureError(
+                f"{name} spans {output.min():.4g} V to {output.max():.4g} V, short of {low:g} V to {high:g} V"
+            )
+
+    error = (outp + outn) / 2 - vocm
+    inside = (outp >= low - reach) & (outp <= high + reach) & (outn >= low - reach) & (outn <= high + reach)
+    middle = int(np.argmin(np.abs(outp - outn)))
+    return {
+        "cm_error_mv": signed_worst(error[inside] * 1e3),
+        "cm_error_abs_mv": float(np.abs(error[inside]).max() * 1e3),
+        "cm_error_mid_mv": float(error[middle] * 1e3),
+    }
+
+
+class PowerupEnd(NamedTuple):
+    outp: float
+    outn: float
+    vocm: float
+    supply: float
+
+
+def powerup_figures(ends, reference, target=0.9):
+    """State at the end of power-up runs, each against the run started at the operating point.
+
+    ends maps each start to its PowerupEnd, and reference is the end of the
+    run from the operating point. Each figure is the largest magnitude over
+    the starts (and both outputs), with its sign: out_error_mv from target,
+    cm_error_mv of the output common mode from vocm, and supply_error_pct of
+    the supply current against the reference.
+    """
+    if not ends:
+        raise MeasureError("no power-up run")
+    if not reference.supply > 0:
+        raise MeasureError(f"the run from the operating point draws {reference.supply:g} A")
+    for end in list(ends.values()) + [reference]:
+        if not all(np.isfinite(value) for value in end):
+            raise MeasureError("a power-up run ends with NaN or infinite values")
+
+    outputs = [value for end in ends.values() for value in (end.outp, end.outn)]
+    return {
+        "out_error_mv": signed_worst(1e3 * (value - target) for value in outputs),
+        "cm_error_mv": signed_worst(1e3 * ((end.outp + end.outn) / 2 - end.vocm) for end in ends.values()),
+        "supply_error_pct": signed_worst(100 * (end.supply / reference.supply - 1) for end in ends.values()),
+        "out_error_op_mv": signed_worst(1e3 * (value - target) for value in (reference.outp, reference.outn)),
+        "cm_error_op_mv": 1e3 * ((reference.outp + reference.outn) / 2 - reference.vocm),
+        "supply_op_ua": reference.supply * 1e6,
+    }

@@ -154,28 +154,31 @@ def branch(directory, options):
     return figures
 
 
+def supply(options):
+    if options.vdd is not None:
+        return options.vdd
+    text = os.environ.get("SIGNOFF_VDD", "")
+    if not text:
+        raise UsageError(f"{options.bench} needs --vdd or SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise UsageError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
 def linearity(directory, options):
-    vdd = options.vdd
-    if vdd is None:
-        text = os.environ.get("SIGNOFF_VDD", "")
-        if not text:
-            raise UsageError("linearity needs --vdd or SIGNOFF_VDD")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise UsageError(f"SIGNOFF_VDD is not a number: {text!r}") from None
     data = Wrdata(directory / "lin.txt")
-    return measure.linearity_figures(data.real("vout"), data.real("gain"), vdd)
+    return measure.linearity_figures(data.real("vout"), data.real("gain"), supply(options))
 
 
-def noise(directory, options):
+def noise(directory, options, output="v(out)"):
     if not options.exclude:
-        raise UsageError("noise needs at least one --exclude pattern for the testbench's own devices")
+        raise UsageError(f"{options.bench} needs at least one --exclude pattern for the testbench's own devices")
     data = Wrdata(directory / "noise.txt")
     gain = Wrdata(directory / "gain.txt")
     vectors = {name: data.real(name) for name in data.names if name.startswith("onoise")}
     return measure.noise_figures(
-        data.real("frequency"), vectors, gain.real("frequency"), gain.complex("v(out)"), options.exclude
+        data.real("frequency"), vectors, gain.real("frequency"), gain.complex(output), options.exclude
     )
 
 
@@ -273,6 +276,87 @@ def split(directory, options):
     return figures
 
 
+# fully differential variant
+
+def read_fd_step(directory):
+    data = Wrdata(directory / "step.txt")
+    time = data.real("time")
+    outp, outn, vip, vin = (data.real(name) for name in ("v(outp)", "v(outn)", "v(vip_src)", "v(vin_src)"))
+    figures = measure.differential_step_figures(time, outp, outn, vip, vin)
+    figures.update(
+        measure.common_mode_figures(
+            time,
+            outp,
+            outn,
+            data.real("v(xdut.out1p)"),
+            data.real("v(xdut.out1n)"),
+            [data.real("tail2a"), data.real("tail2b")],
+            [data.real("i(vloadp)"), data.real("i(vloadn)")],
+        )
+    )
+    return figures, (time, outp - outn, vip - vin)
+
+
+def fd_step(directory, options):
+    return read_fd_step(directory)[0]
+
+
+def fd_step_full(directory, options):
+    figures, waveforms = read_fd_step(directory)
+    figures.update(measure.plateau_ring_figures(*waveforms, FULL_STEP_TAIL_SECONDS))
+    return figures
+
+
+def fd_kick(directory, options):
+    figures = {}
+    for point in options.boost:
+        data = Wrdata(directory / f"kick_{point}.txt")
+        outp, outn, vip, vin = (data.real(name) for name in ("v(outp)", "v(outn)", "v(vip_src)", "v(vin_src)"))
+        result = measure.kick_figures(data.real("time"), outp - outn, vip - vin, KICK_TAIL_SECONDS)
+        figures[f"kick_{point}_mv"] = result["kick_mv"]
+        figures[f"ring_{point}_mv"] = result["ring_mv"]
+    figures["ring_max_mv"] = max(figures[f"ring_{point}_mv"] for point in options.boost)
+    return figures
+
+
+def fd_linearity(directory, options):
+    vdd = supply(options)
+    data = Wrdata(directory / "lin.txt")
+    return measure.linearity_figures(data.real("vout"), data.real("gain"), vdd, middle=vdd / 2)
+
+
+def fd_cm_error(directory, options):
+    data = Wrdata(directory / "cm.txt")
+    return measure.common_mode_error_figures(data.real("outp"), data.real("outn"), data.real("vocm"), supply(options))
+
+
+def fd_vocm_step(directory, options):
+    data = Wrdata(directory / "vocm.txt")
+    vectors = (data.real(name) for name in ("time", "v(outp)", "v(outn)", "v(vocm_src)"))
+    return measure.common_mode_step_figures(*vectors)
+
+
+def fd_noise(directory, options):
+    return noise(directory, options, "vdiff")
+
+
+FD_POWERUP_STARTS = ("free", "low", "high", "lowhigh", "highlow")
+
+
+def powerup_end(path):
+    data = Wrdata(path)
+    vectors = [data.real(name) for name in ("time", "v(outp)", "v(outn)", "v(vocm)", "i(vdd)")]
+    if vectors[0].size < 2 or any(vector.size != vectors[0].size for vector in vectors):
+        raise measure.MeasureError(f"{path}: not a transient run")
+    time, outp, outn, vocm, current = (vector[-1] for vector in vectors)
+    return measure.PowerupEnd(outp, outn, vocm, -current)
+
+
+def fd_powerup(directory, options):
+    ends = {start: powerup_end(directory / f"powerup_{start}.txt") for start in FD_POWERUP_STARTS}
+    return measure.powerup_figures(ends, powerup_end(directory / "powerup_op.txt"))
+
+
 BENCHES = {
     "step": step,
     "step_full": step_full,
@@ -285,6 +369,14 @@ BENCHES = {
     "split": split,
     "linearity": linearity,
     "noise": noise,
+    "fd_step": fd_step,
+    "fd_step_full": fd_step_full,
+    "fd_kick": fd_kick,
+    "fd_linearity": fd_linearity,
+    "fd_cm_error": fd_cm_error,
+    "fd_vocm_step": fd_vocm_step,
+    "fd_noise": fd_noise,
+    "fd_powerup": fd_powerup,
 }
 
 
@@ -294,13 +386,15 @@ def parser():
     )
     result.add_argument("bench", choices=BENCHES)
     result.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    result.add_argument("--vdd", type=float, help="supply in V for linearity (default: $SIGNOFF_VDD)")
+    result.add_argument(
+        "--vdd", type=float, help="supply in V for linearity, fd_linearity and fd_cm_error (default: $SIGNOFF_VDD)"
+    )
     result.add_argument(
         "--exclude",
         action="append",
         default=[],
         metavar="PATTERN",
-        help="noise: leave out the devices whose names this regular expression finds (repeatable)",
+        help="noise, fd_noise: leave out the devices whose names this regular expression finds (repeatable)",
     )
     result.add_argument(
         "--boost",
@@ -308,7 +402,7 @@ def parser():
         default=[],
         metavar="POINT",
         help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point;"
-        " kick: read kick_POINT.txt (repeatable)",
+        " kick, fd_kick: read kick_POINT.txt (repeatable)",
     )
     result.add_argument(
         "--margin",
@@ -331,16 +425,16 @@ def parser():
 
 def run(argv):
     options = parser().parse_args(argv)
-    if options.vdd is not None and options.bench != "linearity":
-        raise UsageError("--vdd applies to linearity only")
-    if options.exclude and options.bench != "noise":
-        raise UsageError("--exclude applies to noise only")
+    if options.vdd is not None and options.bench not in ("linearity", "fd_linearity", "fd_cm_error"):
+        raise UsageError("--vdd applies to linearity, fd_linearity and fd_cm_error only")
+    if options.exclude and options.bench not in ("noise", "fd_noise"):
+        raise UsageError("--exclude applies to noise and fd_noise only")
     if (options.margin or options.load) and options.bench != "loop":
         raise UsageError("--margin and --load apply to loop only")
-    if options.boost and options.bench not in ("loop", "kick"):
-        raise UsageError("--boost applies to loop and kick only")
-    if options.bench == "kick" and not options.boost:
-        raise UsageError("kick needs at least one --boost point")
+    if options.boost and options.bench not in ("loop", "kick", "fd_kick"):
+        raise UsageError("--boost applies to loop, kick and fd_kick only")
+    if options.bench in ("kick", "fd_kick") and not options.boost:
+        raise UsageError(f"{options.bench} needs at least one --boost point")
     if (options.netlist or options.cap) and options.bench != "split":
         raise UsageError("--netlist and --cap apply to split only")
     for name in options.boost + options.margin + options.load:

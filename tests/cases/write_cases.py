@@ -41,6 +41,35 @@ def main():
     for name, output in [("kick_settled", settled), ("kick_ringing", ringing)]:
         write(CASES / f"{name}.txt", {"time": time, "v(out)": output, "v(vin_src)": source})
 
+        # the same differential waveforms split about 0.9 V, with a common
+        # mode of 3 mV that must cancel
+        halves = {
+            "time": time,
+            "v(outp)": 0.903 + (output - 0.9) / 2,
+            "v(outn)": 0.903 - (output - 0.9) / 2,
+            "v(vip_src)": 0.9 + (source - 0.9) / 2,
+            "v(vin_src)": 0.9 - (source - 0.9) / 2,
+        }
+        write(CASES / f"fd_{name}.txt", halves)
+
+    # ends of the fully differential power-up runs (time, outp, outn, vocm,
+    # i(vdd)); the run from the operating point draws 1 mA with both outputs
+    # 1 mV above 0.9 V
+    folder = CASES / "fd_powerup"
+    folder.mkdir(exist_ok=True)
+    ends = {
+        "op": (0.901, 0.901, 0.9, 1.0e-3),
+        "free": (0.901, 0.901, 0.9, 1.0e-3),
+        "low": (0.896, 0.902, 0.9, 1.01e-3),
+        "high": (0.905, 0.903, 0.9, 0.98e-3),
+        "lowhigh": (0.901, 0.901, 0.9, 1.0e-3),
+        "highlow": (0.901, 0.901, 0.9, 1.0e-3),
+    }
+    for start, (outp, outn, vocm, supply) in ends.items():
+        rows = {"time": [0, 20e-6, 40e-6], "v(outp)": [0, 1.2, outp], "v(outn)": [0, 1.2, outn]}
+        rows.update({"v(vocm)": [0, vocm, vocm], "i(vdd)": [0, -2 * supply, -supply]})
+        write(folder / f"powerup_{start}.txt", rows)
+
     # the loop holds the output to 0.5 mV/mA up to 3 mA of source and 2 mA of
     # sink, beyond which it falls by 16 mV/mA and rises by 24 mV/mA
     folder = CASES / "drive"
