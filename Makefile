@@ -53,22 +53,26 @@ $(VENV)/.installed: requirements.txt
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
-# typical-corner benches of the whole amplifier. Every bench runs and prints
-# its rows and the whole figure list of each run that is not a mismatch
-# sample, and only a bench that cannot run fails the target. signoff sim
-# exits with 1 for a missed row and for a failed run alike, so its report is
-# read instead: a failed run prints its reason where the figures go, and a
-# row whose figure was never printed is not measured
+# typical-corner benches of the whole amplifier and of its fully differential
+# variant, each named as CONFIG:BENCH. Every bench runs and prints its rows
+# and the whole figure list of each run that is not a mismatch sample, and
+# only a bench that cannot run fails the target. signoff sim exits with 1 for
+# a missed row and for a failed run alike, so its report is read instead: a
+# failed run prints its reason where the figures go, and a row whose figure
+# was never printed is not measured
 BENCHES := ac loop kick step step20 step800 step_full drive linearity quiescent offset psrr noise powerup
+FD_BENCHES := fd_ac fd_loop fd_cmloop fd_headroom fd_step fd_step20 fd_step_full fd_kick fd_linearity \
+  fd_cm_error fd_vocm_step fd_quiescent fd_offset fd_psrr fd_noise fd_powerup
+TYPICAL_BENCHES := $(BENCHES:%=signoff/railamp.toml:%) $(FD_BENCHES:%=signoff/railamp_fd.toml:%)
 TYPICAL_RUNS := build/typical
-TYPICAL_SIM := signoff sim signoff/railamp.toml --corner tt -j 2
 
 .PHONY: typical
 typical: venv netlists layout
 	@mkdir -p $(TYPICAL_RUNS); failed=""; \
-	for bench in $(BENCHES); do \
+	for entry in $(TYPICAL_BENCHES); do \
+	  config=$${entry%%:*}; bench=$${entry#*:}; \
 	  log=$(TYPICAL_RUNS)/$$bench.log; figures="^$$bench tt[^:]*: [A-Za-z_][A-Za-z0-9_]*="; \
-	  $(TYPICAL_SIM) $$bench --out $(TYPICAL_RUNS)/$$bench > $$log 2>&1; status=$$?; \
+	  signoff sim $$config --corner tt -j 2 $$bench --out $(TYPICAL_RUNS)/$$bench > $$log 2>&1; status=$$?; \
 	  cat $$log; \
 	  for run in $(TYPICAL_RUNS)/$$bench/spec/$$bench/tt*; do \
 	    case $$run in *_sample_*) continue;; esac; \
