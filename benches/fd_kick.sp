@@ -6,19 +6,18 @@ vin_src vin_src 0 pwl(0 0.9 3u 0.9 3.002u 0.895)
 vlinkp fbp inn 0
 vlinkn fbn inp 0
 
-* boost resistors as in the single-ended kick bench, one to each rail
-* boost 1 pulls current from vdd into outp and draws it from outn to ground,
-* boost 2 the other way round. Each length is trimmed on its own, so that it
-* would carry boost_ma with its output at 0.9 V.
-.param boost=1 boost_ma=1.2 trimp=1 trimn=1
-.param railp = {boost == 1 ? vdd : 0}
-.param railn = {boost == 1 ? 0 : vdd}
-.param lengthp = {abs(railp - 0.9) / (boost_ma * 1e-3) * 5.729 / 325 * trimp - 1.03 - 0.247}
-.param lengthn = {abs(railn - 0.9) / (boost_ma * 1e-3) * 5.729 / 325 * trimn - 1.03 - 0.247}
+* boost resistors as in the single-ended kick bench, outp sinking the asked
+* current from vdd and outn sourcing it to ground. The circuit and its layout
+* are mirrored, so the points with the roles swapped are the same points.
+* Each length is trimmed on its own, so that it would carry boost_ma with its
+* output at 0.9 V.
+.param boost_ma=1.2 trimp=1 trimn=1
+.param lengthp = {(vdd - 0.9) / (boost_ma * 1e-3) * 5.729 / 325 * trimp - 1.03 - 0.247}
+.param lengthn = {0.9 / (boost_ma * 1e-3) * 5.729 / 325 * trimn - 1.03 - 0.247}
 xboostp outp boostp 0 sky130_fd_pr__res_high_po w=5.73 l={lengthp} mult=1 m=1
-vrailp boostp 0 {railp}
+vrailp boostp 0 {vdd}
 xboostn outn boostn 0 sky130_fd_pr__res_high_po w=5.73 l={lengthn} mult=1 m=1
-vrailn boostn 0 {railn}
+vrailn boostn 0 0
 
 * trapezoidal integration, because gear damps a ringing near 100 MHz by about
 * 0.6 % a period at this step and could hide one that grows slowly
@@ -29,14 +28,11 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-set points = ( sink source sink2p5 source2p5 sink4 source4 )
-set boosts = ( 1 2 1 2 1 2 )
-set currents = ( 1.2 1.2 2.5 2.5 4 4 )
-set signs = ( -1 1 -1 1 -1 1 )
+set points = ( sink sink2p5 sink4 )
+set currents = ( 1.2 2.5 4 )
 save v(outp) v(outn) v(vip_src) v(vin_src) v(boostp) v(boostn) i(vrailp) i(vrailn)
 
-foreach index 1 2 3 4 5 6
-  alterparam boost = $boosts[$index]
+foreach index 1 2 3
   alterparam boost_ma = $currents[$index]
   alterparam trimp = 1
   alterparam trimn = 1
@@ -60,8 +56,8 @@ foreach index 1 2 3 4 5 6
     reset
     op
   end
-  let boostp_ma = $signs[$index] * 1e3 * i(vrailp)
-  let boostn_ma = -$signs[$index] * 1e3 * i(vrailn)
+  let boostp_ma = -1e3 * i(vrailp)
+  let boostn_ma = 1e3 * i(vrailn)
   echo "boost_{$points[$index]}_p_ma = $&boostp_ma"
   echo "boost_{$points[$index]}_n_ma = $&boostn_ma"
 
