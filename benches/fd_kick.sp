@@ -28,7 +28,7 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-set points = ( sink sink2p5 sink4 )
+set points = ( drive1p2 drive2p5 drive4 )
 set currents = ( 1.2 2.5 4 )
 save v(outp) v(outn) v(vip_src) v(vin_src) v(boostp) v(boostn) i(vrailp) i(vrailn)
 
