@@ -87,6 +87,23 @@ def unity_crossings(frequency, magnitude, phase):
     return crossings
 
 
+def lag_frequency(frequency, response, degrees=45):
+    """Lowest frequency at which response lags its value at the lowest frequency by degrees, log-interpolated."""
+    frequency = frequency_scale(frequency)
+    response = complex_array(response, "response", frequency.size)
+    if np.any(response == 0):
+        raise MeasureError("response is zero, so it has no phase")
+    lag = -np.degrees(np.unwrap(np.angle(response / response[0])))
+    beyond = np.flatnonzero(lag >= degrees)
+    if not beyond.size:
+        raise MeasureError(
+            f"response never lags by {degrees:g} degrees between {frequency[0]:g} Hz and {frequency[-1]:g} Hz"
+        )
+    index = beyond[0]
+    share = (degrees - lag[index - 1]) / (lag[index] - lag[index - 1])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
 # step
 
 class Edge(NamedTuple):
@@ -354,6 +371,20 @@ def loop_gain(voltage_inn, current_probe):
     feedback.
     """
     return (voltage_inn - current_probe) / (1 + current_probe - voltage_inn)
+
+
+def paired_run(first, second, sign):
+    """One probe run of a loop broken at two points at once, from the runs of its two probes.
+
+    A fully differential loop is broken in both feedback paths, with the
+    injections in antiphase for the differential loop (sign -1) and in phase
+    for the common-mode loop (sign +1). Half the difference or half the sum of
+    the two probes' vectors then reads as one probe of that loop, so that an
+    injection of 1 on the pair is an injection of 1 on the loop.
+    """
+    if sign not in (1, -1):
+        raise MeasureError(f"a probe pair is read with sign 1 or -1, not {sign!r}")
+    return ProbeRun(*((np.asarray(one) + sign * np.asarray(other)) / 2 for one, other in zip(first, second)))
 
 
 def check_injection(run, injected, name):

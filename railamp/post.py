@@ -93,6 +93,14 @@ def ac(directory, options):
     )
 
 
+def fd_ac(directory, options):
+    """Differential open-loop gain (outp - outn) / (inp - inn) of railamp_fd from its closed-loop AC run."""
+    data = Wrdata(directory / "fd_ac.txt")
+    frequency = data.real("frequency")
+    output = data.complex("v(outp)") - data.complex("v(outn)")
+    return measure.ac_figures(frequency, output, data.complex("v(inp)"), data.complex("v(inn)"))
+
+
 def probe_runs(directory, stem, vectors):
     voltage = Wrdata(directory / f"{stem}_v.txt")
     current = Wrdata(directory / f"{stem}_i.txt")
@@ -106,23 +114,40 @@ def probe_runs(directory, stem, vectors):
 LOOP_VECTORS = ("v(inn)", "v(fb)", "i(vprobe)")
 
 
-def loop_response(directory, stem, reach_one=True):
-    frequency, runs = probe_runs(directory, stem, LOOP_VECTORS)
-    return measure.loop_response(frequency, *runs, reach_one=reach_one)
+def single_probe(directory, stem):
+    return probe_runs(directory, stem, LOOP_VECTORS)
 
 
-def loop(directory, options):
-    frequency, runs = probe_runs(directory, "loop", LOOP_VECTORS)
+def paired_probe_runs(directory, stem, first, second, sign):
+    """Probe runs of a loop broken by a pair of probes, each probe named by its three vectors."""
+    frequency, firsts = probe_runs(directory, stem, first)
+    _, seconds = probe_runs(directory, stem, second)
+    return frequency, [measure.paired_run(one, other, sign) for one, other in zip(firsts, seconds)]
+
+
+# the differential loop of railamp_fd is broken at inn and at inp in antiphase
+DIFFERENTIAL_PROBES = (("v(inn)", "v(fbp)", "i(vprobep)"), ("v(inp)", "v(fbn)", "i(vproben)"))
+
+
+def differential_probe(directory, stem):
+    return paired_probe_runs(directory, stem, *DIFFERENTIAL_PROBES, -1)
+
+
+def loop_figures(directory, options, read):
+    frequency, runs = read(directory, "loop")
     figures = measure.loop_figures(frequency, *runs)
+
+    def response(stem, reach_one=True):
+        frequency, runs = read(directory, stem)
+        return measure.loop_response(frequency, *runs, reach_one=reach_one)
 
     # boosted points and lighter loads, each from its own pair of runs
     for load in [""] + [f"_{tag}" for tag in options.load]:
         if load:
-            frequency, runs = probe_runs(directory, f"loop{load}", LOOP_VECTORS)
-            figures[f"hf_peak_db{load}"] = measure.hf_peak_db(*measure.loop_response(frequency, *runs))
+            figures[f"hf_peak_db{load}"] = measure.hf_peak_db(*response(f"loop{load}"))
         peaks = []
         for point in options.boost:
-            frequency, gain = loop_response(directory, f"loop_{point}{load}")
+            frequency, gain = response(f"loop_{point}{load}")
             peak = measure.hf_peak_db(frequency, gain)
             figures[f"hf_peak_{point}_db{load}"] = peak
             figures[f"gm_{point}_db{load}"] = measure.gain_margin_db(frequency, gain)
@@ -132,11 +157,74 @@ def loop(directory, options):
 
     # points judged by their gain margin alone, at the fixture's load
     for point in options.margin:
-        frequency, gain = loop_response(directory, f"loop_{point}", reach_one=False)
+        frequency, gain = response(f"loop_{point}", reach_one=False)
         figures[f"gm_{point}_db"] = measure.gain_margin_db(frequency, gain)
     points = options.boost + options.margin
     if points:
         figures["gm_boost_min_db"] = min(figures[f"gm_{point}_db"] for point in points)
+    return figures
+
+
+def loop(directory, options):
+    return loop_figures(directory, options, single_probe)
+
+
+def fd_loop(directory, options):
+    return loop_figures(directory, options, differential_probe)
+
+
+# the common-mode loop of railamp_fd is broken at the two sense inputs of
+# the cmfb in phase, and the cmfb's currents into gpa and gpb pass probes
+COMMON_MODE_PROBES = (
+    ("v(xdut.senp)", "v(outp)", "i(v.xdut.vsensep)"),
+    ("v(xdut.senn)", "v(outn)", "i(v.xdut.vsensen)"),
+)
+
+
+def common_mode(data, first, second):
+    return (data.complex(first) + data.complex(second)) / 2
+
+
+def common_mode_poles(directory, stem):
+    """gp and out common-mode poles from the voltage run of the common-mode loop.
+
+    The gp pole is where gp lags the current that the cmfb drives into it by
+    45 degrees, the out pole where out lags gp by 45 degrees.
+    """
+    data = Wrdata(directory / f"{stem}_v.txt")
+    frequency = data.real("frequency")
+    gp = common_mode(data, "v(xdut.gpa)", "v(xdut.gpb)")
+    current = common_mode(data, "i(v.xdut.vinja)", "i(v.xdut.vinjb)")
+    out = common_mode(data, "v(outp)", "v(outn)")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        impedance = gp / current
+        follow = out / gp
+    if not (np.all(np.isfinite(impedance)) and np.all(np.isfinite(follow))):
+        raise measure.MeasureError(f"{stem}_v.txt: gp or the cmfb current is zero")
+    if impedance[0].real <= 0:
+        raise measure.MeasureError(f"{stem}_v.txt: the cmfb's current does not raise gp at DC")
+    return measure.lag_frequency(frequency, impedance), measure.lag_frequency(frequency, follow)
+
+
+def fd_cmloop(directory, options):
+    figures = {}
+    for load in [""] + [f"_{tag}" for tag in options.load]:
+        stem = f"cmloop{load}"
+        frequency, runs = paired_probe_runs(directory, stem, *COMMON_MODE_PROBES, 1)
+        loop = measure.loop_figures(frequency, *runs)
+        pole_gp, pole_out = common_mode_poles(directory, stem)
+        crossover = loop["crossover_mhz"] * 1e6
+        values = {
+            "pm_deg": loop["pm_deg"],
+            "t_dc_sign": loop["t_dc_sign"],
+            "t_dc_db": loop["t_dc_db"],
+            "crossover_khz": crossover / 1e3,
+            "pole_gp_khz": pole_gp / 1e3,
+            "pole_out_khz": pole_out / 1e3,
+            "crossover_over_pole": crossover / min(pole_gp, pole_out),
+            "crossover_over_out_pole": crossover / pole_out,
+        }
+        figures.update({f"{name}{load}": value for name, value in values.items()})
     return figures
 
 
@@ -281,6 +369,9 @@ BENCHES = {
     "large_step": large_step,
     "ac": ac,
     "loop": loop,
+    "fd_ac": fd_ac,
+    "fd_loop": fd_loop,
+    "fd_cmloop": fd_cmloop,
     "branch": branch,
     "split": split,
     "linearity": linearity,
@@ -307,7 +398,7 @@ def parser():
         action="append",
         default=[],
         metavar="POINT",
-        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point;"
+        help="loop and fd_loop: also read loop_POINT_v.txt and loop_POINT_i.txt, a boosted point;"
         " kick: read kick_POINT.txt (repeatable)",
     )
     result.add_argument(
@@ -315,14 +406,16 @@ def parser():
         action="append",
         default=[],
         metavar="POINT",
-        help="loop: also read loop_POINT_v.txt and loop_POINT_i.txt for the gain margin alone (repeatable)",
+        help="loop and fd_loop: also read loop_POINT_v.txt and loop_POINT_i.txt for the gain margin alone"
+        " (repeatable)",
     )
     result.add_argument(
         "--load",
         action="append",
         default=[],
         metavar="TAG",
-        help="loop: also read the runs named with _TAG at idle and at each --boost point, another load (repeatable)",
+        help="loop and fd_loop: also read the runs named with _TAG at idle and at each --boost point;"
+        " fd_cmloop: also read cmloop_TAG, another load (repeatable)",
     )
     result.add_argument("--netlist", help="split: netlist with railamp_comp (default: $SIGNOFF_NETLIST)")
     result.add_argument("--cap", help="split: kit cap corner typ, high or low (default: $SIGNOFF_CAP)")
@@ -335,10 +428,12 @@ def run(argv):
         raise UsageError("--vdd applies to linearity only")
     if options.exclude and options.bench != "noise":
         raise UsageError("--exclude applies to noise only")
-    if (options.margin or options.load) and options.bench != "loop":
-        raise UsageError("--margin and --load apply to loop only")
-    if options.boost and options.bench not in ("loop", "kick"):
-        raise UsageError("--boost applies to loop and kick only")
+    if options.margin and options.bench not in ("loop", "fd_loop"):
+        raise UsageError("--margin applies to loop and fd_loop only")
+    if options.load and options.bench not in ("loop", "fd_loop", "fd_cmloop"):
+        raise UsageError("--load applies to loop, fd_loop and fd_cmloop only")
+    if options.boost and options.bench not in ("loop", "fd_loop", "kick"):
+        raise UsageError("--boost applies to loop, fd_loop and kick only")
     if options.bench == "kick" and not options.boost:
         raise UsageError("kick needs at least one --boost point")
     if (options.netlist or options.cap) and options.bench != "split":

@@ -746,3 +746,79 @@ def test_drive_limit_rejects_bad_sweeps():
     with pytest.raises(MeasureError, match="points"):
         measure.drive_limit(current, output[:-1], 10e-3)
 
+
+
+# probe pairs of a fully differential loop
+
+def test_paired_run_reads_a_differential_pair():
+    voltage_run = network(FREQUENCY, vprobe=1)
+    current_run = network(FREQUENCY, iprobe=1)
+    common = 0.3 + 0.1j
+
+    def antiphase(run):
+        return ProbeRun(*(values + common for values in run)), ProbeRun(*(common - values for values in run))
+
+    pairs = [measure.paired_run(*antiphase(run), -1) for run in (voltage_run, current_run)]
+    for pair, single in zip(pairs, (voltage_run, current_run)):
+        for paired_values, single_values in zip(pair, single):
+            np.testing.assert_allclose(paired_values, single_values, rtol=1e-6, atol=1e-12)
+    figures = measure.loop_figures(FREQUENCY, *pairs)
+    assert figures == pytest.approx(measure.loop_figures(FREQUENCY, voltage_run, current_run), rel=1e-6)
+
+
+def test_paired_run_reads_a_common_mode_pair():
+    voltage_run = network(FREQUENCY, vprobe=1)
+    current_run = network(FREQUENCY, iprobe=1)
+    odd = 0.2 - 0.4j
+
+    def in_phase(run):
+        return ProbeRun(*(values + odd for values in run)), ProbeRun(*(values - odd for values in run))
+
+    pairs = [measure.paired_run(*in_phase(run), 1) for run in (voltage_run, current_run)]
+    figures = measure.loop_figures(FREQUENCY, *pairs)
+    assert figures == pytest.approx(measure.loop_figures(FREQUENCY, voltage_run, current_run), rel=1e-6)
+
+
+def test_paired_run_catches_an_injection_in_the_wrong_phase():
+    # both probes injected in phase, read as a differential pair: no net injection
+    voltage_run = network(FREQUENCY, vprobe=1)
+    current_run = network(FREQUENCY, iprobe=1)
+    pairs = [measure.paired_run(run, run, -1) for run in (voltage_run, current_run)]
+    with pytest.raises(MeasureError, match="orientation"):
+        measure.loop_figures(FREQUENCY, *pairs)
+
+
+@pytest.mark.parametrize("sign", [0, 2, -0.5])
+def test_paired_run_rejects_other_signs(sign):
+    run = network(FREQUENCY[:3], vprobe=1)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.paired_run(run, run, sign)
+
+
+# lag
+
+def test_lag_frequency_of_one_pole():
+    frequency = np.logspace(2, 8, 121)
+    response = 5 / (1 + 1j * frequency / 2e5)
+    assert measure.lag_frequency(frequency, response) == pytest.approx(2e5, rel=5e-3)
+    assert measure.lag_frequency(frequency, response, 30) == pytest.approx(2e5 * np.tan(np.radians(30)), rel=5e-3)
+    # an inverting response lags from its own phase at the lowest frequency
+    assert measure.lag_frequency(frequency, -response) == pytest.approx(2e5, rel=5e-3)
+
+
+def test_lag_frequency_takes_the_lower_pole():
+    frequency = np.logspace(2, 8, 121)
+    response = 1 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 3e6))
+    assert measure.lag_frequency(frequency, response) == pytest.approx(1e4, rel=2e-2)
+
+
+def test_lag_frequency_rejects_bad_input():
+    frequency = np.logspace(2, 5, 31)
+    with pytest.raises(MeasureError, match="never lags"):
+        measure.lag_frequency(frequency, 1 / (1 + 1j * frequency / 1e7))
+    with pytest.raises(MeasureError, match="zero"):
+        measure.lag_frequency(frequency, np.zeros(frequency.size, dtype=complex))
+    with pytest.raises(MeasureError, match="rising"):
+        measure.lag_frequency(frequency[::-1], 1 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(MeasureError, match="points"):
+        measure.lag_frequency(frequency, np.ones(3, dtype=complex))

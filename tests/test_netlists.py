@@ -14,6 +14,10 @@ PORTS = {
     "railamp_stage2": ["vdd", "vss", "out1", "out1d", "gp", "vbn"],
     "railamp_stage3": ["vdd", "vss", "gp", "gn", "out", "vbn", "vbnc", "vbp"],
     "railamp_comp": ["vss", "out", "gp", "fb_p", "fb_n"],
+    "railamp_stage1_fd": [
+        "vdd", "vss", "inp", "inn", "out1p", "out1n", "cm1", "fb_p1", "fb_p2", "fb_n1", "fb_n2", "vbn", "vbs",
+    ],
+    "railamp_cmfb": ["vdd", "vss", "outp", "outn", "vocm", "gpa", "gpb", "vbn"],
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -101,6 +105,62 @@ DEVICES = {
         ("XMgd", "gn gs vss vss", NFET_LVT, 8, 0.5, 1),
         ("XCfs", "gp nfs", CAP, 30, 30, None),
         ("XRfs", "nfs gn vss", RES, 1.41, 0.51, None),
+    ],
+    "railamp_stage1_fd": [
+        ("XM1lp", "out1p cm1 vdd vdd", PFET_LVT, 24, 1.5, 1),
+        ("XM1ln", "out1n cm1 vdd vdd", PFET_LVT, 24, 1.5, 1),
+        ("XMsn", "out1p vbs vdd vdd", PFET_LVT, 160, 2, 1),
+        ("XMsp", "out1n vbs vdd vdd", PFET_LVT, 160, 2, 1),
+        ("XM1nt1", "out1p inn fb_n1 vss", NFET_LVT, 30, 0.35, 1),
+        ("XM1nt2", "out1p inn fb_n2 vss", NFET_LVT, 30, 0.35, 1),
+        ("XM1pt1", "out1n inp fb_p1 vss", NFET_LVT, 30, 0.35, 1),
+        ("XM1pt2", "out1n inp fb_p2 vss", NFET_LVT, 30, 0.35, 1),
+        ("XM1nb1", "fb_n1 inn tail vss", NFET_LVT, 6, 1.2, 1),
+        ("XM1nb2", "fb_n2 inn tail vss", NFET_LVT, 6, 1.2, 1),
+        ("XM1pb1", "fb_p1 inp tail vss", NFET_LVT, 6, 1.2, 1),
+        ("XM1pb2", "fb_p2 inp tail vss", NFET_LVT, 6, 1.2, 1),
+        ("XM1t0", "tail vbn vss vss", NFET, 10, 1, 1),
+        ("XM1t1", "tail vbn vss vss", NFET, 10, 1, 1),
+        ("XM1t2", "tail vbn vss vss", NFET, 10, 1, 1),
+        ("XMbn1", "fb_n1 vbn vss vss", NFET, 25, 1, 1),
+        ("XMbn2", "fb_n2 vbn vss vss", NFET, 25, 1, 1),
+        ("XMbp1", "fb_p1 vbn vss vss", NFET, 25, 1, 1),
+        ("XMbp2", "fb_p2 vbn vss vss", NFET, 25, 1, 1),
+        ("XR1p", "cm1 out1p vss", RES, 0.35, 1000, None),
+        ("XR1n", "cm1 out1n vss", RES, 0.35, 1000, None),
+        ("XC1p", "out1p xbp", CAP, 30, 30, None),
+        ("XRbp", "cm1 xbp vss", RES, 0.35, 5, None),
+        ("XC1n", "out1n xbn", CAP, 30, 30, None),
+        ("XRbn", "cm1 xbn vss", RES, 0.35, 5, None),
+    ],
+    "railamp_cmfb": [
+        ("XRsp", "sense outp vss", RES, 0.35, 250, None),
+        ("XRsn", "sense outn vss", RES, 0.35, 250, None),
+        ("XMfd", "fda fda vdd vdd", PFET_LVT, 10, 4, 1),
+        ("XMfoa", "gpa fda vdd vdd", PFET_LVT, 10, 4, 1),
+        ("XMfob", "gpb fda vdd vdd", PFET_LVT, 10, 4, 1),
+        ("XMfa", "fda sense sfa vss", NFET_LVT, 4, 1, 1),
+        ("XMfb", "vdd vocm sfb vss", NFET_LVT, 4, 1, 1),
+        ("XRf", "sfb sfa vss", RES, 0.35, 60, None),
+        ("XMfta", "sfa vbn vss vss", NFET, 8, 2, 1),
+        ("XMftb", "sfb vbn vss vss", NFET, 8, 2, 1),
+        ("XMda", "da da vdd vdd", PFET_LVT, 8, 4, 1),
+        ("XMdb", "db db vdd vdd", PFET_LVT, 8, 4, 1),
+        ("XMoa", "ctl da vdd vdd", PFET_LVT, 1, 4, 1),
+        ("XMob", "ya db vdd vdd", PFET_LVT, 1, 4, 1),
+        ("XMea", "da sense st vss", NFET_LVT, 4, 2, 1),
+        ("XMeb", "db vocm st vss", NFET_LVT, 4, 2, 1),
+        ("XMt", "st vbn vss vss", NFET, 2, 2, 1),
+        ("XMna", "ya ya vss vss", NFET, 1, 4, 1),
+        ("XMnb", "ctl ya vss vss", NFET, 1, 4, 1),
+        ("XCz", "ctl vss", CAP, 30, 30, None),
+        ("XMj", "dj dj vdd vdd", PFET_LVT, 20, 4, 1),
+        ("XMja", "gpa dj vdd vdd", PFET_LVT, 20, 4, 1),
+        ("XMjb", "gpb dj vdd vdd", PFET_LVT, 20, 4, 1),
+        ("XMc", "dj ctl sj vss", NFET, 4, 1, 1),
+        ("XRd", "vss sj vss", RES, 0.35, 40, None),
+        ("XMka", "gpa vbn vss vss", NFET, 16, 2, 1),
+        ("XMkb", "gpb vbn vss vss", NFET, 16, 2, 1),
     ],
     "railamp_comp": [
         ("XRc1", "out n1 vss", RES, 1.41, 1.15, None),
@@ -306,3 +366,34 @@ def test_schematic_error_fails(tmp_path, old, new, message):
     assert result.returncode != 0
     assert f"error: schematics/railamp_bias.sch: {message}" in result.stderr
     assert not (project / "build" / "netlist" / "railamp_bias.spice").exists()
+
+
+# the variant's top level and the copy that its common-mode loop bench probes
+
+def subckt_cards(path, cell):
+    text = path.read_text()
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{path}: no .subckt {cell}"
+    return [line for line in match.group(0).splitlines()[1:-1] if line.strip() and not line.startswith("*")]
+
+
+def test_fd_top_level_ports():
+    for card in subckt_cards(ROOT / "spice" / "railamp_fd.spice", "railamp_fd"):
+        words = card.split()
+        if words[0].startswith("x"):
+            assert len(words) - 2 == len(PORTS[words[-1]]), card
+        else:
+            assert words[0].startswith("cw_") and words[2] == "vss", card
+
+
+def test_fd_cmloop_copy_matches_top_level():
+    top = subckt_cards(ROOT / "spice" / "railamp_fd.spice", "railamp_fd")
+    copy = subckt_cards(ROOT / "benches" / "fd_cmloop.sp", "railamp_fd")
+    probes = ("vsensep outp senp", "vsensen outn senn", "isensep 0 senp", "isensen 0 senn",
+              "vinja cma gpa", "vinjb cmb gpb")
+    probed = [card for card in copy if card.startswith(probes)]
+    assert len(probed) == len(probes)
+    rest = [card for card in copy if card not in probed]
+    cmfb = "xcm vdd vss outp outn vocm gpa gpb vbn railamp_cmfb"
+    assert cmfb in top
+    assert rest == [card if card != cmfb else "xcm vdd vss senp senn vocm cma cmb vbn railamp_cmfb" for card in top]

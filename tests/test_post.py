@@ -485,3 +485,132 @@ def test_ngspice_noise_is_a_density(tmp_path):
     assert values["vn_nv"] == pytest.approx(np.sqrt(four_kt * 1e3) * 1e9, rel=1e-5)
     assert values["vn_total_nv"] == pytest.approx(np.sqrt(four_kt * 750) / 0.75 * 1e9, rel=1e-5)
     assert "matches no device" in failed(post("noise", "--dir", str(tmp_path), "--exclude", "vin"))
+
+
+# fully differential benches
+
+def test_fd_ac(tmp_path):
+    frequency = np.logspace(0, 9, 91)
+    gain = 1e5 / (1 + 1j * frequency / 100)
+    output = -1 / (1 + 2 / gain)
+    difference = output / gain
+    common = np.full(frequency.size, 2e-4 + 0j)
+    nodes = {
+        "frequency": frequency,
+        "v(outp)": output / 2 + common,
+        "v(outn)": -output / 2 + common,
+        "v(inp)": difference / 2 + common,
+        "v(inn)": -difference / 2 + common,
+    }
+    write_wrdata(tmp_path / "fd_ac.txt", nodes)
+    values = figures(post("fd_ac", "--dir", str(tmp_path)))
+    assert values["dc_gain_db"] == pytest.approx(20 * np.log10(abs(gain[0])), abs=1e-4)
+    assert values["ugf_mhz"] == pytest.approx(10, rel=1e-4)
+    assert values["ugf_phase_deg"] == pytest.approx(-90, abs=0.01)
+
+    # outputs swapped: the gain is inverted, and its phase says so
+    nodes["v(outp)"], nodes["v(outn)"] = nodes["v(outn)"], nodes["v(outp)"]
+    write_wrdata(tmp_path / "fd_ac.txt", nodes)
+    assert figures(post("fd_ac", "--dir", str(tmp_path)))["ugf_phase_deg"] == pytest.approx(-270, abs=0.01)
+
+    del nodes["v(outn)"]
+    write_wrdata(tmp_path / "fd_ac.txt", nodes)
+    assert "v(outn)" in failed(post("fd_ac", "--dir", str(tmp_path)))
+
+
+def loop_vectors(peak_db):
+    """Probe runs of write_loop's loop as (v(inn), v(fb), i(vprobe)) for the voltage and current runs."""
+    decades = np.log10(LOOP_FREQUENCY)
+    level = np.interp(decades, [0, 3, 6, 7, 8, 9], [60, 60, 0, -20, peak_db, -40])
+    gain = 10 ** (level / 20) * np.exp(1j * np.radians(np.interp(decades, [0, 6, 9], [0, -110, -250])))
+    inn = -1 / (1 + gain)
+    ones = np.ones_like(gain)
+    return {"v": (inn, inn + 1, 0 * ones), "i": (ones, ones, -ones)}
+
+
+def write_pair(folder, stem, peak_db, first, second, sign, extra=None):
+    """write_loop's loop seen through a pair of probes, in antiphase (sign -1) or in phase (sign 1)."""
+    other = 1e-3 * (1 + 2j)
+    for run, vectors in loop_vectors(peak_db).items():
+        columns = {"frequency": LOOP_FREQUENCY}
+        for name, values in zip(first, vectors):
+            columns[name] = values + other
+        for name, values in zip(second, vectors):
+            columns[name] = sign * values - sign * other
+        columns.update(extra or {})
+        write_wrdata(folder / f"{stem}_{run}.txt", columns)
+
+
+FD_PROBES = (("v(inn)", "v(fbp)", "i(vprobep)"), ("v(inp)", "v(fbn)", "i(vproben)"))
+FD_LOOP_OPTIONS = ["--boost", "drive1p2", "--margin", "drive4", "--load", "20p"]
+
+
+@pytest.mark.parametrize("drive1p2, drive4", [(-3, 6), (6, -3)])
+def test_fd_loop(drive1p2, drive4, tmp_path):
+    peaks = {"loop": -10, "loop_drive1p2": drive1p2, "loop_drive4": drive4, "loop_20p": -8, "loop_drive1p2_20p": -1}
+    for stem, peak in peaks.items():
+        write_pair(tmp_path, stem, peak, *FD_PROBES, -1)
+    values = figures(post("fd_loop", "--dir", str(tmp_path), *FD_LOOP_OPTIONS))
+
+    assert values["crossover_mhz"] == pytest.approx(1, rel=1e-6)
+    assert values["pm_deg"] == pytest.approx(70, abs=1e-6)
+    assert values["hf_peak_db"] == pytest.approx(-10, abs=1e-6)
+    assert values["hf_peak_boost_db"] == pytest.approx(drive1p2, abs=1e-6)
+    assert values["hf_peak_db_20p"] == pytest.approx(-8, abs=1e-6)
+    assert values["gm_drive1p2_db"] == pytest.approx((20 - drive1p2) / 2, abs=1e-6)
+    assert values["gm_drive4_db"] == pytest.approx((20 - drive4) / 2, abs=1e-6)
+    assert values["gm_boost_min_db"] == pytest.approx((20 - max(drive1p2, drive4)) / 2, abs=1e-6)
+
+
+def test_fd_loop_injection_in_phase_fails(tmp_path):
+    for stem in ("loop", "loop_drive1p2", "loop_drive4", "loop_20p", "loop_drive1p2_20p"):
+        write_pair(tmp_path, stem, -10, *FD_PROBES, 1)
+    assert "orientation" in failed(post("fd_loop", "--dir", str(tmp_path), *FD_LOOP_OPTIONS))
+
+
+CM_PROBES = (
+    ("v(xdut.senp)", "v(outp)", "i(v.xdut.vsensep)"),
+    ("v(xdut.senn)", "v(outn)", "i(v.xdut.vsensen)"),
+)
+
+
+def write_cm_loop(folder, stem, pole_gp, pole_out, current_sign=1, drop=()):
+    """write_loop's loop through the cmfb, with out one pole behind gp and gp one behind the cmfb current."""
+    frequency = LOOP_FREQUENCY
+    out = loop_vectors(-10)["v"][1]
+    gp = -out * (1 + 1j * frequency / pole_out) / 30
+    current = current_sign * gp * (1 + 1j * frequency / pole_gp) / 80e3
+    nodes = {
+        "v(xdut.gpa)": gp * 1.1,
+        "v(xdut.gpb)": gp * 0.9,
+        "i(v.xdut.vinja)": current * 1.2,
+        "i(v.xdut.vinjb)": current * 0.8,
+    }
+    write_pair(folder, stem, -10, *CM_PROBES, 1, {name: values for name, values in nodes.items() if name not in drop})
+
+
+@pytest.mark.parametrize("pole_gp, pole_out", [(2e4, 5e5), (5e5, 2e4)])
+def test_fd_cmloop(pole_gp, pole_out, tmp_path):
+    write_cm_loop(tmp_path, "cmloop", pole_gp, pole_out)
+    write_cm_loop(tmp_path, "cmloop_200p", pole_gp, pole_out / 4)
+    values = figures(post("fd_cmloop", "--dir", str(tmp_path), "--load", "200p"))
+    assert values["crossover_khz"] == pytest.approx(1e3, rel=1e-6)
+    assert values["pm_deg"] == pytest.approx(70, abs=1e-6)
+    assert values["t_dc_sign"] == 1
+    assert values["pole_gp_khz"] == pytest.approx(pole_gp / 1e3, rel=0.03)
+    assert values["pole_out_khz"] == pytest.approx(pole_out / 1e3, rel=0.03)
+    assert values["crossover_over_pole"] == pytest.approx(1e6 / min(pole_gp, pole_out), rel=0.03)
+    assert values["crossover_over_out_pole"] == pytest.approx(1e6 / pole_out, rel=0.03)
+    assert values["pole_out_khz_200p"] == pytest.approx(pole_out / 4e3, rel=0.03)
+
+
+def test_fd_cmloop_missing_load_and_current(tmp_path):
+    write_cm_loop(tmp_path, "cmloop", 2e4, 5e5)
+    assert "cmloop_20p_v.txt" in failed(post("fd_cmloop", "--dir", str(tmp_path), "--load", "20p"))
+    write_cm_loop(tmp_path, "cmloop", 2e4, 5e5, drop=("i(v.xdut.vinjb)",))
+    assert "i(v.xdut.vinjb)" in failed(post("fd_cmloop", "--dir", str(tmp_path)))
+
+
+def test_fd_cmloop_current_that_lowers_gp_fails(tmp_path):
+    write_cm_loop(tmp_path, "cmloop", 2e4, 5e5, current_sign=-1)
+    assert "does not raise gp" in failed(post("fd_cmloop", "--dir", str(tmp_path)))

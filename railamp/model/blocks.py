@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from railamp.measure import MeasureError
+from railamp.measure import MeasureError, lag_frequency
 from railamp.model.amplifier import Half, Parameters
 from railamp.post import UsageError, instance_line
 from railamp.wrdata import Wrdata, WrdataError
@@ -353,13 +353,12 @@ def series_admittance(frequency, resistance, capacitance):
 
 def lag_45_hz(frequency, follow):
     """Lowest frequency where follow lags its low-frequency value by 45 degrees, log-interpolated."""
-    lag = -np.unwrap(np.angle(follow / follow[0]))
-    beyond = np.nonzero(lag >= np.pi / 4)[0]
-    if not beyond.size or beyond[0] == 0:
-        raise BlockError(f"gn never lags gp by 45 degrees between {frequency[0]:g} Hz and {frequency[-1]:g} Hz")
-    index = beyond[0]
-    share = (np.pi / 4 - lag[index - 1]) / (lag[index] - lag[index - 1])
-    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+    try:
+        return lag_frequency(frequency, follow)
+    except MeasureError:
+        raise BlockError(
+            f"gn never lags gp by 45 degrees between {frequency[0]:g} Hz and {frequency[-1]:g} Hz"
+        ) from None
 
 
 def gate_drive(frequency, gate, follow, bypass):

@@ -1,0 +1,162 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {loads take the output common mode
+from cm1, so they hold it without a
+feedback amplifier and leave the
+differential gain to r1p and r1n} 40 -720 0 0 0.25 0.25 {}
+T {each input device is two parallel
+split-length halves, top w 30 l 0.35,
+bottom w 6 l 1.2, so that cc1 and cc2
+each have a split node of their own.
+the narrow bottom keeps the loop
+crossover five times below the pole
+at inn} 40 -520 0 0 0.25 0.25 {}
+T {25 ua standing current a split node,
+the compensation current of a
+full-swing step} 1540 -30 0 0 0.25 0.25 {}
+T {returns the 50 ua of both halves
+into the drain, vdsat near 0.2 v
+as the 0.37 v left at ff and 105 c
+needs} 940 -720 0 0 0.25 0.25 {}
+T {1 mohm a side, so the load adds
+little to the differential output
+resistance} 2140 -560 0 0 0.25 0.25 {}
+T {1.8 pf and 5 kohm on each output
+let cm1 follow the common mode of
+a large step, and damp the cc2 loop
+at its crossover in the differential
+mode} 2540 -560 0 0 0.25 0.25 {}
+C {iopin.sym} -240 -760 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -240 -440 0 0 {name=p3 lab=inp}
+C {ipin.sym} -240 -400 0 0 {name=p4 lab=inn}
+C {opin.sym} 3100 -560 0 0 {name=p5 lab=out1p}
+C {opin.sym} 3100 -520 0 0 {name=p6 lab=out1n}
+C {opin.sym} 3100 -480 0 0 {name=p7 lab=cm1}
+C {iopin.sym} 3100 -400 0 0 {name=p8 lab=fb_p1}
+C {iopin.sym} 3100 -360 0 0 {name=p9 lab=fb_p2}
+C {iopin.sym} 3100 -320 0 0 {name=p10 lab=fb_n1}
+C {iopin.sym} 3100 -280 0 0 {name=p11 lab=fb_n2}
+C {ipin.sym} -240 -100 0 0 {name=p12 lab=vbn}
+C {ipin.sym} -240 -60 0 0 {name=p13 lab=vbs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -600 0 0 {name=M1lp W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -570 0 1 {name=l1 lab=out1p}
+C {lab_pin.sym} 60 -600 0 0 {name=l2 lab=cm1}
+C {lab_pin.sym} 100 -630 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 100 -600 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -600 0 0 {name=M1ln W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 -570 0 1 {name=l5 lab=out1n}
+C {lab_pin.sym} 360 -600 0 0 {name=l6 lab=cm1}
+C {lab_pin.sym} 400 -630 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 400 -600 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Msn W=160 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -570 0 1 {name=l9 lab=out1p}
+C {lab_pin.sym} 960 -600 0 0 {name=l10 lab=vbs}
+C {lab_pin.sym} 1000 -630 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1000 -600 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Msp W=160 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 -570 0 1 {name=l13 lab=out1n}
+C {lab_pin.sym} 1260 -600 0 0 {name=l14 lab=vbs}
+C {lab_pin.sym} 1300 -630 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1300 -600 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1nt1 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -450 0 1 {name=l17 lab=out1p}
+C {lab_pin.sym} 60 -420 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 100 -390 0 1 {name=l19 lab=fb_n1}
+C {lab_pin.sym} 100 -420 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -420 0 0 {name=M1nt2 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 -450 0 1 {name=l21 lab=out1p}
+C {lab_pin.sym} 360 -420 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 400 -390 0 1 {name=l23 lab=fb_n2}
+C {lab_pin.sym} 400 -420 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -420 0 0 {name=M1pt1 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 -450 0 1 {name=l25 lab=out1n}
+C {lab_pin.sym} 660 -420 0 0 {name=l26 lab=inp}
+C {lab_pin.sym} 700 -390 0 1 {name=l27 lab=fb_p1}
+C {lab_pin.sym} 700 -420 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -420 0 0 {name=M1pt2 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -450 0 1 {name=l29 lab=out1n}
+C {lab_pin.sym} 960 -420 0 0 {name=l30 lab=inp}
+C {lab_pin.sym} 1000 -390 0 1 {name=l31 lab=fb_p2}
+C {lab_pin.sym} 1000 -420 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -260 0 0 {name=M1nb1 W=6 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 100 -290 0 1 {name=l33 lab=fb_n1}
+C {lab_pin.sym} 60 -260 0 0 {name=l34 lab=inn}
+C {lab_pin.sym} 100 -230 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 100 -260 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -260 0 0 {name=M1nb2 W=6 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 -290 0 1 {name=l37 lab=fb_n2}
+C {lab_pin.sym} 360 -260 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 400 -230 0 1 {name=l39 lab=tail}
+C {lab_pin.sym} 400 -260 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -260 0 0 {name=M1pb1 W=6 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 -290 0 1 {name=l41 lab=fb_p1}
+C {lab_pin.sym} 660 -260 0 0 {name=l42 lab=inp}
+C {lab_pin.sym} 700 -230 0 1 {name=l43 lab=tail}
+C {lab_pin.sym} 700 -260 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -260 0 0 {name=M1pb2 W=6 L=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 -290 0 1 {name=l45 lab=fb_p2}
+C {lab_pin.sym} 960 -260 0 0 {name=l46 lab=inp}
+C {lab_pin.sym} 1000 -230 0 1 {name=l47 lab=tail}
+C {lab_pin.sym} 1000 -260 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -100 0 0 {name=M1t0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 -130 0 1 {name=l49 lab=tail}
+C {lab_pin.sym} 60 -100 0 0 {name=l50 lab=vbn}
+C {lab_pin.sym} 100 -70 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 100 -100 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=M1t1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 360 -100 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 400 -70 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 400 -100 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M1t2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 -130 0 1 {name=l57 lab=tail}
+C {lab_pin.sym} 660 -100 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 700 -70 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 700 -100 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbn1 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 -130 0 1 {name=l61 lab=fb_n1}
+C {lab_pin.sym} 960 -100 0 0 {name=l62 lab=vbn}
+C {lab_pin.sym} 1000 -70 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1000 -100 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn2 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -130 0 1 {name=l65 lab=fb_n2}
+C {lab_pin.sym} 1260 -100 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 1300 -70 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1300 -100 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=Mbp1 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -130 0 1 {name=l69 lab=fb_p1}
+C {lab_pin.sym} 1560 -100 0 0 {name=l70 lab=vbn}
+C {lab_pin.sym} 1600 -70 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1600 -100 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -100 0 0 {name=Mbp2 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 -130 0 1 {name=l73 lab=fb_p2}
+C {lab_pin.sym} 1860 -100 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 1900 -70 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1900 -100 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 -420 0 0 {name=R1p W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 -450 0 1 {name=l77 lab=out1p}
+C {lab_pin.sym} 2200 -390 0 1 {name=l78 lab=cm1}
+C {lab_pin.sym} 2180 -420 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 -420 0 0 {name=R1n W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -450 0 1 {name=l80 lab=out1n}
+C {lab_pin.sym} 2400 -390 0 1 {name=l81 lab=cm1}
+C {lab_pin.sym} 2380 -420 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -420 0 0 {name=C1p model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -450 0 1 {name=l83 lab=out1p}
+C {lab_pin.sym} 2600 -390 0 1 {name=l84 lab=xbp}
+C {sky130_fd_pr/res_high_po.sym} 2600 -260 0 0 {name=Rbp W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -290 0 1 {name=l85 lab=xbp}
+C {lab_pin.sym} 2600 -230 0 1 {name=l86 lab=cm1}
+C {lab_pin.sym} 2580 -260 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -420 0 0 {name=C1n model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -450 0 1 {name=l88 lab=out1n}
+C {lab_pin.sym} 2800 -390 0 1 {name=l89 lab=xbn}
+C {sky130_fd_pr/res_high_po.sym} 2800 -260 0 0 {name=Rbn W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -290 0 1 {name=l90 lab=xbn}
+C {lab_pin.sym} 2800 -230 0 1 {name=l91 lab=cm1}
+C {lab_pin.sym} 2780 -260 0 0 {name=l92 lab=vss}
