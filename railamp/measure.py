@@ -821,8 +821,9 @@ def powerup_figures(ends, reference, target=0.9):
     ends maps each start to its PowerupEnd, and reference is the end of the
     run from the operating point. Each figure is the largest magnitude over
     the starts (and both outputs), with its sign: out_error_mv from target,
-    cm_error_mv of the output common mode from vocm, and supply_error_pct of
-    the supply current against the reference.
+    out_shift_mv from the same output of the reference, cm_error_mv of the
+    output common mode from vocm, and supply_error_pct of the supply current
+    against the reference.
     """
     if not ends:
         raise MeasureError("no power-up run")
@@ -835,6 +836,11 @@ def powerup_figures(ends, reference, target=0.9):
     outputs = [value for end in ends.values() for value in (end.outp, end.outn)]
     return {
         "out_error_mv": signed_worst(1e3 * (value - target) for value in outputs),
+        "out_shift_mv": signed_worst(
+            1e3 * value
+            for end in ends.values()
+            for value in (end.outp - reference.outp, end.outn - reference.outn)
+        ),
         "cm_error_mv": signed_worst(1e3 * ((end.outp + end.outn) / 2 - end.vocm) for end in ends.values()),
         "supply_error_pct": signed_worst(100 * (end.supply / reference.supply - 1) for end in ends.values()),
         "out_error_op_mv": signed_worst(1e3 * (value - target) for value in (reference.outp, reference.outn)),

@@ -223,6 +223,7 @@ def test_powerup_worst_start_both_orders(first, second):
     }
     figures = measure.powerup_figures(ends, REFERENCE)
     assert figures["out_error_mv"] == pytest.approx(5, rel=1e-6)
+    assert figures["out_shift_mv"] == pytest.approx(-5, rel=1e-6)
     assert figures["cm_error_mv"] == pytest.approx(4, rel=1e-6)
     assert figures["supply_error_pct"] == pytest.approx(-2, rel=1e-6)
     assert figures["out_error_op_mv"] == pytest.approx(1, rel=1e-6)
@@ -233,6 +234,7 @@ def test_powerup_output_at_a_rail():
     ends = {"high": PowerupEnd(1.78, 0.02, 0.9, 1.5e-3), "low": PowerupEnd(0.9, 0.9, 0.9, 1e-3)}
     figures = measure.powerup_figures(ends, REFERENCE)
     assert figures["out_error_mv"] == pytest.approx(880, rel=1e-6)
+    assert figures["out_shift_mv"] == pytest.approx(-881, rel=1e-6)
     assert figures["supply_error_pct"] == pytest.approx(50, rel=1e-6)
 
 
@@ -394,6 +396,7 @@ def test_fd_noise_referred_by_the_differential_gain(tmp_path):
 def test_fd_powerup_case():
     values = figures(post("fd_powerup", "--dir", str(CASES / "fd_powerup")))
     assert values["out_error_mv"] == pytest.approx(5, rel=1e-6)
+    assert values["out_shift_mv"] == pytest.approx(-5, rel=1e-6)
     assert values["cm_error_mv"] == pytest.approx(4, rel=1e-6)
     assert values["supply_error_pct"] == pytest.approx(-2, rel=1e-6)
     assert values["supply_op_ua"] == pytest.approx(1000, rel=1e-6)
