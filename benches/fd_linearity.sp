@@ -21,7 +21,9 @@ alter vocm_src dc = $&half_supply
 setplot const
 let vsup = 2 * half_supply
 
-* outp targets: both ends, 10 mV inside them, and a 0.05 V grid between
+* outp targets: both ends, 10 mV inside them, and a 0.05 V grid between;
+* the gain is judged against the differential output, which the
+* differential loop holds even where the common mode is off
 let inner = floor((vsup - 0.5) / 0.05 + 1e-6) + 1
 let count = inner + 4
 let targets = vector(count)
@@ -35,7 +37,7 @@ end
 let targets[count - 2] = vsup - 0.21
 let targets[count - 1] = vsup - 0.2
 
-let vouts = vector(count)
+let vdiffs = vector(count)
 let gains = vector(count)
 let k = 0
 while k < count
@@ -44,14 +46,14 @@ while k < count
   alter vip_src dc = $&vip_dc
   alter vin_src dc = $&vin_dc
   op
-  let const.vouts[k] = v(outp)
+  let const.vdiffs[k] = v(outp) - v(outn)
   ac lin 1 1 1
   let const.gains[k] = mag((v(outp) - v(outn)) / (v(vip) - v(vin)))
   let k = k + 1
 end
 
 setplot new
-let vout = const.vouts
+let vdiff = const.vdiffs
 let gain = const.gains
 wrdata lin.txt gain
 .endc

@@ -541,12 +541,25 @@ def drive_limit(current, output, tolerance):
 
 def linearity_figures(vout, gain, vdd, headroom=0.2, reach=0.02, middle=0.9):
     """Incremental gain error over vout from headroom to vdd - headroom, against the gain at middle."""
+    return gain_error_figures(vout, gain, headroom, vdd - headroom, middle, reach)
+
+
+def differential_linearity_figures(vdiff, gain, vdd, headroom=0.2, reach=0.02):
+    """Incremental gain error over outp - outn from -(vdd - 2 headroom) to vdd - 2 headroom, against the gain at 0.
+
+    That is the swing of each output from headroom to vdd - headroom with the
+    common mode at vdd / 2. The span is taken on the differential output, so
+    that a common mode away from vdd / 2 still gives a figure.
+    """
+    span = vdd - 2 * headroom
+    return gain_error_figures(vdiff, gain, -span, span, 0.0, reach)
+
+
+def gain_error_figures(vout, gain, low, high, middle, reach):
     vout = real_array(vout, "vout")
     gain = matching_real(gain, "gain", vout.size)
     if np.any(gain <= 0):
         raise MeasureError("gain must be a positive magnitude")
-    low = headroom
-    high = vdd - headroom
     if not low < middle < high:
         raise MeasureError(f"{middle} V lies outside the output range {low:g} V to {high:g} V")
     if vout.min() > low + reach or vout.max() < high - reach:
@@ -783,27 +796,27 @@ def common_mode_step_figures(time, outp, outn, vocm_source, band_fraction=1e-2):
 def common_mode_error_figures(outp, outn, vocm, vdd, headroom=0.2, reach=0.02):
     """Output common mode against vocm over the points of a differential sweep, in mV.
 
-    cm_error_mv is the largest magnitude over the points with both outputs
-    from headroom to vdd - headroom, with its sign, and cm_error_mid_mv the
-    error at the point of least outp - outn.
+    The sweep must take outp - outn from -(vdd - 2 headroom) to
+    vdd - 2 headroom, the swing of each output from headroom to
+    vdd - headroom with the common mode at vdd / 2. cm_error_mv is the
+    largest magnitude over the points, with its sign, and cm_error_mid_mv
+    the error at the point of least outp - outn.
     """
     outp = real_array(outp, "outp")
     outn = matching_real(outn, "outn", outp.size)
     vocm = matching_real(vocm, "vocm", outp.size)
-    low = headroom
-    high = vdd - headroom
-    for name, output in [("outp", outp), ("outn", outn)]:
-        if output.min() > low + reach or output.max() < high - reach:
-            raise MeasureError(
-                f"{name} spans {output.min():.4g} V to {output.max():.4g} V, short of {low:g} V to {high:g} V"
-            )
+    difference = outp - outn
+    span = vdd - 2 * headroom
+    if difference.min() > -span + reach or difference.max() < span - reach:
+        raise MeasureError(
+            f"outp - outn spans {difference.min():.4g} V to {difference.max():.4g} V, short of +-{span:g} V"
+        )
 
     error = (outp + outn) / 2 - vocm
-    inside = (outp >= low - reach) & (outp <= high + reach) & (outn >= low - reach) & (outn <= high + reach)
-    middle = int(np.argmin(np.abs(outp - outn)))
+    middle = int(np.argmin(np.abs(difference)))
     return {
-        "cm_error_mv": signed_worst(error[inside] * 1e3),
-        "cm_error_abs_mv": float(np.abs(error[inside]).max() * 1e3),
+        "cm_error_mv": signed_worst(error * 1e3),
+        "cm_error_abs_mv": float(np.abs(error).max() * 1e3),
         "cm_error_mid_mv": float(error[middle] * 1e3),
     }
 

@@ -410,7 +410,7 @@ def fd_kick(directory, options):
 def fd_linearity(directory, options):
     vdd = supply(options)
     data = Wrdata(directory / "lin.txt")
-    return measure.linearity_figures(data.real("vout"), data.real("gain"), vdd, middle=vdd / 2)
+    return measure.differential_linearity_figures(data.real("vdiff"), data.real("gain"), vdd)
 
 
 def fd_cm_error(directory, options):

@@ -199,14 +199,40 @@ def test_cm_error_worst_point_both_orders(error_low, error_high):
     assert figures["cm_error_mid_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
+def test_cm_error_of_a_common_mode_that_is_off():
+    """A common mode 150 mV high takes the outputs past 0.2 V and vdd - 0.2 V, and is measured."""
+    outp, outn, vocm = swing(1.62, 0, 0)
+    figures = measure.common_mode_error_figures(outp + 0.15, outn + 0.15, vocm, 1.62)
+    assert figures["cm_error_mv"] == pytest.approx(150.5, rel=1e-6)
+    assert figures["cm_error_mid_mv"] == pytest.approx(150.5, rel=1e-6)
+
+
 def test_cm_error_must_cover_the_swing():
     outp, outn, vocm = swing(1.98, 1e-3, 1e-3)
-    with pytest.raises(MeasureError, match="outp spans"):
+    with pytest.raises(MeasureError, match="outp - outn spans"):
         measure.common_mode_error_figures(outp[3:-3], outn[3:-3], vocm[3:-3], 1.98)
     with pytest.raises(MeasureError, match="short of"):
         measure.common_mode_error_figures(outp, outn, vocm, 2.2)
     with pytest.raises(MeasureError, match="NaN"):
         measure.common_mode_error_figures(outp, np.where(outn > 1, np.nan, outn), vocm, 1.98)
+
+
+# differential linearity
+
+@pytest.mark.parametrize("slope", [0.01, -0.01])
+def test_differential_linearity_known_slope(slope):
+    vdiff = np.random.default_rng(5).permutation(np.linspace(-1.22, 1.22, 25))
+    figures = measure.differential_linearity_figures(vdiff, 0.5 * (1 + slope * vdiff), 1.62)
+    assert figures["gain_mid"] == pytest.approx(0.5, rel=1e-12)
+    assert figures["gain_error_pct"] == pytest.approx(100 * 0.01 * 1.22, rel=1e-9)
+
+
+def test_differential_linearity_must_reach_both_ends():
+    vdiff = np.linspace(-1.22, 1.1, 25)
+    with pytest.raises(MeasureError, match="short of"):
+        measure.differential_linearity_figures(vdiff, np.ones(vdiff.size), 1.62)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.differential_linearity_figures(vdiff, -np.ones(vdiff.size), 1.5)
 
 
 # power-up
@@ -337,13 +363,15 @@ def test_fd_kick_needs_its_points(tmp_path):
     assert "v(outp)" in failed(post("fd_kick", "--dir", str(tmp_path), "--boost", "sink", "--boost", "source"))
 
 
-def test_fd_linearity_about_half_the_supply(tmp_path):
-    vout = np.linspace(0.2, 1.42, 62)
-    write_wrdata(tmp_path / "lin.txt", {"vout": vout, "gain": 1 + 0.002 * (vout - 0.81)})
+def test_fd_linearity_over_the_differential_swing(tmp_path):
+    # 1.62 V leaves +-1.22 V of difference; points out to +-1.3 V are left out
+    vdiff = np.linspace(-1.3, 1.3, 27)
+    write_wrdata(tmp_path / "lin.txt", {"vdiff": vdiff, "gain": 1 + 0.002 * vdiff})
     values = figures(post("fd_linearity", "--dir", str(tmp_path), SIGNOFF_VDD="1.62"))
     assert values["gain_mid"] == pytest.approx(1, rel=1e-9)
-    assert values["gain_error_pct"] == pytest.approx(0.2 * 0.61, rel=1e-5)
+    assert values["gain_error_pct"] == pytest.approx(0.2 * 1.2, rel=1e-5)
     assert "SIGNOFF_VDD" in failed(post("fd_linearity", "--dir", str(tmp_path)))
+    assert "short of" in failed(post("fd_linearity", "--dir", str(tmp_path), "--vdd", "1.98"))
 
 
 def test_fd_cm_error(tmp_path):
