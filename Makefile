@@ -218,6 +218,15 @@ SPLIT_SIM := signoff sim sim/schematic.toml split -j 2 --out $(RECORDS)/split
 split: venv netlists
 	$(call record,split,$(SPLIT_SIM),points,sim/schematic.toml)
 
+# the fully differential variant's half circuit at the five corners on the
+# schematic: split nodes apart and joined, gm3, the compensation branches,
+# the input pole, and the doublets and crossover of both ways of joining
+FD_COMPENSATION_SIM := signoff sim sim/fd_compensation.toml fd_half -j 2 --out $(RECORDS)/fd_compensation
+
+.PHONY: fd-compensation
+fd-compensation: venv netlists
+	$(call record,fd_compensation,$(FD_COMPENSATION_SIM),points,sim/fd_compensation.toml)
+
 # offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
 OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300
 

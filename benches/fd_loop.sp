@@ -64,7 +64,7 @@ foreach index 1 2 3 4
       op
     end
     let sink_ma = -1e3 * i(vrailp)
-    let source_ma = -1e3 * i(vrailn)
+    let source_ma = 1e3 * i(vrailn)
     let outp_v = v(outp)
     let outn_v = v(outn)
     echo "boost_{$points[$index]}_sink_ma = $&sink_ma"

@@ -93,12 +93,31 @@ def ac(directory, options):
     )
 
 
+# doublets of the differential open-loop gain, fitted as the model bench fits the single-ended one
+DOUBLET_POLES, DOUBLET_ZEROS, DOUBLET_BAND_HZ = 6, 4, 3e8
+
+
 def fd_ac(directory, options):
     """Differential open-loop gain (outp - outn) / (inp - inn) of railamp_fd from its closed-loop AC run."""
     data = Wrdata(directory / "fd_ac.txt")
     frequency = data.real("frequency")
     output = data.complex("v(outp)") - data.complex("v(outn)")
-    return measure.ac_figures(frequency, output, data.complex("v(inp)"), data.complex("v(inn)"))
+    inp, inn = data.complex("v(inp)"), data.complex("v(inn)")
+    figures = measure.ac_figures(frequency, output, inp, inn)
+    if options.doublets:
+        # the model package reads netlists through this module, so it is imported here
+        from railamp.model.bench import doublet_figures
+
+        # a fit that fails leaves the doublet figures unprinted, so that their
+        # rows fail as not measured while the gain figures still stand
+        gain = output / (inp - inn)
+        try:
+            figures |= doublet_figures(
+                frequency, gain, figures["ugf_mhz"] * 1e6, DOUBLET_POLES, DOUBLET_ZEROS, DOUBLET_BAND_HZ
+            )
+        except measure.MeasureError as error:
+            print(f"railamp.post: no doublets: {error}", file=sys.stderr)
+    return figures
 
 
 def probe_runs(directory, stem, vectors):
@@ -417,6 +436,9 @@ def parser():
         help="loop and fd_loop: also read the runs named with _TAG at idle and at each --boost point;"
         " fd_cmloop: also read cmloop_TAG, another load (repeatable)",
     )
+    result.add_argument(
+        "--doublets", action="store_true", help="fd_ac: also fit the poles and zeros and print the two doublets"
+    )
     result.add_argument("--netlist", help="split: netlist with railamp_comp (default: $SIGNOFF_NETLIST)")
     result.add_argument("--cap", help="split: kit cap corner typ, high or low (default: $SIGNOFF_CAP)")
     return result
@@ -436,6 +458,8 @@ def run(argv):
         raise UsageError("--boost applies to loop, fd_loop and kick only")
     if options.bench == "kick" and not options.boost:
         raise UsageError("kick needs at least one --boost point")
+    if options.doublets and options.bench != "fd_ac":
+        raise UsageError("--doublets applies to fd_ac only")
     if (options.netlist or options.cap) and options.bench != "split":
         raise UsageError("--netlist and --cap apply to split only")
     for name in options.boost + options.margin + options.load:

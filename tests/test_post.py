@@ -614,3 +614,43 @@ def test_fd_cmloop_missing_load_and_current(tmp_path):
 def test_fd_cmloop_current_that_lowers_gp_fails(tmp_path):
     write_cm_loop(tmp_path, "cmloop", 2e4, 5e5, current_sign=-1)
     assert "does not raise gp" in failed(post("fd_cmloop", "--dir", str(tmp_path)))
+
+
+def write_fd_ac(folder, poles, zeros, gain=1e5):
+    frequency = np.logspace(0, 9, 181)
+    s = 1j * frequency
+    open_loop = gain * np.prod([1 + s / zero for zero in zeros], axis=0) / np.prod([1 + s / pole for pole in poles], axis=0)
+    output = -1 / (1 + 2 / open_loop)
+    difference = output / open_loop
+    nodes = {
+        "frequency": frequency,
+        "v(outp)": output / 2,
+        "v(outn)": -output / 2,
+        "v(inp)": difference / 2,
+        "v(inn)": -difference / 2,
+    }
+    write_wrdata(folder / "fd_ac.txt", nodes)
+
+
+@pytest.mark.parametrize("first, second", [((20e6, 30e6), (60e6, 66e6)), ((20e6, 22e6), (60e6, 90e6))])
+def test_fd_ac_doublets(first, second, tmp_path):
+    poles = [100, first[0], second[0], 500e6, 700e6, 900e6]
+    zeros = [first[1], second[1], 1.2e9, 1.6e9]
+    write_fd_ac(tmp_path, poles, zeros)
+    values = figures(post("fd_ac", "--doublets", "--dir", str(tmp_path)))
+    assert values["p2_mhz"] == pytest.approx(first[0] / 1e6, rel=0.02)
+    assert values["z1_mhz"] == pytest.approx(first[1] / 1e6, rel=0.02)
+    assert values["p3_mhz"] == pytest.approx(second[0] / 1e6, rel=0.02)
+    assert values["z2_mhz"] == pytest.approx(second[1] / 1e6, rel=0.02)
+    splits = [max(pair) / min(pair) for pair in (first, second)]
+    assert values["doublet_split_max"] == pytest.approx(max(splits), rel=0.03)
+    assert values["doublet_over_ugf_min"] == pytest.approx(first[0] / (values["ugf_mhz"] * 1e6), rel=0.03)
+
+
+def test_fd_ac_doublets_that_cannot_be_fitted(tmp_path):
+    write_fd_ac(tmp_path, [100], [])
+    result = post("fd_ac", "--doublets", "--dir", str(tmp_path))
+    values = figures(result)
+    assert values["ugf_mhz"] == pytest.approx(10, rel=1e-3)
+    assert "doublet_split_max" not in values
+    assert "no doublets" in result.stderr
