@@ -7,15 +7,18 @@ E {}
 T {output common mode, 250 kohm a side} 40 -720 0 0 0.25 0.25 {}
 T {fast path: a degenerated pair whose
 current enters gpa and gpb through
-one mirror, 12 us and +-4 ua, so that
+one mirror, 12 us and +-6 ua, so that
 the loop crosses near 1 mhz on the
 gp pole that cc2 makes in common mode} 340 -760 0 0 0.25 0.25 {}
 T {slow path: the pair current divided
-by 8 into ctl, an integrator that
+by 16 into ctl, an integrator that
 takes up the stage-3 remainder and
 the fast path's offset} 1240 -760 0 0 0.25 0.25 {}
 T {ctl sets the current that mj copies
-into gpa and gpb, rd sets 21 us} 2140 -760 0 0 0.25 0.25 {}
+into gpa and gpb, rd sets 21 us. the
+copies on gp run at the density of the
+mip bank, since gp is 0.37 v below vdd
+at ff and 105 c} 2140 -760 0 0 0.25 0.25 {}
 T {standing sink of both paths} 2740 -760 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -760 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
@@ -33,17 +36,17 @@ C {sky130_fd_pr/res_high_po.sym} 200 -420 0 0 {name=Rsn W=0.35 L=250 model=res_h
 C {lab_pin.sym} 200 -450 0 1 {name=l4 lab=outn}
 C {lab_pin.sym} 200 -390 0 1 {name=l5 lab=sense}
 C {lab_pin.sym} 180 -420 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -600 0 0 {name=Mfd W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -600 0 0 {name=Mfd W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 -570 0 1 {name=l7 lab=fda}
 C {lab_pin.sym} 360 -600 0 0 {name=l8 lab=fda}
 C {lab_pin.sym} 400 -630 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 400 -600 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -600 0 0 {name=Mfoa W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -600 0 0 {name=Mfoa W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -570 0 1 {name=l11 lab=gpa}
 C {lab_pin.sym} 660 -600 0 0 {name=l12 lab=fda}
 C {lab_pin.sym} 700 -630 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 700 -600 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Mfob W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Mfob W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -570 0 1 {name=l15 lab=gpb}
 C {lab_pin.sym} 960 -600 0 0 {name=l16 lab=fda}
 C {lab_pin.sym} 1000 -630 0 1 {name=l17 lab=vdd}
@@ -72,12 +75,12 @@ C {lab_pin.sym} 700 -130 0 1 {name=l34 lab=sfb}
 C {lab_pin.sym} 660 -100 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 700 -70 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 700 -100 0 1 {name=l37 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Mda W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Mda W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -570 0 1 {name=l38 lab=da}
 C {lab_pin.sym} 1260 -600 0 0 {name=l39 lab=da}
 C {lab_pin.sym} 1300 -630 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1300 -600 0 1 {name=l41 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -600 0 0 {name=Mdb W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -600 0 0 {name=Mdb W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -570 0 1 {name=l42 lab=db}
 C {lab_pin.sym} 1560 -600 0 0 {name=l43 lab=db}
 C {lab_pin.sym} 1600 -630 0 1 {name=l44 lab=vdd}
@@ -120,17 +123,17 @@ C {lab_pin.sym} 1900 -260 0 1 {name=l73 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -100 0 0 {name=Cz model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 -130 0 1 {name=l74 lab=ctl}
 C {lab_pin.sym} 1880 -70 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -600 0 0 {name=Mj W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -600 0 0 {name=Mj W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2500 -570 0 1 {name=l76 lab=dj}
 C {lab_pin.sym} 2460 -600 0 0 {name=l77 lab=dj}
 C {lab_pin.sym} 2500 -630 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 2500 -600 0 1 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=Mja W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=Mja W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2800 -570 0 1 {name=l80 lab=gpa}
 C {lab_pin.sym} 2760 -600 0 0 {name=l81 lab=dj}
 C {lab_pin.sym} 2800 -630 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 2800 -600 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -600 0 0 {name=Mjb W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -600 0 0 {name=Mjb W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 -570 0 1 {name=l84 lab=gpb}
 C {lab_pin.sym} 3060 -600 0 0 {name=l85 lab=dj}
 C {lab_pin.sym} 3100 -630 0 1 {name=l86 lab=vdd}
@@ -144,12 +147,12 @@ C {sky130_fd_pr/res_high_po.sym} 2480 -260 0 0 {name=Rd W=0.35 L=40 model=res_hi
 C {lab_pin.sym} 2480 -290 0 1 {name=l92 lab=sj}
 C {lab_pin.sym} 2480 -230 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2460 -260 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=24 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2800 -130 0 1 {name=l95 lab=gpa}
 C {lab_pin.sym} 2760 -100 0 0 {name=l96 lab=vbn}
 C {lab_pin.sym} 2800 -70 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2800 -100 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=24 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 -130 0 1 {name=l99 lab=gpb}
 C {lab_pin.sym} 3060 -100 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 3100 -70 0 1 {name=l101 lab=vss}

@@ -15,21 +15,25 @@ each have a split node of their own.
 the narrow bottom keeps the loop
 crossover five times below the pole
 at inn} 40 -520 0 0 0.25 0.25 {}
-T {25 ua standing current a split node,
-the compensation current of a
-full-swing step} 1540 -30 0 0 0.25 0.25 {}
-T {returns the 50 ua of both halves
+T {15 ua standing current a split node,
+two a device, which keeps the split
+nodes low-impedance through a
+full-swing step and leaves the top
+devices' output resistance for the
+dc gain at ff and 105 c} 1540 -30 0 0 0.25 0.25 {}
+T {returns the 30 ua of both halves
 into the drain, vdsat near 0.2 v
 as the 0.37 v left at ff and 105 c
 needs} 940 -720 0 0 0.25 0.25 {}
 T {1 mohm a side, so the load adds
 little to the differential output
 resistance} 2140 -560 0 0 0.25 0.25 {}
-T {1.8 pf and 5 kohm on each output
-let cm1 follow the common mode of
-a large step, and damp the cc2 loop
-at its crossover in the differential
-mode} 2540 -560 0 0 0.25 0.25 {}
+T {3.6 pf (two 30 um units) and 2.5 kohm
+on each output let cm1 follow the common
+mode of a large step, and damp the cc2
+loop near its crossover in the
+differential mode, which sets the gain
+margin while an output carries ma} 2540 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -760 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 120 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -440 0 0 {name=p3 lab=inp}
@@ -53,12 +57,12 @@ C {lab_pin.sym} 400 -570 0 1 {name=l5 lab=out1n}
 C {lab_pin.sym} 360 -600 0 0 {name=l6 lab=cm1}
 C {lab_pin.sym} 400 -630 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 400 -600 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Msn W=160 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Msn W=96 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -570 0 1 {name=l9 lab=out1p}
 C {lab_pin.sym} 960 -600 0 0 {name=l10 lab=vbs}
 C {lab_pin.sym} 1000 -630 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1000 -600 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Msp W=160 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Msp W=96 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -570 0 1 {name=l13 lab=out1n}
 C {lab_pin.sym} 1260 -600 0 0 {name=l14 lab=vbs}
 C {lab_pin.sym} 1300 -630 0 1 {name=l15 lab=vdd}
@@ -118,22 +122,22 @@ C {lab_pin.sym} 700 -130 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 660 -100 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 700 -70 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 700 -100 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbn1 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mbn1 W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 1 {name=l61 lab=fb_n1}
 C {lab_pin.sym} 960 -100 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1000 -70 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1000 -100 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn2 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=Mbn2 W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -130 0 1 {name=l65 lab=fb_n2}
 C {lab_pin.sym} 1260 -100 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 1300 -70 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1300 -100 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=Mbp1 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=Mbp1 W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l69 lab=fb_p1}
 C {lab_pin.sym} 1560 -100 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1600 -70 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1600 -100 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 -100 0 0 {name=Mbp2 W=25 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -100 0 0 {name=Mbp2 W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 -130 0 1 {name=l73 lab=fb_p2}
 C {lab_pin.sym} 1860 -100 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 1900 -70 0 1 {name=l75 lab=vss}
@@ -146,17 +150,17 @@ C {sky130_fd_pr/res_high_po.sym} 2400 -420 0 0 {name=R1n W=0.35 L=1000 model=res
 C {lab_pin.sym} 2400 -450 0 1 {name=l80 lab=out1n}
 C {lab_pin.sym} 2400 -390 0 1 {name=l81 lab=cm1}
 C {lab_pin.sym} 2380 -420 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -420 0 0 {name=C1p model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -420 0 0 {name=C1p model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2600 -450 0 1 {name=l83 lab=out1p}
 C {lab_pin.sym} 2600 -390 0 1 {name=l84 lab=xbp}
-C {sky130_fd_pr/res_high_po.sym} 2600 -260 0 0 {name=Rbp W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 -260 0 0 {name=Rbp W=0.35 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -290 0 1 {name=l85 lab=xbp}
 C {lab_pin.sym} 2600 -230 0 1 {name=l86 lab=cm1}
 C {lab_pin.sym} 2580 -260 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -420 0 0 {name=C1n model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -420 0 0 {name=C1n model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2800 -450 0 1 {name=l88 lab=out1n}
 C {lab_pin.sym} 2800 -390 0 1 {name=l89 lab=xbn}
-C {sky130_fd_pr/res_high_po.sym} 2800 -260 0 0 {name=Rbn W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -260 0 0 {name=Rbn W=0.35 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -290 0 1 {name=l90 lab=xbn}
 C {lab_pin.sym} 2800 -230 0 1 {name=l91 lab=cm1}
 C {lab_pin.sym} 2780 -260 0 0 {name=l92 lab=vss}
