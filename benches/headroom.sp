@@ -10,6 +10,8 @@ op
 
 * node voltages
 let out1 = v(xdut.out1)
+let out1d = v(xdut.out1d)
+let balance_mv = 1e3 * (out1 - out1d)
 let gp = v(xdut.gp)
 let gn = v(xdut.gn)
 let vpcas = v(xdut.xs3.vpcas)
@@ -17,12 +19,18 @@ let vncas = v(xdut.xs3.vncas)
 let tail1 = v(xdut.xs1.tail)
 let tail2 = v(xdut.xs2.tail2)
 echo "out1_v = $&out1"
+echo "out1d_v = $&out1d"
+echo "out1_minus_out1d_mv = $&balance_mv"
 echo "gp_v = $&gp"
 echo "gn_v = $&gn"
 echo "vpcas_v = $&vpcas"
 echo "vncas_v = $&vncas"
 echo "tail1_v = $&tail1"
 echo "tail2_v = $&tail2"
+
+* current that stage 2 supplies into gp at balance
+let stage2_ua = 1e6 * (abs(@m.xdut.xs2.xm2o.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]))
+echo "stage2_gp_ua = $&stage2_ua"
 
 * vds - vdsat of the stacked devices
 let m = abs(@m.xdut.xs1.xm1t0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xm1t0.msky130_fd_pr__nfet_01v8[vdsat])

@@ -3,10 +3,10 @@ railamp loop gain of each compensation branch, double injection where it leaves 
 
 * spice/railamp.spice with a probe at the driven end of each branch
 .subckt railamp vdd vss inp inn out ibias
-xbias vdd vss ibias vbn vbp vbs railamp_bias
+xbias vdd vss ibias vbn vbp vbs vbpl railamp_bias
 xs1 vdd vss inp inn out1 out1d fb_p fb_n vbn vbs railamp_stage1
 xs2 vdd vss out1 out1d gp vbn railamp_stage2
-xs3 vdd vss gp gn out vbn ibias vbp railamp_stage3
+xs3 vdd vss gp gn out vbn ibias vbp vbpl railamp_stage3
 xcomp vss cc1_in cc2_in fb_p fb_n railamp_comp
 vcc1 out cc1_in dc 0 ac 0
 icc1 0 cc1_in dc 0 ac 0

@@ -22,6 +22,8 @@ set device_table {
     M2t1  nfet_01v8      10   1    1
     M2t2  nfet_01v8      10   1    1
     M2t3  nfet_01v8      10   1    1
+    M2t4  nfet_01v8      10   1    1
+    M2t5  nfet_01v8      10   1    1
     Mop   pfet_01v8_lvt  150  0.5  30
     Mon   nfet_01v8_lvt  75   0.5  15
     Mfp   pfet_01v8_lvt  50   0.5  10
@@ -58,6 +60,9 @@ set device_table {
     Mc2   nfet_01v8      10   1    1
     Mb2   nfet_01v8      10   1    1
     Mp2   pfet_01v8_lvt  32   2    2
+    Mc3   nfet_01v8      10   1    1
+    Mb3   nfet_01v8      10   1    1
+    Mp3   pfet_01v8_lvt  40   4    2
     Mgs0  pfet_01v8_lvt  10   1    1
     Mgs1  pfet_01v8_lvt  10   1    1
     Mgs2  pfet_01v8_lvt  10   1    1
@@ -292,12 +297,17 @@ set load2 [chain \
 set pbias [list vncas {Mns vbp} vdd {Mgs0 vbp} gx {Mgs1 vbp} vdd]
 lappend pbias {Mgs2 vbp} gx {Mgs3 vbp} vdd {Mp1 vbp} vbp
 
-# the current sources of gp in two rows, each with a ring of its own for the latch-up tap distance
-set gate_bias [list vdd {dummy vdd 4} vdd]
-for {set i 0} {$i < 6} {incr i 2} {
-    lappend gate_bias [list Mip$i vbp] gp [list Mip[expr {$i + 1}] vbp] vdd
+# the current sources of gp in two rows, each with a ring of its own for the latch-up tap distance,
+# the first row ended by the two fingers of their diode Mp3 in place of the dummies of the second
+proc gate_bias_row {left right} {
+    set tokens $left
+    for {set i 0} {$i < 6} {incr i 2} {
+        lappend tokens [list Mip$i vbpl] gp [list Mip[expr {$i + 1}] vbpl] vdd
+    }
+    return [concat $tokens $right]
 }
-lappend gate_bias {dummy vdd 4} vdd
+set gate_bias_a [gate_bias_row {vbpl {Mp3 vbpl} vdd} {{Mp3 vbpl} vbpl}]
+set gate_bias_b [gate_bias_row {vdd {dummy vdd 4} vdd} {{dummy vdd 4} vdd}]
 
 # split-node sources in ABBA pairs, and their diode
 set sources [list vdd {dummy vdd 2} vdd {Msp vbs} out1d {Msp vbs} vdd {Msn vbs} out1 {Msn vbs} \
@@ -354,7 +364,7 @@ set units [expr {max([fingers Mfp], [fingers Mdp2]) / 2}]
 set floating_p [unit_row Mfp vpcas gp gn $units [expr {[fingers Mfp] / 2}]]
 set upper_p [unit_row Mdp2 vpcas pa vpcas $units [expr {[fingers Mdp2] / 2}]]
 
-set tail2 [list tail2 {M2t0 vbn} vss {M2t1 vbn} tail2 {M2t2 vbn} vss {M2t3 vbn} tail2]
+set tail2 [list tail2 {M2t0 vbn} vss {M2t1 vbn} tail2 {M2t2 vbn} vss {M2t3 vbn} tail2 {M2t4 vbn} vss {M2t5 vbn} tail2]
 set pair2 [chain \
     [list vss [list dummy vss 0.5] vss] \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] [run M2b out1 [fingers M2b] tail2 gp] \
@@ -363,7 +373,8 @@ set pair2 [chain \
 set tail1 [list tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss]
 set bleed1 [list vss {dummy vss 1} vss {Mbp vbn} fb_p {Mbp vbn} vss {Mbn vbn} fb_n {Mbn vbn} \
     vss {Mbn vbn} fb_n {Mbn vbn} vss {Mbp vbn} fb_p {Mbp vbn} vss {dummy vss 1} vss]
-set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp | vss {Mb2 vbn} nc2 {Mc2 ibias} vbs]
+set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp | vss {Mb2 vbn} nc2 {Mc2 ibias} vbs \
+    | vbpl {Mc3 ibias} nc3 {Mb3 vbn} vss]
 set sink_n [list vpcas {Mps vbn} vss]
 for {set i 0} {$i < 6} {incr i 2} {
     set j [expr {$i + 1}]
@@ -381,8 +392,8 @@ set groups [list \
     [list floating_p near gp gates [list $floating_p] left] \
     [list upper_p near pa gates [list $upper_p] left] \
     [list bias_n near vss none [list $bias_n $sink_n $guard_sink] left] \
-    [list gate_bias_a far vdd ring [list $gate_bias] left] \
-    [list gate_bias_b far vdd ring [list $gate_bias] left] \
+    [list gate_bias_a far vdd ring [list $gate_bias_a] left] \
+    [list gate_bias_b far vdd ring [list $gate_bias_b] left] \
     [list output_n far vss none [list $output_n $replica_n $diode_n $guard_pull] {align {1 Mgr Mon} {2 Mdn1 Mdn2}}] \
     [list stage2 far vss none [list $pair2 $tail2] left] \
     [list stage1 far vss none [list [chain $stage1_end $stage1_a $stage1_b $stage1_end] \
@@ -941,6 +952,14 @@ foreach net $trunk_nets {
     set half [expr {$trunk_w($net) / 2.0}]
     wire m3 $net [expr {$trunk_x($net) - $half}] $y1 [expr {$trunk_x($net) + $half}] $y2
     set trunk_span($net) [list $y1 $y2]
+
+    # fourth-metal links closer than a pad and a space leave a notch between their pads, so it is filled
+    set ys [lsort -real $ys]
+    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+        if {$half < 0.25 && $upper - $lower < 0.8} {
+            wire m3 $net [expr {$trunk_x($net) - 0.25}] $lower [expr {$trunk_x($net) + 0.25}] $upper
+        }
+    }
 }
 
 # labels

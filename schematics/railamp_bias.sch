@@ -110,3 +110,38 @@ the split-node source diode} 1150 -285 0 0 0.25 0.25 {}
 T {diode of the stage-1 sources,
 same l so they copy 2.5 times} 1150 -445 0 0 0.25 0.25 {}
 C {opin.sym} 1260 -380 0 0 {name=p6 lab=vbs}
+N 1600 -310 1600 -290 {lab=vbpl}
+N 1540 -260 1560 -260 {lab=ibias}
+N 1600 -230 1600 -210 {lab=nc3}
+N 1600 -260 1680 -260 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -260 0 0 {name=Mc3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -310 0 1 {name=l32 lab=vbpl}
+C {lab_pin.sym} 1540 -260 0 0 {name=l33 lab=ibias}
+C {lab_pin.sym} 1600 -210 0 1 {name=l34 lab=nc3}
+C {lab_pin.sym} 1680 -260 0 1 {name=l35 lab=vss}
+N 1600 -150 1600 -130 {lab=nc3}
+N 1540 -100 1560 -100 {lab=vbn}
+N 1600 -70 1600 -50 {lab=vss}
+N 1600 -100 1680 -100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=Mb3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -150 0 1 {name=l36 lab=nc3}
+C {lab_pin.sym} 1540 -100 0 0 {name=l37 lab=vbn}
+C {lab_pin.sym} 1600 -50 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1680 -100 0 1 {name=l39 lab=vss}
+N 1600 -470 1600 -450 {lab=vdd}
+N 1540 -420 1560 -420 {lab=vbpl}
+N 1600 -390 1600 -370 {lab=vbpl}
+N 1600 -420 1680 -420 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -420 0 0 {name=Mp3 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -470 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1540 -420 0 0 {name=l41 lab=vbpl}
+C {lab_pin.sym} 1600 -370 0 1 {name=l42 lab=vbpl}
+C {lab_pin.sym} 1680 -420 0 1 {name=l43 lab=vdd}
+T {cascoded copy feeding
+the gp source diode} 1750 -285 0 0 0.25 0.25 {}
+T {diode of the gp source bank,
+the same w 40 l 4 unit, so the
+bank matches the gn sinks and
+stage 2 supplies no current
+at balance} 1750 -445 0 0 0.25 0.25 {}
+C {opin.sym} 1260 -420 0 0 {name=p7 lab=vbpl}

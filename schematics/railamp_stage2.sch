@@ -10,14 +10,14 @@ T {20 ua each, short l keeps
 out1 lightly loaded} 850 -285 0 0 0.25 0.25 {}
 T {mirror load, l 1 for gain} 250 -445 0 0 0.25 0.25 {}
 T {mirror load, l 1 for gain} 850 -445 0 0 0.25 0.25 {}
-T {40 ua tail, unit 1
-of 4} 40 -30 0 0 0.25 0.25 {}
-T {40 ua tail, unit 2
-of 4} 340 -30 0 0 0.25 0.25 {}
-T {40 ua tail, unit 3
-of 4} 640 -30 0 0 0.25 0.25 {}
-T {40 ua tail, unit 4
-of 4} 940 -30 0 0 0.25 0.25 {}
+T {60 ua tail, unit 1
+of 6} 40 -30 0 0 0.25 0.25 {}
+T {60 ua tail, unit 2
+of 6} 340 -30 0 0 0.25 0.25 {}
+T {60 ua tail, unit 3
+of 6} 640 -30 0 0 0.25 0.25 {}
+T {60 ua tail, unit 4
+of 6} 940 -30 0 0 0.25 0.25 {}
 N 100 -310 100 -290 {lab=x2}
 N 40 -260 60 -260 {lab=out1d}
 N 100 -230 100 -210 {lab=tail2}
@@ -96,3 +96,29 @@ C {lab_pin.sym} 1000 -150 0 1 {name=l25 lab=tail2}
 C {lab_pin.sym} 940 -100 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 1000 -50 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1080 -100 0 1 {name=l28 lab=vss}
+N 1600 -150 1600 -130 {lab=tail2}
+N 1540 -100 1560 -100 {lab=vbn}
+N 1600 -70 1600 -50 {lab=vss}
+N 1600 -100 1680 -100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 0 {name=M2t4 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -150 0 1 {name=l29 lab=tail2}
+C {lab_pin.sym} 1540 -100 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 1600 -50 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1680 -100 0 1 {name=l32 lab=vss}
+T {60 ua tail, unit 5
+of 6} 1540 -30 0 0 0.25 0.25 {}
+N 1900 -150 1900 -130 {lab=tail2}
+N 1840 -100 1860 -100 {lab=vbn}
+N 1900 -70 1900 -50 {lab=vss}
+N 1900 -100 1980 -100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -100 0 0 {name=M2t5 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 -150 0 1 {name=l33 lab=tail2}
+C {lab_pin.sym} 1840 -100 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 1900 -50 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1980 -100 0 1 {name=l36 lab=vss}
+T {60 ua tail, unit 6
+of 6} 1840 -30 0 0 0.25 0.25 {}
+T {the 20 ua beyond the pair's
+40 ua lets stage 2 pull gp
+down fast enough to stop a
+falling output edge} 2100 -125 0 0 0.25 0.25 {}

@@ -100,17 +100,17 @@ N 540 -100 560 -100 {lab=na}
 N 600 -70 600 -50 {lab=vss}
 N 600 -100 680 -100 {lab=vss}
 N 1100 -710 1100 -690 {lab=gp}
-N 1040 -740 1060 -740 {lab=vbp}
+N 1040 -740 1060 -740 {lab=vbpl}
 N 1100 -790 1100 -770 {lab=vdd}
 N 1100 -740 1180 -740 {lab=vdd}
 N 1100 -690 1100 -470 {lab=gp}
 N 1600 -710 1600 -690 {lab=gp}
-N 1540 -740 1560 -740 {lab=vbp}
+N 1540 -740 1560 -740 {lab=vbpl}
 N 1600 -790 1600 -770 {lab=vdd}
 N 1600 -740 1680 -740 {lab=vdd}
 N 1600 -690 1600 -470 {lab=gp}
 N 2100 -710 2100 -690 {lab=gp}
-N 2040 -740 2060 -740 {lab=vbp}
+N 2040 -740 2060 -740 {lab=vbpl}
 N 2100 -790 2100 -770 {lab=vdd}
 N 2100 -740 2180 -740 {lab=vdd}
 N 1100 -310 1100 -290 {lab=gn}
@@ -141,7 +141,7 @@ N 2040 -100 2060 -100 {lab=vbn}
 N 2100 -70 2100 -50 {lab=vss}
 N 2100 -100 2180 -100 {lab=vss}
 N 3100 -790 3100 -770 {lab=vdd}
-N 3040 -740 3060 -740 {lab=vbp}
+N 3040 -740 3060 -740 {lab=vbpl}
 N 3100 -710 3100 -690 {lab=gp}
 N 3100 -740 3180 -740 {lab=vdd}
 N 3100 -310 3100 -290 {lab=gn}
@@ -153,7 +153,7 @@ N 3040 -100 3060 -100 {lab=vbn}
 N 3100 -70 3100 -50 {lab=vss}
 N 3100 -100 3180 -100 {lab=vss}
 N 3600 -790 3600 -770 {lab=vdd}
-N 3540 -740 3560 -740 {lab=vbp}
+N 3540 -740 3560 -740 {lab=vbpl}
 N 3600 -710 3600 -690 {lab=gp}
 N 3600 -740 3680 -740 {lab=vdd}
 N 3600 -310 3600 -290 {lab=gn}
@@ -165,7 +165,7 @@ N 3540 -100 3560 -100 {lab=vbn}
 N 3600 -70 3600 -50 {lab=vss}
 N 3600 -100 3680 -100 {lab=vss}
 N 4100 -790 4100 -770 {lab=vdd}
-N 4040 -740 4060 -740 {lab=vbp}
+N 4040 -740 4060 -740 {lab=vbpl}
 N 4100 -710 4100 -690 {lab=gp}
 N 4100 -740 4180 -740 {lab=vdd}
 N 4100 -310 4100 -290 {lab=gn}
@@ -224,6 +224,7 @@ C {opin.sym} 3100 -420 0 0 {name=p5 lab=out}
 C {ipin.sym} -240 -180 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -240 -140 0 0 {name=p7 lab=vbnc}
 C {ipin.sym} -240 -100 0 0 {name=p8 lab=vbp}
+C {ipin.sym} -240 -60 0 0 {name=p9 lab=vbpl}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -740 0 0 {name=Mop W=150 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2600 -690 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 2540 -740 0 0 {name=l2 lab=gp}
@@ -269,17 +270,17 @@ C {lab_pin.sym} 600 -50 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 680 -100 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -740 0 0 {name=Mip0 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 -690 0 1 {name=l34 lab=gp}
-C {lab_pin.sym} 1040 -740 0 0 {name=l35 lab=vbp}
+C {lab_pin.sym} 1040 -740 0 0 {name=l35 lab=vbpl}
 C {lab_pin.sym} 1100 -790 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1180 -740 0 1 {name=l37 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -740 0 0 {name=Mip1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -690 0 1 {name=l38 lab=gp}
-C {lab_pin.sym} 1540 -740 0 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 1540 -740 0 0 {name=l39 lab=vbpl}
 C {lab_pin.sym} 1600 -790 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1680 -740 0 1 {name=l41 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -740 0 0 {name=Mip2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 -690 0 1 {name=l42 lab=gp}
-C {lab_pin.sym} 2040 -740 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 2040 -740 0 0 {name=l43 lab=vbpl}
 C {lab_pin.sym} 2100 -790 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 2180 -740 0 1 {name=l45 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -260 0 0 {name=Mic0 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -309,7 +310,7 @@ C {lab_pin.sym} 2100 -50 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2180 -100 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -740 0 0 {name=Mip3 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 -790 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 3040 -740 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 3040 -740 0 0 {name=l66 lab=vbpl}
 C {lab_pin.sym} 3100 -690 0 1 {name=l67 lab=gp}
 C {lab_pin.sym} 3180 -740 0 1 {name=l68 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 -260 0 0 {name=Mic3 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -324,7 +325,7 @@ C {lab_pin.sym} 3100 -50 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3180 -100 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -740 0 0 {name=Mip4 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3600 -790 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 3540 -740 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 3540 -740 0 0 {name=l78 lab=vbpl}
 C {lab_pin.sym} 3600 -690 0 1 {name=l79 lab=gp}
 C {lab_pin.sym} 3680 -740 0 1 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3580 -260 0 0 {name=Mic4 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -339,7 +340,7 @@ C {lab_pin.sym} 3600 -50 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 3680 -100 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 -740 0 0 {name=Mip5 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4100 -790 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 4040 -740 0 0 {name=l90 lab=vbp}
+C {lab_pin.sym} 4040 -740 0 0 {name=l90 lab=vbpl}
 C {lab_pin.sym} 4100 -690 0 1 {name=l91 lab=gp}
 C {lab_pin.sym} 4180 -740 0 1 {name=l92 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 -260 0 0 {name=Mic5 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

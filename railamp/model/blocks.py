@@ -29,7 +29,7 @@ NFET_SVT = "msky130_fd_pr__nfet_01v8"
 COMMON = """\
 vdd vdd 0 {vdd}
 ibias 0 ibias 10u
-xbias vdd 0 ibias vbn vbp vbs railamp_bias
+xbias vdd 0 ibias vbn vbp vbs vbpl railamp_bias
 """
 
 CONTROL_HEAD = """\
@@ -278,7 +278,7 @@ def stage2(directory, header, leaves, op, cload):
         f"vo1 out1 0 dc {op['out1']!r} ac 0\n"
         f"vo1d out1d 0 dc {op['out1d']!r}\n"
         "xs2 vdd 0 out1 out1d gp vbn railamp_stage2\n"
-        "xs3 vdd 0 gp gn out vbn ibias vbp railamp_stage3\n"
+        "xs3 vdd 0 gp gn out vbn ibias vbp vbpl railamp_stage3\n"
         f"cload out 0 {cload!r}\n"
     ) + injections((("gp", "gp"),))
     probes, names = device_probes(STAGE2_DEVICES, QUANTITIES)
@@ -393,7 +393,7 @@ FOLLOW_HZ = 1e11
 def stage3(directory, header, leaves, op, rf_length, cload, bypass, gn_wiring=0.0):
     body = COMMON + (
         f"vgp gp 0 dc {op['gp']!r} ac 0\n"
-        "xs3 vdd 0 gp gn out vbn ibias vbp railamp_stage3\n"
+        "xs3 vdd 0 gp gn out vbn ibias vbp vbpl railamp_stage3\n"
         f"cload out 0 {cload!r}\n"
         f"cgn_wiring gn 0 {gn_wiring!r}\n"
         f"xrt rt_a rt_b 0 sky130_fd_pr__res_high_po w=1.41 l={rf_length} mult=1 m=1\n"
