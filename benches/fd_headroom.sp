@@ -6,6 +6,11 @@ vin_src vin_src 0 dc 0.9
 vlinkp fbp inn 0
 vlinkn fbn inp 0
 
+* a common-mode test current into both gp nodes, zero but for the range sweep below
+.param itest=0
+itesta 0 xdut.gpa dc {itest}
+itestb 0 xdut.gpb dc {itest}
+
 .control
 set num_threads=1
 op
@@ -109,5 +114,34 @@ let cgg = @m.xdut.xs1.xm1nt1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xs1.xm1
 let cgg = cgg + @m.xdut.xs1.xm1nb1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xs1.xm1nb2.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let c_inn_ff = 1e15 * cgg
 echo "c_inn_ff = $&c_inn_ff"
+
+* range of the cmfb: the test current that it takes up, each way, before
+* the output common mode moves 10 mV from where it sits at zero
+let cm_zero = (v(outp) + v(outn)) / 2
+set cm_zero = "$&cm_zero"
+foreach sign 1 -1
+  set reached = 0
+  set step = 0
+  while $step < 40
+    let step = $step + 1
+    set step = "$&step"
+    let current = $sign * $step * 0.5e-6
+    set current = "$&current"
+    alterparam itest = $current
+    reset
+    op
+    let moved = abs((v(outp) + v(outn)) / 2 - $cm_zero)
+    if moved > 0.01
+      break
+    end
+    let reached = $step * 0.5
+    set reached = "$&reached"
+  end
+  if $sign = 1
+    echo "cmfb_range_into_gp_ua = $reached"
+  else
+    echo "cmfb_range_out_of_gp_ua = $reached"
+  end
+end
 .endc
 .end

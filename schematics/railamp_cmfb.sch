@@ -7,8 +7,8 @@ E {}
 T {output common mode, 250 kohm a side} 40 -720 0 0 0.25 0.25 {}
 T {fast path: a degenerated pair whose
 current enters gpa and gpb through
-one mirror, 12 us and +-6 ua, so that
-the loop crosses near 1 mhz on the
+one mirror, near 14 us and +-6 ua, so
+that the loop crosses near 1 mhz on the
 gp pole that cc2 makes in common mode} 340 -760 0 0 0.25 0.25 {}
 T {slow path: the pair current divided
 by 16 into ctl, an integrator that
