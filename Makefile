@@ -225,7 +225,8 @@ FD_COMPENSATION_SIM := signoff sim sim/fd_compensation.toml fd_half -j 2 --out $
 
 .PHONY: fd-compensation
 fd-compensation: venv netlists
-	$(call record,fd_compensation,$(FD_COMPENSATION_SIM),points,sim/fd_compensation.toml)
+	$(call record,fd_compensation,$(FD_COMPENSATION_SIM),points,sim/fd_compensation.toml,,\
+	  { cat sim/fd_compensation.txt; echo; cat $(RECORDS)/fd_compensation.txt; } > runs/fd_compensation.txt || status=1;)
 
 # offset over 300 mismatch samples at tt, on the schematic of the five leaf cells
 OFFSET_SIM := signoff sim signoff/railamp.toml offset --corner tt --samples 300 --schematic -j 2 --out $(RECORDS)/offset_300
