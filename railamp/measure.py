@@ -104,6 +104,24 @@ def lag_frequency(frequency, response, degrees=45):
     return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
 
 
+def fall_frequency(frequency, response, db=3.0):
+    """Lowest frequency at which |response| has fallen db below its value at the lowest frequency, log-interpolated."""
+    frequency = frequency_scale(frequency)
+    response = complex_array(response, "response", frequency.size)
+    magnitude = np.abs(response)
+    if magnitude[0] == 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    fall = 20 * np.log10(magnitude[0] / np.maximum(magnitude, 1e-300))
+    beyond = np.flatnonzero(fall >= db)
+    if not beyond.size:
+        raise MeasureError(
+            f"response never falls {db:g} dB between {frequency[0]:g} Hz and {frequency[-1]:g} Hz"
+        )
+    index = beyond[0]
+    share = (db - fall[index - 1]) / (fall[index] - fall[index - 1])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+
+
 # step
 
 class Edge(NamedTuple):

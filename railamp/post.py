@@ -207,8 +207,10 @@ def common_mode(data, first, second):
 def common_mode_poles(directory, stem):
     """gp and out common-mode poles from the voltage run of the common-mode loop.
 
-    The gp pole is where gp lags the current that the cmfb drives into it by
-    45 degrees, the out pole where out lags gp by 45 degrees.
+    The gp pole is where gp, per unit of the current that the cmfb drives
+    into it, has fallen 3 dB from DC, the out pole where out / gp has. The
+    phase is not used, because cc2 gives gp a zero close above its pole in
+    common mode, so that its lag levels off near 45 degrees.
     """
     data = Wrdata(directory / f"{stem}_v.txt")
     frequency = data.real("frequency")
@@ -222,7 +224,7 @@ def common_mode_poles(directory, stem):
         raise measure.MeasureError(f"{stem}_v.txt: gp or the cmfb current is zero")
     if impedance[0].real <= 0:
         raise measure.MeasureError(f"{stem}_v.txt: the cmfb's current does not raise gp at DC")
-    return measure.lag_frequency(frequency, impedance), measure.lag_frequency(frequency, follow)
+    return measure.fall_frequency(frequency, impedance), measure.fall_frequency(frequency, follow)
 
 
 def fd_cmloop(directory, options):

@@ -822,3 +822,29 @@ def test_lag_frequency_rejects_bad_input():
         measure.lag_frequency(frequency[::-1], 1 / (1 + 1j * frequency / 1e3))
     with pytest.raises(MeasureError, match="points"):
         measure.lag_frequency(frequency, np.ones(3, dtype=complex))
+
+
+def test_fall_frequency_of_one_pole():
+    frequency = np.logspace(2, 8, 121)
+    response = -5 / (1 + 1j * frequency / 2e5)
+    assert measure.fall_frequency(frequency, response) == pytest.approx(2e5, rel=5e-3)
+    assert measure.fall_frequency(frequency, response, 20) == pytest.approx(2e5 * np.sqrt(99), rel=5e-3)
+
+
+def test_fall_frequency_reads_a_pole_that_a_zero_follows():
+    # a zero at twice the pole keeps the lag below 20 degrees, while the magnitude still falls 3 dB near the pole
+    frequency = np.logspace(2, 8, 241)
+    response = (1 + 1j * frequency / 2e4) / (1 + 1j * frequency / 1e4)
+    with pytest.raises(MeasureError, match="never lags"):
+        measure.lag_frequency(frequency, response)
+    assert measure.fall_frequency(frequency, response) == pytest.approx(1e4 * np.sqrt(2), rel=5e-3)
+
+
+def test_fall_frequency_rejects_bad_input():
+    frequency = np.logspace(2, 5, 31)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.fall_frequency(frequency, 1 / (1 + 1j * frequency / 1e7))
+    with pytest.raises(MeasureError, match="zero"):
+        measure.fall_frequency(frequency, np.zeros(frequency.size, dtype=complex))
+    with pytest.raises(MeasureError, match="points"):
+        measure.fall_frequency(frequency, np.ones(3, dtype=complex))
