@@ -11,9 +11,9 @@ one mirror, near 14 us and +-6 ua, so
 that the loop crosses near 1 mhz on the
 gp pole that cc2 makes in common mode} 340 -760 0 0 0.25 0.25 {}
 T {slow path: the pair current divided
-by 16 into ctl, an integrator that
-takes up the stage-3 remainder and
-the fast path's offset} 1240 -760 0 0 0.25 0.25 {}
+by 16 into ctl and held on cz, so
+that it takes up the stage-3
+remainder and the fast path's offset} 1240 -760 0 0 0.25 0.25 {}
 T {ctl sets the current that mj copies
 into gpa and gpb, rd sets 21 us. the
 copies on gp run at the density of the
