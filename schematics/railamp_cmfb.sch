@@ -7,7 +7,7 @@ E {}
 T {output common mode, 250 kohm a side} 40 -720 0 0 0.25 0.25 {}
 T {fast path: a degenerated pair whose
 current enters gpa and gpb through
-one mirror, near 14 us and +-6 ua, so
+one mirror, near 13 us and +-4.5 ua, so
 that the loop crosses near 1 mhz on the
 gp pole that cc2 makes in common mode} 340 -760 0 0 0.25 0.25 {}
 T {slow path: the pair current divided
@@ -65,12 +65,12 @@ C {sky130_fd_pr/res_high_po.sym} 980 -420 0 0 {name=Rf W=0.35 L=60 model=res_hig
 C {lab_pin.sym} 980 -450 0 1 {name=l27 lab=sfa}
 C {lab_pin.sym} 980 -390 0 1 {name=l28 lab=sfb}
 C {lab_pin.sym} 960 -420 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=Mfta W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -100 0 0 {name=Mfta W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=l30 lab=sfa}
 C {lab_pin.sym} 360 -100 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 400 -70 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=Mftb W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=Mftb W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l34 lab=sfb}
 C {lab_pin.sym} 660 -100 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 700 -70 0 1 {name=l36 lab=vss}
@@ -147,12 +147,12 @@ C {sky130_fd_pr/res_high_po.sym} 2480 -260 0 0 {name=Rd W=0.35 L=40 model=res_hi
 C {lab_pin.sym} 2480 -290 0 1 {name=l92 lab=sj}
 C {lab_pin.sym} 2480 -230 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2460 -260 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=24 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=21 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2800 -130 0 1 {name=l95 lab=gpa}
 C {lab_pin.sym} 2760 -100 0 0 {name=l96 lab=vbn}
 C {lab_pin.sym} 2800 -70 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2800 -100 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=24 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=21 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 -130 0 1 {name=l99 lab=gpb}
 C {lab_pin.sym} 3060 -100 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 3100 -70 0 1 {name=l101 lab=vss}
