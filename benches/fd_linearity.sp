@@ -12,8 +12,8 @@ set wr_singlescale
 set wr_vecnames
 
 * vocm at vdd / 2, so that each output reaches 0.2 V and vdd - 0.2 V with the
-* common mode at vocm; the inputs then sit about 1.8 V - vdd / 2, which keeps
-* inp and inn at 0.9 V
+* common mode at vocm. The inputs then sit about 1.8 V - vdd / 2, which keeps
+* inp and inn at 0.9 V.
 let half_supply = @vdd[dc] / 2
 alter vocm_src dc = $&half_supply
 
@@ -21,9 +21,9 @@ alter vocm_src dc = $&half_supply
 setplot const
 let vsup = 2 * half_supply
 
-* outp targets: both ends, 10 mV inside them, and a 0.05 V grid between;
-* the gain is judged against the differential output, which the
-* differential loop holds even where the common mode is off
+* outp targets: both ends, 10 mV inside them, and a 0.05 V grid between.
+* The gain is judged against the differential output, which the
+* differential loop holds even where the common mode is off.
 let inner = floor((vsup - 0.5) / 0.05 + 1e-6) + 1
 let count = inner + 4
 let targets = vector(count)

@@ -20,7 +20,7 @@ vlinkp fbp inn 0
 vlinkn fbn inp 0
 
 * each output is held at a rail by a wide switch through the ramp and let go
-* at 12 us; a held switch has its gate driven as hard as the supply allows
+* at 12 us, and a held switch has its gate driven as hard as the supply allows
 .param lowp=0 highp=0 lown=0 highn=0
 vgatelp gatelp 0 pwl(0 {lowp*vdd*powered} 10u {lowp*vdd} 12u {lowp*vdd} 12.1u 0)
 vgatehp vdd gatehp pwl(0 {highp*vdd*powered} 10u {highp*vdd} 12u {highp*vdd} 12.1u 0)

@@ -2,7 +2,7 @@ railamp_fd differential step, each output 0.7 V to 1.1 V in antiphase, both edge
 .include ../spice/railamp_fd.spice
 .include fd_fixture.spice
 
-* outp = 1.8 V - vip and outn = 1.8 V - vin; the first edge waits 3 us for the common mode
+* outp = 1.8 V - vip and outn = 1.8 V - vin, and the first edge waits 3 us for the common mode
 vip_src vip_src 0 pwl(0 0.7 3u 0.7 3.002u 1.1 4u 1.1 4.002u 0.7)
 vin_src vin_src 0 pwl(0 1.1 3u 1.1 3.002u 0.7 4u 0.7 4.002u 1.1)
 vlinkp fbp inn 0

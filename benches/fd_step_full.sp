@@ -3,9 +3,9 @@ railamp_fd full-swing differential step, each output 0.3 V to vdd - 0.3 V in ant
 .include fd_fixture.spice
 
 * vocm is set to vdd / 2 below, so that both outputs reach 0.3 V and vdd - 0.3 V
-* with the common mode at vocm; the inputs then swing about 1.8 V - vdd / 2,
+* with the common mode at vocm. The inputs then swing about 1.8 V - vdd / 2,
 * which keeps inp and inn at 0.9 V. The plateaus are 6 us long because the
-* edges knock the common mode, whose loop settles with about 1.5 us.
+* edges knock the common mode, whose loop has a time constant near 1.5 us.
 .param vin_low = {2.1 - vdd}
 vip_src vip_src 0 pwl(0 {vin_low} 3u {vin_low} 3.002u 1.5 9u 1.5 9.002u {vin_low})
 vin_src vin_src 0 pwl(0 1.5 3u 1.5 3.002u {vin_low} 9u {vin_low} 9.002u 1.5)

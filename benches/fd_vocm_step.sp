@@ -13,7 +13,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* the common-mode loop settles with about 1.5 us, so each plateau lasts 10 us
+* plateaus of 10 us, because the common-mode loop has a time constant near 1.5 us
 alter @vocm_src[pwl] = [ 0 0.9 3u 0.9 3.002u 1.0 13u 1.0 13.002u 0.9 ]
 save v(outp) v(outn) v(vocm_src) v(vocm)
 tran 1n 23u 0 1n
