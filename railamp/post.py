@@ -449,15 +449,16 @@ def fd_noise(directory, options):
     return noise(directory, options, "vdiff")
 
 
+# the starts of benches/fd_powerup.sp
 FD_POWERUP_STARTS = ("free", "low", "high", "lowhigh", "highlow")
 
 
 def powerup_end(path):
     data = Wrdata(path)
     vectors = [data.real(name) for name in ("time", "v(outp)", "v(outn)", "v(vocm)", "i(vdd)")]
-    if vectors[0].size < 2 or any(vector.size != vectors[0].size for vector in vectors):
+    if vectors[0].size < 2:
         raise measure.MeasureError(f"{path}: not a transient run")
-    time, outp, outn, vocm, current = (vector[-1] for vector in vectors)
+    outp, outn, vocm, current = (vector[-1] for vector in vectors[1:])
     return measure.PowerupEnd(outp, outn, vocm, -current)
 
 
