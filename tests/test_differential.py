@@ -97,8 +97,8 @@ def test_step_rejects_garbled_arrays():
 
 # common mode over a run
 
-@pytest.mark.parametrize("low_a, low_b", [(0.12, 0.05), (0.05, 0.12)])
-def test_common_mode_extremes_both_orders(low_a, low_b):
+@pytest.mark.parametrize("low_a, low_b, peak_p, peak_n", [(0.12, 0.05, 2e-3, -3e-3), (0.05, 0.12, -3e-3, 2e-3)])
+def test_common_mode_extremes_both_orders(low_a, low_b, peak_p, peak_n):
     time = np.linspace(0, 1e-6, 1001)
     wave = np.sin(2 * np.pi * time / 1e-6)
     outp = 0.9 + 0.3 * wave + 0.02 * wave
@@ -106,7 +106,7 @@ def test_common_mode_extremes_both_orders(low_a, low_b):
     out1p = 1.1 + 0.05 * wave
     out1n = 1.1 - 0.05 * wave - 0.04 * wave**2
     tails = [0.3 - (0.3 - low_a) * wave**2, 0.3 - (0.3 - low_b) * wave**2]
-    loads = [2e-3 * wave, -3e-3 * wave]
+    loads = [peak_p * wave, peak_n * wave]
     figures = measure.common_mode_figures(time, outp, outn, out1p, out1n, tails, loads)
     assert figures["out_cm_min_v"] == pytest.approx(0.88, abs=1e-6)
     assert figures["out_cm_max_v"] == pytest.approx(0.92, abs=1e-6)
