@@ -207,6 +207,79 @@ def test_offset_weights_pair_mirror_sinks_and_sources():
     assert sigma == pytest.approx(math.sqrt(2 * sum(terms)), rel=1e-9)
 
 
+def test_offset_adds_the_degeneration_resistors():
+    degenerated = split_length_parameters(0.5)
+    half = degenerated.half_p._replace(
+        i_sink=25e-6, gs_sink=0.5e-3, r_sink_head=300.0, r_sink_body=3700.0,
+        i_source=25e-6, gs_source=0.25e-3, r_source_head=150.0, r_source_body=3850.0,
+    )
+    degenerated = degenerated._replace(half_p=half, half_n=half)
+    plain = mismatch.offset_sigma(split_length_parameters(0.5), CASES / "model_stage1.spice")
+    sigma = mismatch.offset_sigma(degenerated, CASES / "model_stage1_degenerated.spice")
+
+    # the sink resistor 1.41 x 16 moves 25 uA by 0.5 mS / 3 per ohm and weighs a / 0.3 mS, the
+    # source resistor 2.85 x 8 moves 25 uA by 0.25 mS / 2 per ohm and weighs 1 / 0.3 mS
+    head = mismatch.kit_constant("sky130_fd_pr__res_generic_po_head")
+    body = mismatch.kit_constant("sky130_fd_pr__res_high_po")
+    sink = math.hypot(300 * head / math.sqrt(1.41), 3700 * body / math.sqrt(1.41 * 16))
+    source = math.hypot(150 * head / math.sqrt(2.85), 3850 * body / math.sqrt(2.85 * 8))
+    terms = [
+        (25e-6 * 0.5e-3 / 3 * 0.5 / 0.3e-3 * sink) ** 2,
+        (25e-6 * 0.25e-3 / 2 / 0.3e-3 * source) ** 2,
+    ]
+    assert sigma ** 2 == pytest.approx(plain ** 2 + 2 * sum(terms), rel=1e-9)
+
+    # a resistor that the netlist lacks fails
+    with pytest.raises(MeasureError, match="xrbp"):
+        mismatch.offset_sigma(degenerated, CASES / "model_stage1.spice")
+
+
+def test_resistance_sigma_of_head_and_body():
+    assert mismatch.resistance_sigma(400, 3000, 1.41, 16, 1, 0.06, 0.02) == pytest.approx(
+        math.hypot(400 * 0.06 / math.sqrt(1.41), 3000 * 0.02 / math.sqrt(1.41 * 16)), rel=1e-12
+    )
+    with pytest.raises(MeasureError, match="no area"):
+        mismatch.resistance_sigma(400, 3000, 0, 16, 1, 0.06, 0.02)
+
+
+def test_degeneration_divides_gm_and_conductance():
+    gm, g = blocks.degenerated(0.4e-3, 0.08e-3, 4e-6, 4e3)
+    loop = 1 + 0.484e-3 * 4e3
+    assert gm == pytest.approx(0.4e-3 / loop, rel=1e-12)
+    assert g == pytest.approx(4e-6 / loop, rel=1e-12)
+    assert blocks.degenerated(0.4e-3, 0.08e-3, 4e-6, 0.0) == pytest.approx((0.4e-3, 4e-6), rel=1e-12)
+
+
+def test_supply_branch_shunts_fb_p():
+    plain = split_length_parameters(0.8)
+    branch = plain._replace(rcp=2e3, ccp=3.4e-12)
+    frequency = np.array([1e5, 1e6, 2e7, 3e8])
+
+    def admittance(parameters):
+        net = amplifier.amplifier(parameters)
+        net.b[net.node("fb_p")] = 1.0
+        return 1 / net.solve(frequency)[:, net.node("fb_p")]
+
+    expected = 1 / (2e3 + 1 / (2j * math.pi * frequency * 3.4e-12))
+    assert admittance(branch) - admittance(plain) == pytest.approx(expected, rel=1e-6)
+
+
+def test_supply_branch_instances_from_the_netlist(tmp_path):
+    netlist = tmp_path / "stage1.spice"
+    netlist.write_text(
+        ".subckt railamp_stage1 vdd vss inp inn out1 out1d fb_p fb_n vbn vbs\n"
+        "XMcp vdd ncp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=24 nf=1\n+ mult=1 m=1\n"
+        "XRcp ncp fb_p vss sky130_fd_pr__res_high_po W=0.69 L=3 mult=1 m=1\n.ends\n"
+    )
+    assert blocks.has_instance(netlist, "railamp_stage1", "xrcp")
+    assert not blocks.has_instance(netlist, "railamp_stage1", "xrbp")
+    assert blocks.supply_branch(tmp_path, "header.spice", CASES / "model_stage1.spice", {}) == {}
+
+    # half a branch fails
+    with pytest.raises(blocks.BlockError, match="no instance xrcp"):
+        blocks.supply_branch(tmp_path, "header.spice", CASES / "model_stage1_degenerated.spice", {})
+
+
 # block runs and their output
 
 def test_missing_printed_value_fails():

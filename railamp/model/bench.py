@@ -138,6 +138,8 @@ def model_figures(parameters, prediction):
         "cc2_pf": parameters.cc2 * 1e12,
         "rc1_kohm": parameters.rc1 / 1e3,
         "rc2_kohm": parameters.rc2 / 1e3,
+        "ccp_pf": parameters.ccp * 1e12,
+        "rcp_kohm": parameters.rcp / 1e3,
     }
 
 

@@ -197,6 +197,32 @@ STAGE1_NODES = {
 }
 QUANTITIES = ("gm", "gmbs", "gds", "cgg", "cdd", "css", "capbd", "capbs")
 
+# source resistors of the sinks and sources, each read where the netlist has it
+DEGENERATION = {"sink_p": "xrbp", "sink_n": "xrbn", "source_p": "xrsp", "source_n": "xrsn"}
+
+
+def has_instance(netlist, cell, instance):
+    try:
+        instance_line(netlist, cell, instance)
+    except UsageError as error:
+        if "no instance" in str(error):
+            return False
+        raise BlockError(str(error)) from None
+    return True
+
+
+def leaf(leaves, cell):
+    path = next((path for path in leaves if Path(path).stem == cell), None)
+    if path is None:
+        raise BlockError(f"no {cell} netlist among the leaf cells")
+    return path
+
+
+def degenerated(gm, gmbs, gds, resistance):
+    """gm and output conductance of a device with resistance in its source, its bulk held."""
+    loop = 1 + (gm + gmbs + gds) * resistance
+    return gm / loop, gds / loop
+
 
 def stage1(directory, header, leaves, op):
     body = COMMON + (
@@ -209,7 +235,17 @@ def stage1(directory, header, leaves, op):
     )
 
     probes, names = device_probes(STAGE1_DEVICES, QUANTITIES)
-    control = "op\n" + probes
+    current_probes, current_names = device_probes({name: STAGE1_DEVICES[name] for name in DEGENERATION}, ("id",))
+    netlist = leaf(leaves, "railamp_stage1")
+    resistors = {
+        name: instance for name, instance in DEGENERATION.items() if has_instance(netlist, "railamp_stage1", instance)
+    }
+    for name, instance in resistors.items():
+        for part in ("rhead", "rbody"):
+            current_probes += f"let {name}_{part} = @r.xs1.{instance}.{part}[resistance]\nprint {name}_{part}\n"
+            current_names.append(f"{name}_{part}")
+    control = "op\n" + probes + current_probes
+    names += current_names
     control += injection_runs((("out1", "out1"),), ["v(out1)"], "stage1")
     control += noise_run("out1", "vinp")
 
@@ -227,7 +263,15 @@ def stage1(directory, header, leaves, op):
         if not value > 0:
             raise BlockError(f"stage1: capacitance at {node} is {value:g} F")
 
+    def through_resistor(name):
+        gm, gmbs, gds = (values[f"{name}_{quantity}"] for quantity in ("gm", "gmbs", "gds"))
+        head, body = (values.get(f"{name}_{part}", 0.0) for part in ("rhead", "rbody"))
+        gm_seen, g_seen = degenerated(gm, gmbs, gds, head + body)
+        return {"gm": gm_seen, "g": g_seen, "i": abs(values[f"{name}_id"]), "gs": gm + gmbs + gds,
+                "head": head, "body": body}
+
     def half(side):
+        sink, source = through_resistor(f"sink_{side}"), through_resistor(f"source_{side}")
         return Half(
             gm_top=values[f"top_{side}_gm"],
             gmbs_top=values[f"top_{side}_gmbs"],
@@ -235,11 +279,19 @@ def stage1(directory, header, leaves, op):
             gm_bottom=values[f"bottom_{side}_gm"],
             gmbs_bottom=values[f"bottom_{side}_gmbs"],
             gds_bottom=values[f"bottom_{side}_gds"],
-            gm_sink=values[f"sink_{side}_gm"],
-            g_sink=values[f"sink_{side}_gds"],
-            gm_source=values[f"source_{side}_gm"],
-            g_source=values[f"source_{side}_gds"],
+            gm_sink=sink["gm"],
+            g_sink=sink["g"],
+            gm_source=source["gm"],
+            g_source=source["g"],
             c_split=capacitance[f"fb_{side}"],
+            i_sink=sink["i"],
+            gs_sink=sink["gs"],
+            r_sink_head=sink["head"],
+            r_sink_body=sink["body"],
+            i_source=source["i"],
+            gs_source=source["gs"],
+            r_source_head=source["head"],
+            r_source_body=source["body"],
         )
 
     return {
@@ -335,6 +387,33 @@ def bypass_branch(directory, header, stage3_netlist, op):
     frequency, vectors = read_vectors(directory, "bypass.txt", ["i(vgp)"])
     resistance, capacitance = series_branch(frequency, vectors["i(vgp)"], "bypass")
     return {"rfs": resistance, "cfs": capacitance}
+
+
+# the branch from the supply to fb_p that cancels Cc2's supply current, its
+# two instances copied from the stage-1 netlist and driven from fb_p with vdd held
+
+SUPPLY_BRANCH = ("xmcp", "xrcp")
+
+
+def supply_branch(directory, header, stage1_netlist, op):
+    present = [has_instance(stage1_netlist, "railamp_stage1", instance) for instance in SUPPLY_BRANCH]
+    if not any(present):
+        return {}
+    lines = instance_lines(stage1_netlist, "railamp_stage1", SUPPLY_BRANCH)
+    nodes = {name.lower() for line in lines for name in line.split()[1:5]}
+    if not {"fb_p", "vdd"} <= nodes:
+        raise BlockError(f"{stage1_netlist}: {' and '.join(SUPPLY_BRANCH)} do not run from fb_p to vdd")
+    body = (
+        "\n".join(lines) + "\n"
+        "vdd vdd 0 {vdd}\n"
+        f"vfbp fb_p 0 dc {op['fb_p']!r} ac 0\n"
+        "vvss vss 0 0\n"
+    )
+    control = f"op\nalter vfbp ac = 1\nac dec 1 {LOW_HZ:g} {CAPACITANCE_HZ:g}\nwrdata supply_branch.txt i(vfbp)\n"
+    run(directory, "supply_branch", deck("railamp supply branch at fb_p", header, [], body, control))
+    frequency, vectors = read_vectors(directory, "supply_branch.txt", ["i(vfbp)"])
+    resistance, capacitance = series_branch(frequency, vectors["i(vfbp)"], "supply branch")
+    return {"rcp": resistance, "ccp": capacitance}
 
 
 def series_branch(frequency, current, name):
@@ -520,9 +599,7 @@ def parameters(directory, header, leaves, schematic, fixture, netlist, cload=50e
     """Model parameters at the corner of header, from the block runs and the extracted netlist."""
     directory = Path(directory)
     op = operating_point(directory, header, schematic, fixture)
-    stage3_netlist = next((path for path in leaves if Path(path).stem == "railamp_stage3"), None)
-    if stage3_netlist is None:
-        raise BlockError("no railamp_stage3 netlist among the leaf cells")
+    stage3_netlist = leaf(leaves, "railamp_stage3")
     wires = wiring(netlist) if netlist else []
 
     # wiring on gn goes into the stage-3 run, to ground, where it moves c_gn and gn_45_hz
@@ -539,4 +616,5 @@ def parameters(directory, header, leaves, schematic, fixture, netlist, cload=50e
     values |= stage2(directory, header, leaves, op, cload)
     values |= stage3(directory, header, leaves, op, rf_length, cload, bypass, gn_wiring)
     values |= compensation(directory, header, leaves, op)
+    values |= supply_branch(directory, header, leaf(leaves, "railamp_stage1"), op)
     return Parameters(cload=cload, wiring=tuple(wires), **values), op
