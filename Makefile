@@ -267,6 +267,65 @@ variants: venv netlists
 	cp $(RECORDS)/variants.txt runs/variants.txt; \
 	exit $$status
 
+# attempts on the noise and on the supply rejection, each a variant of the
+# committed netlists at the five corners; every variant runs to the end, and a
+# variant whose runs failed is written down as such in the record
+ATTEMPT_SIM = signoff sim sim/variants.toml ac loop kick step step20 step_full noise psrr quiescent offset -j 2
+NOISE_ATTEMPTS := before sink_long standing_15 sink_degenerated sources_degenerated adopted
+PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted
+
+define attempts
+	@rm -rf $(RECORDS)/$(1); mkdir -p $(RECORDS)/$(1)
+	@start=$$(date +%s); status=0; \
+	for variant in $(2); do \
+	  folder=$(RECORDS)/$(1)/$$variant; \
+	  $(PYTHON) -m railamp.variants write $$variant --out $$folder/netlist || status=1; \
+	  $(ATTEMPT_SIM) -D netlists=$$folder/netlist --out $$folder/runs > $$folder/runs.log 2>&1; \
+	done; \
+	$(PYTHON) -m railamp.records attempts --config sim/variants.toml --runs $(RECORDS)/$(1) --variants '$(2)' \
+	  --seconds $$(( $$(date +%s) - start )) --commit '$(COMMIT)' \
+	  --command '$(ATTEMPT_SIM) -D netlists=$(RECORDS)/$(1)/VARIANT/netlist --out $(RECORDS)/$(1)/VARIANT/runs' \
+	  > $(RECORDS)/$(1).txt || status=1; \
+	if [ -s $(RECORDS)/$(1).txt ]; then cp $(RECORDS)/$(1).txt runs/$(1).txt; fi; \
+	exit $$status
+endef
+
+.PHONY: noise-attempts psrr-attempts
+noise-attempts: venv netlists
+	$(call attempts,noise_attempts,$(NOISE_ATTEMPTS))
+
+psrr-attempts: venv netlists
+	$(call attempts,psrr_attempts,$(PSRR_ATTEMPTS))
+
+# supply gains of the inner nodes at 1 MHz, on the committed schematic and on
+# the circuit before the supply branch at fb_p
+PSRR_PATHS_SIM := signoff sim sim/schematic.toml psrr_paths -j 2
+
+.PHONY: psrr-paths
+psrr-paths: venv netlists
+	@rm -rf $(RECORDS)/psrr_paths; mkdir -p $(RECORDS)/psrr_paths
+	@start=$$(date +%s); status=0; folder=$(RECORDS)/psrr_paths; \
+	$(PYTHON) -m railamp.variants write before --out $$folder/before_netlist || status=1; \
+	{ echo "Supply gains at 1 MHz in the gain of -1 loop, first of the committed schematic, then of the"; \
+	  echo "circuit before the supply branch at fb_p (variant before of python3 -m railamp.variants)."; \
+	  echo "A node's gain is its voltage per volt of supply; input_mv is the input-referred figure in mV"; \
+	  echo "per volt; cc2_ua is the current through Cc2 in uA per volt; stageN_mv is the input-referred"; \
+	  echo "figure with only that stage's supply moving (stage 3 with the bias of vbp, stage 1 with that of"; \
+	  echo "vbn and vbs), and stageN_share_pct its part in phase with the whole."; echo; } > $$folder.txt; \
+	for design in committed before; do \
+	  netlists=$(NETLIST_DIR); [ $$design = before ] && netlists=$$folder/before_netlist; \
+	  run_start=$$(date +%s); \
+	  $(PSRR_PATHS_SIM) -D netlists=$$netlists --out $$folder/$$design > $$folder/$$design.log 2>&1; \
+	  echo "$$design:" >> $$folder.txt; \
+	  $(PYTHON) -m railamp.records points --by-corner --config sim/schematic.toml --runs $$folder/$$design \
+	    --log $$folder/$$design.log --seconds $$(( $$(date +%s) - run_start )) \
+	    --command "$(PSRR_PATHS_SIM) -D netlists=$$netlists --out $$folder/$$design" --commit '$(COMMIT)' \
+	    >> $$folder.txt || status=1; \
+	  echo >> $$folder.txt; \
+	done; \
+	cp $$folder.txt runs/psrr_paths.txt; \
+	exit $$status
+
 # sign-off of every configuration, then the open items
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

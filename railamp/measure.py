@@ -553,16 +553,8 @@ def device_noise(vectors):
     return {name: values for name, values in devices.items() if name not in parts}
 
 
-def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
-    """Input-referred noise density at `at` Hz, in nV/rtHz.
-
-    vectors holds ngspice's noise1 vectors by name (onoise_spectrum and the
-    onoise_<device> vectors with their parts). exclude holds regular
-    expressions searched for in the whole-device names, and each must find one.
-    """
-    frequency = frequency_scale(frequency)
-    gain_frequency = frequency_scale(gain_frequency)
-    gain = complex_array(gain, "v(out)", gain_frequency.size)
+def own_noise(frequency, vectors, exclude):
+    """Device noise vectors and the names of the excluded ones, checked against onoise_spectrum."""
     if "onoise_spectrum" not in vectors:
         raise MeasureError("no onoise_spectrum vector")
     spectrum = matching_real(vectors["onoise_spectrum"], "onoise_spectrum", frequency.size)
@@ -585,9 +577,24 @@ def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
         if not matches:
             raise MeasureError(f"exclude pattern {pattern!r} matches no device")
         excluded |= matches
-    own = [values**2 for name, values in devices.items() if name not in excluded]
-    if not own:
+    if not set(devices) - excluded:
         raise MeasureError("every device is excluded")
+    return devices, excluded
+
+
+def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
+    """Input-referred noise density at `at` Hz, in nV/rtHz.
+
+    vectors holds ngspice's noise1 vectors by name (onoise_spectrum and the
+    onoise_<device> vectors with their parts). exclude holds regular
+    expressions searched for in the whole-device names, and each must find one.
+    """
+    frequency = frequency_scale(frequency)
+    gain_frequency = frequency_scale(gain_frequency)
+    gain = complex_array(gain, "v(out)", gain_frequency.size)
+    devices, excluded = own_noise(frequency, vectors, exclude)
+    total = sum(values**2 for values in devices.values())
+    own = [values**2 for name, values in devices.items() if name not in excluded]
 
     gain_at = loglog_at(gain_frequency, np.abs(gain), at, "gain")
     own_at = loglog_at(frequency, sum(own), at, "noise power")
@@ -596,6 +603,38 @@ def noise_figures(frequency, vectors, gain_frequency, gain, exclude, at=1e6):
         "vn_nv": float(np.sqrt(own_at) / gain_at * 1e9),
         "vn_total_nv": float(np.sqrt(total_at) / gain_at * 1e9),
     }
+
+
+def noise_instance(device):
+    """The instance of a noise device: r.xdut.xs1.xrbp.rbody is xs1.xrbp, rinp stays rinp."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return device
+    parts = parts[1:-1]
+    return ".".join(parts[1:] if parts[0] == "xdut" and len(parts) > 1 else parts)
+
+
+def noise_shares(frequency, vectors, exclude, at=1e6):
+    """Share in percent of each instance in the noise power at `at` Hz, of the devices not excluded.
+
+    The elements of one instance, such as the head and body of a resistor,
+    add up to its share. Powers are interpolated in log frequency, so that
+    the shares add up to 100.
+    """
+    frequency = frequency_scale(frequency)
+    devices, excluded = own_noise(frequency, vectors, exclude)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"noise shares are needed at {at:g} Hz, outside the data")
+    powers = {}
+    for name, values in devices.items():
+        if name not in excluded:
+            instance = noise_instance(name)
+            power = float(np.interp(np.log(at), np.log(frequency), values**2))
+            powers[instance] = powers.get(instance, 0.0) + power
+    total = sum(powers.values())
+    if not total > 0:
+        raise MeasureError(f"no noise power at {at:g} Hz")
+    return {instance: 100 * power / total for instance, power in powers.items()}
 
 
 # split node

@@ -174,9 +174,17 @@ def noise(directory, options):
     data = Wrdata(directory / "noise.txt")
     gain = Wrdata(directory / "gain.txt")
     vectors = {name: data.real(name) for name in data.names if name.startswith("onoise")}
-    return measure.noise_figures(
+    figures = measure.noise_figures(
         data.real("frequency"), vectors, gain.real("frequency"), gain.complex("v(out)"), options.exclude
     )
+    if options.shares:
+        shares = measure.noise_shares(data.real("frequency"), vectors, options.exclude)
+        for instance, share in sorted(shares.items(), key=lambda item: -item[1]):
+            name = re.sub(r"\W", "_", instance)
+            if f"share_{name}_pct" in figures:
+                raise measure.MeasureError(f"two noise instances are both named {name}")
+            figures[f"share_{name}_pct"] = share
+    return figures
 
 
 # split node
@@ -303,6 +311,11 @@ def parser():
         help="noise: leave out the devices whose names this regular expression finds (repeatable)",
     )
     result.add_argument(
+        "--shares",
+        action="store_true",
+        help="noise: also print each instance's share of the noise power at 1 MHz, as share_INSTANCE_pct",
+    )
+    result.add_argument(
         "--boost",
         action="append",
         default=[],
@@ -333,8 +346,8 @@ def run(argv):
     options = parser().parse_args(argv)
     if options.vdd is not None and options.bench != "linearity":
         raise UsageError("--vdd applies to linearity only")
-    if options.exclude and options.bench != "noise":
-        raise UsageError("--exclude applies to noise only")
+    if (options.exclude or options.shares) and options.bench != "noise":
+        raise UsageError("--exclude and --shares apply to noise only")
     if (options.margin or options.load) and options.bench != "loop":
         raise UsageError("--margin and --load apply to loop only")
     if options.boost and options.bench not in ("loop", "kick"):

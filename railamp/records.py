@@ -1,11 +1,13 @@
 import argparse
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
 from railamp import large_step
+from railamp.variants import VARIANTS
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
@@ -473,10 +475,39 @@ def sweep_record(options):
 
 # single points, each run once
 
+def corner_table(runs, corners):
+    """One bench's figures as rows, its corners as columns."""
+    benches = {run.bench for run in runs}
+    if len(benches) != 1:
+        raise RecordError(f"a table by corner takes one bench, not {', '.join(sorted(benches))}")
+    by_corner = {}
+    for run in runs:
+        if run.changes or run.corner not in corners:
+            raise RecordError(f"run {run.bench} at {run.corner} is not one of the corners of the configuration")
+        by_corner[run.corner] = run
+    columns = [corner for corner in corners if corner in by_corner]
+    names = list(dict.fromkeys(name for corner in columns for name in by_corner[corner].values))
+    rows = []
+    for name in names:
+        cells = []
+        for corner in columns:
+            run = by_corner[corner]
+            cells.append("run failed" if run.fault else f"{run.values[name]:.4g}" if name in run.values else "-")
+        rows.append([name, *cells])
+    lines = table(["figure", *columns], rows)
+    faults = [f"{run.bench} at {run.corner}: {run.fault}" for run in runs if run.fault]
+    if faults:
+        lines += ["", "Failed runs", *faults]
+    return lines
+
+
 def points_record(options):
     runs = read_runs(options.log, options.runs)
+    config = read_toml(options.config)
     lines = heading(options, runs)
-    lines += [f"The amplifier is simulated as {netlist_source(read_toml(options.config), options.command)}.", ""]
+    lines += [f"The amplifier is simulated as {netlist_source(config, options.command)}.", ""]
+    if options.by_corner:
+        return lines + corner_table(runs, corner_names(config)), any(run.fault for run in runs)
     rows = []
     for run in runs:
         point = " ".join([run.corner, *(f"{name}={value}" for name, value in sorted(run.changes.items()))])
@@ -489,24 +520,228 @@ def points_record(options):
     return lines, any(run.fault for run in runs)
 
 
+# design attempts, each a variant run at every corner
+
+# bench, figure, heading, format, and whether the worst is the highest
+ATTEMPT_COLUMNS = (
+    ("noise", "vn_nv", "vn nV/rtHz", "{:.1f}", True),
+    ("psrr", "psrr_db", "PSRR dB", "{:.1f}", False),
+    ("ac", "dc_gain_db", "gain dB", "{:.1f}", False),
+    ("ac", "ugf_mhz", "f_un MHz", "{:.1f}", False),
+    ("loop", "pm_deg", "PM deg", "{:.1f}", False),
+    ("loop", "gm_boost_min_db", "boost GM dB", "{:.1f}", False),
+    ("loop", "hf_peak_boost_db", "boost peak dB", "{:.1f}", True),
+    ("kick", "ring_max_mv", "ring mV", "{:.1e}", True),
+    ("step", "settle_ns", "step ns", "{:.0f}", True),
+    ("step", "excursion_pct", "excursion %", "{:.1f}", True),
+    ("step20", "settle_ns", "20 pF ns", "{:.0f}", True),
+    ("step_full", "settle_ns", "full ns", "{:.0f}", True),
+    ("quiescent", "power_mw", "power mW", "{:.3f}", True),
+)
+STEP_BENCHES = ("step", "step20", "step_full")
+SHARE = re.compile(r"share_(\w+)_pct")
+SHARE_CORNERS = ("tt", "ff_hot")
+SHARES_SHOWN = 6
+
+
+class Attempt(NamedTuple):
+    name: str
+    runs: list
+    problem: str
+    offset: list
+
+
+def offset_samples(folder):
+    """vos_mv of every mismatch sample of the offset bench, by corner."""
+    samples = {}
+    bench = Path(folder) / "spec" / "offset"
+    if not bench.is_dir():
+        return samples
+    for run in sorted(bench.iterdir()):
+        match = re.fullmatch(r"(\w+?)_sample_(\d+)", run.name)
+        if not match:
+            continue
+        values = folder_values(run)
+        if "vos_mv" not in values:
+            raise RecordError(f"{run}: no vos_mv")
+        samples.setdefault(match[1], []).append(values["vos_mv"])
+    return samples
+
+
+def sample_sigma(values):
+    if len(values) < 2:
+        raise RecordError(f"{len(values)} offset sample is too few for a sigma")
+    mean = sum(values) / len(values)
+    return (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+
+
+def read_attempt(root, name):
+    folder = Path(root) / name
+    try:
+        runs = read_runs(folder / "runs.log", folder / "runs")
+        offset = offset_samples(folder / "runs")
+    except RecordError as error:
+        return Attempt(name, [], " ".join(str(error).split()), {})
+    return Attempt(name, runs, "", offset)
+
+
+def attempt_cell(run, bench, figure, form):
+    if run is None:
+        return "no run"
+    if run.fault:
+        return "failed"
+    if bench in STEP_BENCHES and run.values.get("unsettled_edges", 0) > 0:
+        return "no"
+    if figure not in run.values:
+        return "none"
+    return form.format(run.values[figure])
+
+
+def attempt_worst(by_point, corners, bench, figure, form, highest):
+    """The worst value over the corners, or a word where a corner has none."""
+    chosen = [by_point.get((bench, corner)) for corner in corners]
+    if any(run is None or run.fault for run in chosen):
+        return "failed"
+    if bench in STEP_BENCHES and any(run.values.get("unsettled_edges", 0) > 0 for run in chosen):
+        return "no"
+    if any(figure not in run.values for run in chosen):
+        return "none"
+    values = [run.values[figure] for run in chosen]
+    return form.format(max(values) if highest else min(values))
+
+
+def attempts_record(options):
+    config = read_toml(options.config)
+    corners = corner_names(config)
+    names = options.variants.split()
+    if not names:
+        raise RecordError("no attempt named")
+    attempts = [read_attempt(options.runs, name) for name in names]
+
+    # the mismatch samples count as runs, though signoff prints them on one line
+    runs = [run for attempt in attempts for run in attempt.runs]
+    samples = [value for attempt in attempts for values in attempt.offset.values() for value in values]
+    lines = heading(options, runs + samples)
+    lines += textwrap.wrap(
+        "Each attempt is written by python3 -m railamp.variants from the leaf netlists and the top level of "
+        f"the commit above, and simulated as the schematic at the corners of {options.config} "
+        f"({', '.join(corners)}), the offset over the mismatch samples at tt. The noise is the amplifier's own, "
+        "input-referred at 1 MHz. A step column reads no where an edge did not settle, and a column reads "
+        "failed where a run failed.",
+        100,
+    )
+    lines += ["", "Worst corner of each figure (power at tt)", ""]
+
+    tables = {}
+    failed = []
+    for attempt in attempts:
+        by_point = {}
+        for run in attempt.runs:
+            if run.changes:
+                raise RecordError(f"{attempt.name}: run {run.bench} at {run.corner} changes {sorted(run.changes)}")
+            by_point[(run.bench, run.corner)] = run
+        tables[attempt.name] = by_point
+        if attempt.problem:
+            failed.append(f"{attempt.name}: {attempt.problem}")
+            continue
+        for bench, _, _, _, _ in ATTEMPT_COLUMNS:
+            for corner in corners:
+                run = by_point.get((bench, corner))
+                if run is None:
+                    if bench != "quiescent" or corner == "tt":
+                        failed.append(f"{attempt.name}: no run of {bench} at {corner}")
+                elif run.fault:
+                    failed.append(f"{attempt.name}: {bench} at {corner}: {run.fault}")
+        if "tt" not in attempt.offset:
+            failed.append(f"{attempt.name}: no offset samples at tt")
+        for corner, values in attempt.offset.items():
+            if len(values) < 2:
+                failed.append(f"{attempt.name}: {len(values)} offset sample at {corner} is too few for a sigma")
+    failed = list(dict.fromkeys(failed))
+
+    header = ["attempt", *(label for _, _, label, _, _ in ATTEMPT_COLUMNS), "offset mV"]
+    rows = []
+    for attempt in attempts:
+        if attempt.problem:
+            rows.append([attempt.name, "runs failed: " + attempt.problem])
+            continue
+        by_point = tables[attempt.name]
+        cells = []
+        for bench, figure, _, form, highest in ATTEMPT_COLUMNS:
+            if bench == "quiescent":
+                cells.append(attempt_cell(by_point.get((bench, "tt")), bench, figure, form))
+            else:
+                cells.append(attempt_worst(by_point, corners, bench, figure, form, highest))
+        offset = attempt.offset.get("tt", [])
+        cells.append(f"{sample_sigma(offset):.2f}" if len(offset) > 1 else "failed")
+        rows.append([attempt.name, *cells])
+    lines += table(header, rows) + [""]
+
+    for attempt in attempts:
+        description = VARIANTS[attempt.name][0] if attempt.name in VARIANTS else "not a variant of railamp.variants"
+        lines += textwrap.wrap(f"{attempt.name}: {description}", 100) + [""]
+        if attempt.problem:
+            lines += [f"runs failed: {attempt.problem}", ""]
+            continue
+        by_point = tables[attempt.name]
+        rows = [
+            [corner, *(attempt_cell(by_point.get((bench, corner)), bench, figure, form)
+                       for bench, figure, _, form, _ in ATTEMPT_COLUMNS)]
+            for corner in corners
+        ]
+        lines += table(["corner", *(label for _, _, label, _, _ in ATTEMPT_COLUMNS)], rows) + [""]
+        for corner, values in sorted(attempt.offset.items()):
+            if len(values) > 1:
+                lines.append(f"offset sigma, {len(values)} mismatch samples at {corner}: {sample_sigma(values):.2f} mV")
+        for corner in SHARE_CORNERS:
+            run = by_point.get(("noise", corner))
+            if run is None or run.fault:
+                continue
+            shares = sorted(
+                ((SHARE.fullmatch(name)[1], value) for name, value in run.values.items() if SHARE.fullmatch(name)),
+                key=lambda item: -item[1],
+            )
+            if not shares:
+                failed.append(f"{attempt.name}: noise at {corner} printed no shares")
+                continue
+            text = ", ".join(f"{name} {value:.1f} %" for name, value in shares[:SHARES_SHOWN])
+            lines.append(f"largest shares of the noise power at {corner}: {text}")
+        lines.append("")
+
+    if failed:
+        lines += ["Failed runs", *failed]
+    return lines, bool(failed)
+
+
 def parser():
     result = argparse.ArgumentParser(prog="python3 -m railamp.records", description="Write a record of signoff sim runs.")
-    result.add_argument("record", choices=["large-step", "crossings", "load-sweep", "supply-sweep", "points"])
+    result.add_argument("record", choices=["large-step", "crossings", "load-sweep", "supply-sweep", "points", "attempts"])
     result.add_argument("--config", required=True, help="the configuration that signoff sim ran")
-    result.add_argument("--runs", required=True, help="the --out folder of signoff sim")
-    result.add_argument("--log", required=True, help="what signoff sim printed")
+    result.add_argument(
+        "--runs", required=True,
+        help="the --out folder of signoff sim; attempts: a folder holding VARIANT/runs and VARIANT/runs.log",
+    )
+    result.add_argument("--log", help="what signoff sim printed (not for attempts)")
+    result.add_argument("--variants", help="attempts: the variants, in order, separated by spaces")
     result.add_argument("--seconds", required=True, type=int, help="time the runs took")
     result.add_argument("--command", required=True, help="the command to name in the record")
     result.add_argument("--commit", default="", help="the commit and state of the tree")
     result.add_argument("--limits", help="crossings: the locked limits")
     result.add_argument("--project", help="crossings: the configuration with the project's own rows")
+    result.add_argument("--by-corner", action="store_true", help="points: one bench's figures by corner")
     return result
 
 
 def main(argv=None):
     try:
         options = parser().parse_args(sys.argv[1:] if argv is None else argv)
-        if options.record == "crossings":
+        if options.record == "attempts":
+            if not options.variants:
+                raise RecordError("attempts needs --variants")
+            lines, failed = attempts_record(options)
+        elif not options.log:
+            raise RecordError(f"{options.record} needs --log")
+        elif options.record == "crossings":
             if not options.limits:
                 raise RecordError("crossings needs --limits")
             lines, failed = crossings_record(options)

@@ -15,8 +15,50 @@ NO_BYPASS = [
     ("railamp_stage3", r"^XRfs .*$", ""),
 ]
 
+# a transistor's card runs on over its continuation lines
+def removed(cell, instance):
+    return (cell, rf"^{instance} .*(?:\n\+.*)*$", "")
+
+
+NO_SUPPLY_BRANCH = [removed("railamp_stage1", "XMcp"), removed("railamp_stage1", "XRcp")]
+
+# sources on vdd without degeneration, and the bias diode of vbs with them
+PLAIN_SOURCES = [
+    ("railamp_stage1", r"^XMsp out1d vbs nsp vdd (.*) L=2 W=64 ", r"XMsp out1d vbs vdd vdd \1 L=2 W=80 "),
+    ("railamp_stage1", r"^XMsn out1 vbs nsn vdd (.*) L=2 W=64 ", r"XMsn out1 vbs vdd vdd \1 L=2 W=80 "),
+    removed("railamp_stage1", "XRsp"),
+    removed("railamp_stage1", "XRsn"),
+    ("railamp_stage1", r"^XMsd vbd vbs nsd vdd ", "XMsd vbd vbs vdd vdd "),
+    removed("railamp_stage1", "XRsd"),
+    ("railamp_bias", r"^XMp2 vbs vbs np2 vdd ", "XMp2 vbs vbs vdd vdd "),
+    removed("railamp_bias", "XRp2"),
+]
+
+# sinks on vbn without degeneration and without their own bias
+PLAIN_SINKS = [
+    ("railamp_stage1", r"^XMbp fb_p vbd nbp vss ", "XMbp fb_p vbn vss vss "),
+    ("railamp_stage1", r"^XMbn fb_n vbd nbn vss ", "XMbn fb_n vbn vss vss "),
+    removed("railamp_stage1", "XRbp"),
+    removed("railamp_stage1", "XRbn"),
+    removed("railamp_stage1", "XMsd"),
+    removed("railamp_stage1", "XMbd"),
+    removed("railamp_stage1", "XRbd"),
+]
+
+# the circuit before the noise and supply rejection work
+BEFORE = NO_SUPPLY_BRANCH + PLAIN_SOURCES + PLAIN_SINKS
+
+# Cc2 taken from gn, which the comp cell and the top level then carry
+CC2_FROM_GN = [
+    ("railamp_comp", r"^\.subckt railamp_comp vss out gp fb_p fb_n$", ".subckt railamp_comp vss out gp fb_p fb_n gn"),
+    ("railamp", r"^xcomp vss out gp fb_p fb_n railamp_comp$", "xcomp vss out gp fb_p fb_n gn railamp_comp"),
+]
+
+MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1 W=30 L=30"
+
 # each variant is the committed leaf netlists with edits: (cell, pattern, replacement)
-# on whole instance lines, or (cell, None, line) to add a line before .ends
+# on whole instance lines, or (cell, None, line) to add a line before .ends; the
+# cell railamp is the top level
 VARIANTS = {
     "split_only": (
         "split-node current alone: the committed cells without the bypass Cfs and Rfs of the floating source",
@@ -69,6 +111,65 @@ VARIANTS = {
         "the committed cells: split-node current and the bypass of the floating source, Cfs (two 30 um units) in series with Rfs (W 1.41, L 0.51) from gp to gn",
         [],
     ),
+
+    # noise and supply rejection
+    "before": (
+        "the circuit before the noise and supply rejection work: split-node sinks (W 25, L 1) on vbn and sources (W 80, L 2) on vdd, both 25 uA and without degeneration, no supply branch at fb_p",
+        BEFORE,
+    ),
+    "sink_long": (
+        "before, with the sinks at L 2 and W 32 on vbn, which keeps 25 uA at tt and cuts their 1/f noise",
+        BEFORE + [
+            ("railamp_stage1", r"^(XMbp .*) L=1 W=25 ", r"\1 L=2 W=32 "),
+            ("railamp_stage1", r"^(XMbn .*) L=1 W=25 ", r"\1 L=2 W=32 "),
+        ],
+    ),
+    "standing_15": (
+        "before, with the standing current trimmed from 25 uA to 15 uA: sinks W 15, sources W 48",
+        BEFORE + [
+            ("railamp_stage1", r"^(XMbp .*) L=1 W=25 ", r"\1 L=1 W=15 "),
+            ("railamp_stage1", r"^(XMbn .*) L=1 W=25 ", r"\1 L=1 W=15 "),
+            ("railamp_stage1", r"^(XMsp .*) L=2 W=80 ", r"\1 L=2 W=48 "),
+            ("railamp_stage1", r"^(XMsn .*) L=2 W=80 ", r"\1 L=2 W=48 "),
+        ],
+    ),
+    "sink_degenerated": (
+        "before, with the sinks degenerated: Rbp and Rbn (W 1.41, L 16, 4 kOhm, 0.1 V at 25 uA), their gates on vbd, a diode Mbd (W 10, L 1) over Rbd (L 42) fed 10 uA by Msd (W 32, L 2) from vbs",
+        NO_SUPPLY_BRANCH + PLAIN_SOURCES,
+    ),
+    "sources_degenerated": (
+        "sink_degenerated, with the sources degenerated as well: Rsp and Rsn (W 1.41, L 16, 0.1 V at 25 uA), and Rp2 (L 42) under the vbs diode Mp2 and Rsd under Msd",
+        NO_SUPPLY_BRANCH + [
+            ("railamp_stage1", r"^(XMsp .*) L=2 W=64 ", r"\1 L=2 W=80 "),
+            ("railamp_stage1", r"^(XMsn .*) L=2 W=64 ", r"\1 L=2 W=80 "),
+            ("railamp_stage1", r"^(XRsp .*) L=20\.5 ", r"\1 L=16 "),
+            ("railamp_stage1", r"^(XRsn .*) L=20\.5 ", r"\1 L=16 "),
+        ],
+    ),
+    "cc2_gn": (
+        "before, with Cc2 and Rc2 from gn in place of gp, so that Cc2 no longer carries the supply current of gp into fb_n",
+        BEFORE + CC2_FROM_GN + [("railamp_comp", r"^XRc2 gp n2 ", "XRc2 gn n2 ")],
+    ),
+    "cc2_split": (
+        "before, with Cc2 split: one 30 um unit with Rc2 from gp and one with its own Rc2g (W 1.41, L 0.51) from gn, which halves the supply current of Cc2",
+        BEFORE + CC2_FROM_GN + [
+            ("railamp_comp", rf"^XCc2 n2 fb_n {MIM_UNIT} MF=2 m=2$", f"XCc2 n2 fb_n {MIM_UNIT} MF=1 m=1"),
+            ("railamp_comp", None, f"XCc2g n2g fb_n {MIM_UNIT} MF=1 m=1"),
+            ("railamp_comp", None, "XRc2g gn n2g vss sky130_fd_pr__res_high_po W=1.41 L=0.51 mult=1 m=1"),
+        ],
+    ),
+    "supply_cap_mim": (
+        "before, with two 30 um cap_mim_m3_1 units from vdd straight to fb_p, which inject into fb_p the supply current that Cc2 injects into fb_n",
+        BEFORE + [("railamp_stage1", None, f"XCx fb_p vdd {MIM_UNIT} MF=2 m=2")],
+    ),
+    "supply_cap": (
+        "before, with the supply branch at fb_p alone: the gate of Mcp (pfet_01v8_lvt W 24, L 20, about 3.6 pF, source, drain and bulk on vdd) through Rcp (W 0.69, L 3, 2 kOhm) to fb_p",
+        PLAIN_SOURCES + PLAIN_SINKS,
+    ),
+    "adopted": (
+        "the committed cells: sinks and sources degenerated, sources trimmed to 20 uA (W 64, Rsp L 20.5), and the supply branch Mcp and Rcp at fb_p",
+        [],
+    ),
 }
 
 
@@ -96,22 +197,23 @@ def write_variant(name, source, target, top_level="spice/railamp.spice"):
         if not path.is_file():
             raise VariantError(f"missing netlist {path}")
         texts[cell] = path.read_text()
+    top = Path(top_level)
+    if not top.is_file():
+        raise VariantError(f"missing netlist {top}")
+    texts["railamp"] = top.read_text()
     for cell, pattern, replacement in VARIANTS[name][1]:
         texts[cell] = edit(texts[cell], pattern, replacement)
     target = Path(target)
     if target.exists():
         shutil.rmtree(target)
     target.mkdir(parents=True)
-    for cell, text in texts.items():
+    for cell in LEAVES:
         header = f"* generated by python3 -m railamp.variants from {source}/{cell}.spice, variant {name}\n"
-        (target / f"{cell}.spice").write_text(header + text)
+        (target / f"{cell}.spice").write_text(header + texts[cell])
 
-    # the whole amplifier for the model, as make writes it for LVS
-    top = Path(top_level)
-    if not top.is_file():
-        raise VariantError(f"missing netlist {top}")
+    # the whole amplifier, as make writes it for LVS; the benches and the model run this one
     header = f"* generated by python3 -m railamp.variants from the leaf netlists above and {top}, variant {name}\n"
-    (target / "railamp.spice").write_text(header + "".join(texts[cell] for cell in LEAVES) + top.read_text())
+    (target / "railamp.spice").write_text(header + "".join(texts[cell] for cell in LEAVES) + texts["railamp"])
 
 
 def main(argv=None):

@@ -653,6 +653,43 @@ def test_noise_needs_one_megahertz_in_range():
         measure.noise_figures(frequency, noise_vectors(frequency), GAIN_FREQUENCY, GAIN, BENCH_DEVICES)
 
 
+def test_noise_instance_names():
+    assert measure.noise_instance("m.xdut.xs1.xmbp.msky130_fd_pr__nfet_01v8") == "xs1.xmbp"
+    assert measure.noise_instance("r.xdut.xs1.xrbp.rbody") == "xs1.xrbp"
+    assert measure.noise_instance("r.xrf.x0.rbody") == "xrf.x0"
+    assert measure.noise_instance("rinp") == "rinp"
+
+
+def test_noise_shares_add_an_instance_up():
+    vectors = noise_vectors(NOISE_FREQUENCY)
+    shape = np.sqrt(1e6 / NOISE_FREQUENCY)
+    # a resistor of the amplifier, its head and body apart, with 3 and 4 nV as the device's 5 nV
+    vectors["onoise_r.xdut.xr1.rhead"] = 3e-9 * shape
+    vectors["onoise_r.xdut.xr1.rbody"] = 4e-9 * shape
+    vectors["onoise_spectrum"] = np.sqrt(5**2 + 6**2 + 8**2 + 3**2 + 4**2) * 1e-9 * shape
+    shares = measure.noise_shares(NOISE_FREQUENCY, vectors, BENCH_DEVICES)
+    assert shares == pytest.approx({"xm1": 50.0, "xr1": 50.0}, rel=1e-9)
+
+    # unequal shares in both orders
+    vectors["onoise_r.xdut.xr1.rbody"] = 1e-9 * shape
+    vectors["onoise_spectrum"] = np.sqrt(5**2 + 6**2 + 8**2 + 3**2 + 1**2) * 1e-9 * shape
+    shares = measure.noise_shares(NOISE_FREQUENCY, vectors, BENCH_DEVICES)
+    assert shares == pytest.approx({"xm1": 100 * 25 / 35, "xr1": 100 * 10 / 35}, rel=1e-9)
+    vectors["onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt"] = 1e-9 * shape
+    vectors["onoise_spectrum"] = np.sqrt(1 + 6**2 + 8**2 + 3**2 + 1**2) * 1e-9 * shape
+    shares = measure.noise_shares(NOISE_FREQUENCY, vectors, BENCH_DEVICES)
+    assert shares == pytest.approx({"xm1": 100 / 11, "xr1": 1000 / 11}, rel=1e-9)
+
+
+def test_noise_shares_need_their_frequency_and_a_sum():
+    vectors = noise_vectors(NOISE_FREQUENCY)
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.noise_shares(NOISE_FREQUENCY, vectors, BENCH_DEVICES, at=1e9)
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.01
+    with pytest.raises(MeasureError, match="add up"):
+        measure.noise_shares(NOISE_FREQUENCY, vectors, BENCH_DEVICES)
+
+
 # split node
 
 def test_mim_units_of_one_size():

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -404,3 +405,147 @@ def test_points_record_lists_each_run(tmp_path, capsys):
     tmp_path.joinpath("sweep.log").write_text("loop_load ss_cold cload=200p: pm_deg=49.5, crossover_mhz=5.423\n")
     assert records.main(["points", *arguments]) == 1
     assert "does not agree" in capsys.readouterr().err
+
+
+# design attempts
+
+ATTEMPT_FIGURES = {
+    "noise": {"vn_nv": 30.0, "share_xs1_xmbp_pct": 40.0, "share_xs1_xmbn_pct": 35.0, "share_xs1_xmsp_pct": 25.0},
+    "psrr": {"psrr_db": 25.0},
+    "ac": {"dc_gain_db": 90.0, "ugf_mhz": 20.0},
+    "loop": {"pm_deg": 80.0, "gm_boost_min_db": 8.0, "hf_peak_boost_db": -7.0},
+    "kick": {"ring_max_mv": 1e-9},
+    "step": {"settle_ns": 200.0, "excursion_pct": 2.0, "unsettled_edges": 0},
+    "step20": {"settle_ns": 210.0, "unsettled_edges": 0},
+    "step_full": {"settle_ns": 220.0, "unsettled_edges": 0},
+    "quiescent": {"power_mw": 0.95},
+}
+
+
+def attempt_case(root, name, changes=None, offsets=(1.0, 3.0, 2.0), corners=("tt", "ff_hot")):
+    """A variant's signoff sim folder and log; changes maps (bench, corner) to figures that differ."""
+    changes = changes or {}
+    folder = root / name
+    lines = []
+    for bench, figures in ATTEMPT_FIGURES.items():
+        for corner in corners:
+            values = figures | changes.get((bench, corner), {})
+            run = folder / "runs" / "spec" / bench / corner
+            run.mkdir(parents=True)
+            run.joinpath("post.log" if bench != "psrr" else "run.log").write_text(
+                "".join(f"{key} = {value:.6g}\n" for key, value in values.items())
+            )
+            if bench != "psrr":
+                run.joinpath("run.log").write_text("")
+            lines.append(f"{bench} {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in values.items()))
+    for number, value in enumerate(offsets, start=1):
+        run = folder / "runs" / "spec" / "offset" / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        run.joinpath("run.log").write_text(f"vos_mv = {value}\n")
+    lines.append("offset tt mismatch: vos_mv=1..3(sigma 1)")
+    folder.joinpath("runs.log").write_text("\n".join(lines) + "\n")
+
+
+def attempts(root, names, capsys):
+    config = root / "attempts.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ff_hot"\n')
+    status = records.main([
+        "attempts", "--config", str(config), "--runs", str(root), "--variants", " ".join(names),
+        "--seconds", "125", "--command", "signoff sim sim/variants.toml -j 2",
+    ])
+    return status, capsys.readouterr().out
+
+
+def summary_row(text, name):
+    block = text.split("Worst corner of each figure")[1]
+    return next(line.split() for line in block.splitlines() if line.startswith(name + " "))
+
+
+@pytest.mark.parametrize("worse", ["tt", "ff_hot"])
+def test_attempts_take_the_worst_corner_either_way(tmp_path, capsys, worse):
+    changes = {
+        ("noise", worse): {"vn_nv": 33.5},
+        ("psrr", worse): {"psrr_db": 21.0},
+        ("loop", worse): {"pm_deg": 60.0, "hf_peak_boost_db": -4.0},
+        ("step", worse): {"settle_ns": 300.0},
+    }
+    attempt_case(tmp_path, "before", changes)
+    attempt_case(tmp_path, "adopted")
+    status, text = attempts(tmp_path, ["before", "adopted"], capsys)
+    assert status == 0
+    assert "time: 2 min 5 s for 42 runs, at most 2 ngspice runs at a time" in text
+    before = summary_row(text, "before")
+    assert before[1:3] == ["33.5", "21.0"]
+    assert before[5] == "60.0" and before[7] == "-4.0" and before[9] == "300"
+    assert before[-2:] == ["0.950", "1.00"]
+    assert summary_row(text, "adopted")[1:3] == ["30.0", "25.0"]
+    assert "offset sigma, 3 mismatch samples at tt: 1.00 mV" in text
+    assert "largest shares of the noise power at ff_hot: xs1_xmbp 40.0 %, xs1_xmbn 35.0 %, xs1_xmsp 25.0 %" in text
+    assert "before: the circuit before the noise" in text
+    assert "Failed runs" not in text
+
+
+def test_attempts_mark_unsettled_edges(tmp_path, capsys):
+    attempt_case(tmp_path, "before", {("step_full", "ff_hot"): {"unsettled_edges": 1, "settle_ns": 2900.0}})
+    status, text = attempts(tmp_path, ["before"], capsys)
+    assert status == 0
+    assert summary_row(text, "before")[12] == "no"
+    ff_hot = next(line.split() for line in text.splitlines() if line.startswith("ff_hot "))
+    assert ff_hot[12] == "no" and ff_hot[11] == "210"
+
+
+def test_attempts_record_failed_runs_and_go_on(tmp_path, capsys):
+    attempt_case(tmp_path, "before")
+    log = tmp_path / "before" / "runs.log"
+    log.write_text(re.sub(r"^loop ff_hot: .*$", "loop ff_hot: ngspice: timestep too small; see run.log", log.read_text(), flags=re.M))
+    attempt_case(tmp_path, "adopted")
+    shutil.rmtree(tmp_path / "adopted" / "runs")
+    status, text = attempts(tmp_path, ["before", "adopted", "sink_long"], capsys)
+    assert status == 1
+    assert summary_row(text, "before")[5] == "failed"
+    assert "before: loop at ff_hot: ngspice: timestep too small" in text
+    assert "runs failed: " in " ".join(summary_row(text, "adopted"))
+    assert "sink_long: " in text and "runs.log: cannot read" in text
+
+
+def test_attempts_fail_on_a_folder_that_disagrees_and_few_samples(tmp_path, capsys):
+    attempt_case(tmp_path, "before")
+    log = tmp_path / "before" / "runs.log"
+    log.write_text(log.read_text().replace("psrr tt: psrr_db=25", "psrr tt: psrr_db=26"))
+    status, text = attempts(tmp_path, ["before"], capsys)
+    assert status == 1 and "does not agree" in text
+
+    attempt_case(tmp_path, "adopted", offsets=(1.0,))
+    status, text = attempts(tmp_path, ["adopted"], capsys)
+    assert status == 1
+    assert summary_row(text, "adopted")[-1] == "failed"
+    assert "adopted: 1 offset sample at tt is too few for a sigma" in text
+
+
+def test_points_by_corner_puts_figures_in_rows(tmp_path, capsys):
+    points = [("ss_cold", "ss_cold", {"gp_gain": 0.93, "psrr_db": 26.1}), ("tt", "tt", {"gp_gain": 0.97, "psrr_db": 24.6})]
+    arguments = sweep_case(tmp_path, "psrr_paths", points)
+    assert records.main(["points", "--by-corner", *arguments]) == 0
+    out = capsys.readouterr().out
+    rows = {line.split()[0]: line.split()[1:] for line in out.split("\n\nfigure")[1].splitlines()[1:] if line.strip()}
+    rows["figure"] = out.split("\n\nfigure")[1].splitlines()[0].split()
+    assert rows["figure"] == ["tt", "ss_cold"]
+    assert rows["gp_gain"] == ["0.97", "0.93"] and rows["psrr_db"] == ["24.6", "26.1"]
+
+    tmp_path.joinpath("sweep.log").write_text(
+        "psrr_paths tt: gp_gain=0.97, psrr_db=24.6\npsrr_paths ss_cold: ngspice: singular matrix; see run.log\n"
+    )
+    assert records.main(["points", "--by-corner", *arguments]) == 1
+    out = capsys.readouterr().out
+    assert "psrr_paths at ss_cold: ngspice: singular matrix" in out
+    assert next(line for line in out.splitlines() if line.startswith("gp_gain")).split()[1:] == ["0.97", "run", "failed"]
+
+
+def test_points_by_corner_takes_one_bench(tmp_path, capsys):
+    arguments = sweep_case(tmp_path, "psrr_paths", [("tt", "tt", {"gp_gain": 0.97})])
+    tmp_path.joinpath("sweep.log").write_text(tmp_path.joinpath("sweep.log").read_text() + "ac tt: ugf_mhz=20\n")
+    run = tmp_path / "runs" / "spec" / "ac" / "tt"
+    run.mkdir(parents=True)
+    run.joinpath("run.log").write_text("ugf_mhz = 20\n")
+    assert records.main(["points", "--by-corner", *arguments]) == 1
+    assert "takes one bench" in capsys.readouterr().err

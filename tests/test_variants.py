@@ -19,7 +19,12 @@ def test_every_variant_writes_its_cells(name, tmp_path):
         cell for cell in variants.LEAVES
         if (tmp_path / name / f"{cell}.spice").read_text().split("\n", 1)[1] != (NETLISTS / f"{cell}.spice").read_text()
     ]
-    assert bool(changed) == (name != "bypass")
+    assert bool(changed) == bool(variants.VARIANTS[name][1])
+
+    # a removed transistor leaves none of its continuation lines behind
+    for cell in variants.LEAVES:
+        lines = (tmp_path / name / f"{cell}.spice").read_text().splitlines()
+        assert all(not line.startswith("+") or previous.strip() for previous, line in zip(lines, lines[1:]))
 
 
 def test_split_only_drops_the_bypass(tmp_path):
@@ -36,3 +41,22 @@ def test_pattern_that_matches_nothing_fails():
 def test_unknown_variant_fails(tmp_path):
     with pytest.raises(variants.VariantError):
         variants.write_variant("nothing_like_it", NETLISTS, tmp_path, TOP_LEVEL)
+
+
+def test_before_drops_the_degeneration_and_the_supply_branch(tmp_path):
+    variants.write_variant("before", NETLISTS, tmp_path, TOP_LEVEL)
+    stage1 = (tmp_path / "railamp_stage1.spice").read_text()
+    for instance in ("XMcp", "XRcp", "XRbp", "XRbn", "XRsp", "XRsn", "XMsd", "XRsd", "XMbd", "XRbd"):
+        assert f"\n{instance} " not in stage1
+    assert "\nXMbp fb_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=25 " in stage1
+    assert "\nXMsn out1 vbs vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 " in stage1
+    assert "\nXMp2 vbs vbs vdd vdd " in (tmp_path / "railamp_bias.spice").read_text()
+
+
+def test_top_level_edit_reaches_the_whole_amplifier(tmp_path):
+    variants.write_variant("cc2_gn", NETLISTS, tmp_path, TOP_LEVEL)
+    whole = (tmp_path / "railamp.spice").read_text()
+    assert "\nxcomp vss out gp fb_p fb_n gn railamp_comp\n" in whole
+    assert "\n.subckt railamp_comp vss out gp fb_p fb_n gn\n" in whole
+    assert "\nXRc2 gn n2 " in whole
+    assert "xcomp" not in (tmp_path / "railamp_comp.spice").read_text()
