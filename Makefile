@@ -269,8 +269,10 @@ variants: venv netlists
 
 # attempts on the noise and on the supply rejection, each a variant of the
 # committed netlists at the five corners; every variant runs to the end, and a
-# variant whose runs failed is written down as such in the record
-ATTEMPT_SIM = signoff sim sim/variants.toml ac loop kick step step20 step_full noise psrr quiescent offset -j 2
+# variant whose runs failed is written down as such in the record. The model
+# cannot run the variants that give the comp cell a port of gn, so the supply
+# record holds failed model runs and its target fails
+ATTEMPT_SIM = signoff sim sim/variants.toml ac loop kick step step20 step_full noise psrr quiescent model offset -j 2
 NOISE_ATTEMPTS := before sink_long standing_15 sink_degenerated sources_degenerated adopted
 PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted
 

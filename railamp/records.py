@@ -537,6 +537,10 @@ ATTEMPT_COLUMNS = (
     ("step20", "settle_ns", "20 pF ns", "{:.0f}", True),
     ("step_full", "settle_ns", "full ns", "{:.0f}", True),
     ("quiescent", "power_mw", "power mW", "{:.3f}", True),
+    ("model", "mirror_pole_over_crossover", "mirror", "{:.2f}", False),
+    ("model", "inn_pole_over_crossover", "inn", "{:.2f}", False),
+    ("model", "gn_pole_over_crossover", "gn", "{:.2f}", False),
+    ("model", "doublet_over_ugf_min", "doublets", "{:.2f}", False),
 )
 STEP_BENCHES = ("step", "step20", "step_full")
 SHARE = re.compile(r"share_(\w+)_pct")
@@ -626,8 +630,9 @@ def attempts_record(options):
         "Each attempt is written by python3 -m railamp.variants from the leaf netlists and the top level of "
         f"the commit above, and simulated as the schematic at the corners of {options.config} "
         f"({', '.join(corners)}), the offset over the mismatch samples at tt. The noise is the amplifier's own, "
-        "input-referred at 1 MHz. A step column reads no where an edge did not settle, and a column reads "
-        "failed where a run failed.",
+        "input-referred at 1 MHz. mirror, inn and gn are the model's poles of out1d, inn and gn over its loop "
+        "crossover, and doublets the lower of the two fitted doublets over f_un. A step column reads no where "
+        "an edge did not settle, and a column reads failed where a run failed.",
         100,
     )
     lines += ["", "Worst corner of each figure (power at tt)", ""]

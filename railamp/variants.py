@@ -159,7 +159,7 @@ VARIANTS = {
         ],
     ),
     "supply_cap_mim": (
-        "before, with two 30 um cap_mim_m3_1 units from vdd straight to fb_p, which inject into fb_p the supply current that Cc2 injects into fb_n",
+        "before, with two 30 um cap_mim_m3_1 units from vdd straight to fb_p, which inject into fb_p the supply current that Cc2 injects into fb_n; the model reads its supply branch from Mcp and Rcp alone, so it leaves these units out",
         BEFORE + [("railamp_stage1", None, f"XCx fb_p vdd {MIM_UNIT} MF=2 m=2")],
     ),
     "supply_cap": (

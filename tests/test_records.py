@@ -419,6 +419,8 @@ ATTEMPT_FIGURES = {
     "step20": {"settle_ns": 210.0, "unsettled_edges": 0},
     "step_full": {"settle_ns": 220.0, "unsettled_edges": 0},
     "quiescent": {"power_mw": 0.95},
+    "model": {"mirror_pole_over_crossover": 5.5, "inn_pole_over_crossover": 6.0, "gn_pole_over_crossover": 7.0,
+              "doublet_over_ugf_min": 0.7},
 }
 
 
@@ -432,11 +434,14 @@ def attempt_case(root, name, changes=None, offsets=(1.0, 3.0, 2.0), corners=("tt
             values = figures | changes.get((bench, corner), {})
             run = folder / "runs" / "spec" / bench / corner
             run.mkdir(parents=True)
-            run.joinpath("post.log" if bench != "psrr" else "run.log").write_text(
-                "".join(f"{key} = {value:.6g}\n" for key, value in values.items())
-            )
-            if bench != "psrr":
+            printed = "".join(f"{key} = {value:.6g}\n" for key, value in values.items())
+            if bench == "model":
+                run.joinpath("command.log").write_text(printed)
+            elif bench == "psrr":
+                run.joinpath("run.log").write_text(printed)
+            else:
                 run.joinpath("run.log").write_text("")
+                run.joinpath("post.log").write_text(printed)
             lines.append(f"{bench} {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in values.items()))
     for number, value in enumerate(offsets, start=1):
         run = folder / "runs" / "spec" / "offset" / f"tt_sample_{number}"
@@ -468,16 +473,17 @@ def test_attempts_take_the_worst_corner_either_way(tmp_path, capsys, worse):
         ("psrr", worse): {"psrr_db": 21.0},
         ("loop", worse): {"pm_deg": 60.0, "hf_peak_boost_db": -4.0},
         ("step", worse): {"settle_ns": 300.0},
+        ("model", worse): {"mirror_pole_over_crossover": 4.5},
     }
     attempt_case(tmp_path, "before", changes)
     attempt_case(tmp_path, "adopted")
     status, text = attempts(tmp_path, ["before", "adopted"], capsys)
     assert status == 0
-    assert "time: 2 min 5 s for 42 runs, at most 2 ngspice runs at a time" in text
+    assert "time: 2 min 5 s for 46 runs, at most 2 ngspice runs at a time" in text
     before = summary_row(text, "before")
     assert before[1:3] == ["33.5", "21.0"]
     assert before[5] == "60.0" and before[7] == "-4.0" and before[9] == "300"
-    assert before[-2:] == ["0.950", "1.00"]
+    assert before[-6:] == ["0.950", "4.50", "6.00", "7.00", "0.70", "1.00"]
     assert summary_row(text, "adopted")[1:3] == ["30.0", "25.0"]
     assert "offset sigma, 3 mismatch samples at tt: 1.00 mV" in text
     assert "largest shares of the noise power at ff_hot: xs1_xmbp 40.0 %, xs1_xmbn 35.0 %, xs1_xmsp 25.0 %" in text
