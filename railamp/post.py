@@ -286,9 +286,17 @@ def noise(directory, options, output="v(out)"):
     data = Wrdata(directory / "noise.txt")
     gain = Wrdata(directory / "gain.txt")
     vectors = {name: data.real(name) for name in data.names if name.startswith("onoise")}
-    return measure.noise_figures(
+    figures = measure.noise_figures(
         data.real("frequency"), vectors, gain.real("frequency"), gain.complex(output), options.exclude
     )
+    if options.shares:
+        shares = measure.noise_shares(data.real("frequency"), vectors, options.exclude)
+        for instance, share in sorted(shares.items(), key=lambda item: -item[1]):
+            name = re.sub(r"\W", "_", instance)
+            if f"share_{name}_pct" in figures:
+                raise measure.MeasureError(f"two noise instances are both named {name}")
+            figures[f"share_{name}_pct"] = share
+    return figures
 
 
 # split node
@@ -510,6 +518,11 @@ def parser():
         help="noise, fd_noise: leave out the devices whose names this regular expression finds (repeatable)",
     )
     result.add_argument(
+        "--shares",
+        action="store_true",
+        help="noise: also print each instance's share of the noise power at 1 MHz, as share_INSTANCE_pct",
+    )
+    result.add_argument(
         "--boost",
         action="append",
         default=[],
@@ -547,6 +560,8 @@ def run(argv):
         raise UsageError("--vdd applies to linearity, fd_linearity and fd_cm_error only")
     if options.exclude and options.bench not in ("noise", "fd_noise"):
         raise UsageError("--exclude applies to noise and fd_noise only")
+    if options.shares and options.bench != "noise":
+        raise UsageError("--shares applies to noise only")
     if options.margin and options.bench not in ("loop", "fd_loop"):
         raise UsageError("--margin applies to loop and fd_loop only")
     if options.load and options.bench not in ("loop", "fd_loop", "fd_cmloop"):
