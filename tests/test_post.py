@@ -486,6 +486,14 @@ def test_ngspice_noise_is_a_density(tmp_path):
     assert values["vn_total_nv"] == pytest.approx(np.sqrt(four_kt * 750) / 0.75 * 1e9, rel=1e-5)
     assert "matches no device" in failed(post("noise", "--dir", str(tmp_path), "--exclude", "vin"))
 
+    # r1 alone is left, so it holds the whole share
+    values = figures(post("noise", "--dir", str(tmp_path), "--exclude", "r2", "--shares"))
+    assert values["share_r1_pct"] == pytest.approx(100, rel=1e-9)
+    assert "share_r2_pct" not in values
+    values = figures(post("noise", "--dir", str(tmp_path), "--exclude", "vin_never_there|r2", "--shares"))
+    assert values["share_r1_pct"] == pytest.approx(100, rel=1e-9)
+    assert "applies to noise only" in failed(post("ac", "--dir", str(tmp_path), "--shares"))
+
 
 # fully differential benches
 
@@ -654,11 +662,3 @@ def test_fd_ac_doublets_that_cannot_be_fitted(tmp_path):
     assert values["ugf_mhz"] == pytest.approx(10, rel=1e-3)
     assert "doublet_split_max" not in values
     assert "no doublets" in result.stderr
-
-    # r1 alone is left, so it holds the whole share
-    values = figures(post("noise", "--dir", str(tmp_path), "--exclude", "r2", "--shares"))
-    assert values["share_r1_pct"] == pytest.approx(100, rel=1e-9)
-    assert "share_r2_pct" not in values
-    values = figures(post("noise", "--dir", str(tmp_path), "--exclude", "vin_never_there|r2", "--shares"))
-    assert values["share_r1_pct"] == pytest.approx(100, rel=1e-9)
-    assert "apply to noise only" in failed(post("ac", "--dir", str(tmp_path), "--shares"))
