@@ -74,16 +74,16 @@ let m = abs(@m.xdut.xcm.xmfoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x
 echo "margin_cmfb_fast_a_v = $&m"
 let m = abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_cmfb_slow_a_v = $&m"
-let m = abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_cmfb_sink_a_v = $&m"
-let m = abs(@m.xdut.xcm.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let m = abs(@m.xdut.xcm.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmta.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_cmfb_tail_v = $&m"
 let m = abs(@m.xdut.xcm.xmfta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmfta.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_cmfb_fast_tail_v = $&m"
 let m = abs(@m.xdut.xcm.xmoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcm.xmoa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_cmfb_ctl_p_v = $&m"
-let m = abs(@m.xdut.xcm.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let m = abs(@m.xdut.xcm.xmnbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmnbc.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_cmfb_ctl_n_v = $&m"
+let m = abs(@m.xdut.xcm.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_cmfb_ctl_mirror_v = $&m"
 let m = abs(@m.xdut.xs3a.xmip0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xmip0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_gp_source_a_v = $&m"
 
@@ -96,16 +96,24 @@ let stage2a_ua = 1e6 * (abs(@m.xdut.xs2a.xm2o.msky130_fd_pr__pfet_01v8_lvt[id]) 
 let stage2b_ua = 1e6 * (abs(@m.xdut.xs2b.xm2o.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xs2b.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]))
 let fast_ua = 1e6 * abs(@m.xdut.xcm.xmfoa.msky130_fd_pr__pfet_01v8_lvt[id])
 let slow_ua = 1e6 * abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[id])
-let sink_ua = 1e6 * abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[id])
-let cmfb_a_ua = fast_ua + slow_ua - sink_ua
-let cmfb_b_ua = 1e6 * (abs(@m.xdut.xcm.xmfob.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmjb.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xcm.xmkb.msky130_fd_pr__nfet_01v8[id]))
+let cmfb_a_ua = fast_ua + slow_ua
+let cmfb_b_ua = 1e6 * (abs(@m.xdut.xcm.xmfob.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmjb.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "stage2a_ua = $&stage2a_ua"
 echo "stage2b_ua = $&stage2b_ua"
 echo "cmfb_fast_ua = $&fast_ua"
 echo "cmfb_slow_ua = $&slow_ua"
-echo "cmfb_sink_ua = $&sink_ua"
 echo "cmfb_a_ua = $&cmfb_a_ua"
 echo "cmfb_b_ua = $&cmfb_b_ua"
+
+* supply current of the cmfb, every device that it draws from vdd
+let cmfb_supply = abs(@m.xdut.xcm.xmfd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmfb.msky130_fd_pr__nfet_01v8_lvt[id])
+let cmfb_supply = cmfb_supply + abs(@m.xdut.xcm.xmfoa.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmfob.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb_supply = cmfb_supply + abs(@m.xdut.xcm.xmda.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmdb.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb_supply = cmfb_supply + abs(@m.xdut.xcm.xmoa.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmob.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb_supply = cmfb_supply + abs(@m.xdut.xcm.xmj.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb_supply = cmfb_supply + abs(@m.xdut.xcm.xmjb.msky130_fd_pr__pfet_01v8_lvt[id])
+let cmfb_supply_ua = 1e6 * cmfb_supply
+echo "cmfb_supply_ua = $&cmfb_supply_ua"
 
 * supply current, and the gate capacitance at inn for the input pole
 let supply_ua = -1e6 * i(vdd)

@@ -3,8 +3,8 @@
 .subckt railamp_fd vdd vss inp inn outp outn vocm ibias
 xbias vdd vss ibias vbn vbp vbs vbpl railamp_bias
 xs1 vdd vss inp inn out1p out1n cm1 fb_p1 fb_p2 fb_n1 fb_n2 vbn vbs railamp_stage1_fd
-xs2a vdd vss out1p cm1 gpa vbn railamp_stage2
-xs2b vdd vss out1n cm1 gpb vbn railamp_stage2
+xs2a vdd vss out1p out1n gpa vbn railamp_stage2
+xs2b vdd vss out1n out1p gpb vbn railamp_stage2
 xs3a vdd vss gpa gna outp vbn ibias vbp vbpl railamp_stage3
 xs3b vdd vss gpb gnb outn vbn ibias vbp vbpl railamp_stage3
 xcompa vss outp gpa fb_p1 fb_n2 railamp_comp
