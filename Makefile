@@ -290,28 +290,40 @@ ATTEMPT_SIM = signoff sim sim/variants.toml ac loop kick step step20 step_full n
 NOISE_ATTEMPTS := before sink_long standing_15 sink_degenerated sources_degenerated adopted
 PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted
 
+# attempts on the fully differential variant's open rows: the cmfb (rising
+# edges, common-mode crossover), the full-swing edge and the doublets, each a
+# variant of its committed leaf cells under its own configuration
+FD_ATTEMPT_SIM = signoff sim signoff/railamp_fd.toml fd_ac fd_loop fd_cmloop fd_step fd_step20 fd_step_full \
+  fd_cm_error fd_vocm_step fd_powerup fd_noise fd_quiescent -j 3
+FD_ATTEMPTS := fd_adopted fd_cmfb_main fd_cmfb_narrow fd_cmfb_wide fd_rc2_long fd_split_current fd_rc_2k4 fd_rc_short fd_top_wide
+
+# the arguments are the record's stem, the variants, the simulation, its
+# configuration and further record options
 define attempts
 	@rm -rf $(RECORDS)/$(1); mkdir -p $(RECORDS)/$(1)
 	@start=$$(date +%s); status=0; \
 	for variant in $(2); do \
 	  folder=$(RECORDS)/$(1)/$$variant; \
 	  $(PYTHON) -m railamp.variants write $$variant --out $$folder/netlist || status=1; \
-	  $(ATTEMPT_SIM) -D netlists=$$folder/netlist --out $$folder/runs > $$folder/runs.log 2>&1; \
+	  $(3) -D netlists=$$folder/netlist --out $$folder/runs > $$folder/runs.log 2>&1; \
 	done; \
-	$(PYTHON) -m railamp.records attempts --config sim/variants.toml --runs $(RECORDS)/$(1) --variants '$(2)' \
+	$(PYTHON) -m railamp.records attempts --config $(4) $(5) --runs $(RECORDS)/$(1) --variants '$(2)' \
 	  --seconds $$(( $$(date +%s) - start )) --commit '$(COMMIT)' \
-	  --command '$(ATTEMPT_SIM) -D netlists=$(RECORDS)/$(1)/VARIANT/netlist --out $(RECORDS)/$(1)/VARIANT/runs' \
+	  --command '$(3) -D netlists=$(RECORDS)/$(1)/VARIANT/netlist --out $(RECORDS)/$(1)/VARIANT/runs' \
 	  > $(RECORDS)/$(1).txt || status=1; \
 	if [ -s $(RECORDS)/$(1).txt ]; then cp $(RECORDS)/$(1).txt runs/$(1).txt; fi; \
 	exit $$status
 endef
 
-.PHONY: noise-attempts psrr-attempts
+.PHONY: noise-attempts psrr-attempts fd-attempts
 noise-attempts: venv netlists
-	$(call attempts,noise_attempts,$(NOISE_ATTEMPTS))
+	$(call attempts,noise_attempts,$(NOISE_ATTEMPTS),$(ATTEMPT_SIM),sim/variants.toml)
 
 psrr-attempts: venv netlists
-	$(call attempts,psrr_attempts,$(PSRR_ATTEMPTS))
+	$(call attempts,psrr_attempts,$(PSRR_ATTEMPTS),$(ATTEMPT_SIM),sim/variants.toml)
+
+fd-attempts: venv netlists
+	$(call attempts,fd_attempts,$(FD_ATTEMPTS),$(FD_ATTEMPT_SIM),signoff/railamp_fd.toml,--design railamp_fd)
 
 # supply gains of the inner nodes at 1 MHz, on the committed schematic and on
 # the circuit before the supply branch at fb_p

@@ -7,7 +7,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from railamp import large_step
-from railamp.variants import VARIANTS
+from railamp import variants
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
@@ -522,7 +522,8 @@ def points_record(options):
 
 # design attempts, each a variant run at every corner
 
-# bench, figure, heading, format, and whether the worst is the highest
+# bench, figure, heading, format, and which value is the worst: the highest,
+# the lowest, or the largest magnitude
 ATTEMPT_COLUMNS = (
     ("noise", "vn_nv", "vn nV/rtHz", "{:.1f}", True),
     ("psrr", "psrr_db", "PSRR dB", "{:.1f}", False),
@@ -542,10 +543,58 @@ ATTEMPT_COLUMNS = (
     ("model", "gn_pole_over_crossover", "gn", "{:.2f}", False),
     ("model", "doublet_over_ugf_min", "doublets", "{:.2f}", False),
 )
-STEP_BENCHES = ("step", "step20", "step_full")
+FD_ATTEMPT_COLUMNS = (
+    ("fd_step", "rise_overshoot_pct", "rise %", "{:.2f}", True),
+    ("fd_step20", "rise_overshoot_pct", "rise 20 pF %", "{:.2f}", True),
+    ("fd_step_full", "rise_overshoot_pct", "rise full %", "{:.1f}", True),
+    ("fd_step", "settle_ns", "step ns", "{:.0f}", True),
+    ("fd_step_full", "settle_ns", "full ns", "{:.0f}", True),
+    ("fd_cmloop", "crossover_over_pole", "cm ratio", "{:.2f}", True),
+    ("fd_cmloop", "crossover_khz", "cm kHz", "{:.0f}", True),
+    ("fd_cmloop", "pm_deg_20p", "cm PM 20 pF", "{:.1f}", False),
+    ("fd_cmloop", "pm_deg", "cm PM", "{:.1f}", False),
+    ("fd_cmloop", "pm_deg_200p", "cm PM 200 pF", "{:.1f}", False),
+    ("fd_vocm_step", "cm_settle_ns", "vocm ns", "{:.0f}", True),
+    ("fd_cm_error", "cm_error_abs_mv", "cm error mV", "{:.1f}", True),
+    ("fd_powerup", "cm_error_mv", "power-up cm mV", "{:.1f}", "magnitude"),
+    ("fd_ac", "dc_gain_db", "gain dB", "{:.1f}", False),
+    ("fd_loop", "pm_deg", "PM deg", "{:.1f}", False),
+    ("fd_loop", "gm_boost_min_db", "boost GM dB", "{:.1f}", False),
+    ("fd_ac", "doublet_split_max", "split", "{:.2f}", True),
+    ("fd_ac", "doublet_over_ugf_min", "doublets", "{:.2f}", False),
+    ("fd_noise", "vn_nv", "vn nV/rtHz", "{:.1f}", True),
+    ("fd_quiescent", "power_mw", "power mW", "{:.3f}", True),
+)
 SHARE = re.compile(r"share_(\w+)_pct")
 SHARE_CORNERS = ("tt", "ff_hot")
 SHARES_SHOWN = 6
+
+
+class Design(NamedTuple):
+    columns: tuple
+    step_benches: tuple
+    typical_bench: str
+    noise_bench: str
+    offset: bool
+    text: str
+
+
+DESIGNS = {
+    "railamp": Design(
+        ATTEMPT_COLUMNS, ("step", "step20", "step_full"), "quiescent", "noise", True,
+        "The noise is the amplifier's own, input-referred at 1 MHz. mirror, inn and gn are the model's poles of "
+        "out1d, inn and gn over its loop crossover, and doublets the lower of the two fitted doublets over f_un.",
+    ),
+    "railamp_fd": Design(
+        FD_ATTEMPT_COLUMNS, ("fd_step", "fd_step20", "fd_step_full"), "fd_quiescent", "fd_noise", False,
+        "rise is the overshoot of the rising output of the 400 mV step (at 50 pF and 20 pF a side) and of the "
+        "full-swing step, cm ratio the common-mode crossover over the lower of its gp and out poles, cm PM its "
+        "phase margin at 20 pF, 50 pF and 200 pF a side, vocm ns the settling of the output common mode after "
+        "a 100 mV step of vocm, power-up cm mV the output common mode against vocm at the end of the power-up "
+        "runs, and split and doublets the fitted doublets of the differential open-loop gain. The points of "
+        "fd_ac at other supplies are left out of the tables.",
+    ),
+}
 
 
 class Attempt(NamedTuple):
@@ -589,34 +638,41 @@ def read_attempt(root, name):
     return Attempt(name, runs, "", offset)
 
 
-def attempt_cell(run, bench, figure, form):
+def unsettled(run, design):
+    return run.bench in design.step_benches and run.values.get("unsettled_edges", 0) > 0
+
+
+def attempt_cell(run, design, figure, form):
     if run is None:
         return "no run"
     if run.fault:
         return "failed"
-    if bench in STEP_BENCHES and run.values.get("unsettled_edges", 0) > 0:
+    if unsettled(run, design):
         return "no"
     if figure not in run.values:
         return "none"
     return form.format(run.values[figure])
 
 
-def attempt_worst(by_point, corners, bench, figure, form, highest):
+def attempt_worst(by_point, corners, design, bench, figure, form, worst):
     """The worst value over the corners, or a word where a corner has none."""
     chosen = [by_point.get((bench, corner)) for corner in corners]
     if any(run is None or run.fault for run in chosen):
         return "failed"
-    if bench in STEP_BENCHES and any(run.values.get("unsettled_edges", 0) > 0 for run in chosen):
+    if any(unsettled(run, design) for run in chosen):
         return "no"
     if any(figure not in run.values for run in chosen):
         return "none"
     values = [run.values[figure] for run in chosen]
-    return form.format(max(values) if highest else min(values))
+    if worst == "magnitude":
+        return form.format(max(values, key=abs))
+    return form.format(max(values) if worst else min(values))
 
 
 def attempts_record(options):
     config = read_toml(options.config)
     corners = corner_names(config)
+    design = DESIGNS[options.design]
     names = options.variants.split()
     if not names:
         raise RecordError("no attempt named")
@@ -626,13 +682,12 @@ def attempts_record(options):
     runs = [run for attempt in attempts for run in attempt.runs]
     samples = [value for attempt in attempts for values in attempt.offset.values() for value in values]
     lines = heading(options, runs + samples)
+    sampled = ", the offset over the mismatch samples at tt" if design.offset else ""
     lines += textwrap.wrap(
         "Each attempt is written by python3 -m railamp.variants from the leaf netlists and the top level of "
         f"the commit above, and simulated as the schematic at the corners of {options.config} "
-        f"({', '.join(corners)}), the offset over the mismatch samples at tt. The noise is the amplifier's own, "
-        "input-referred at 1 MHz. mirror, inn and gn are the model's poles of out1d, inn and gn over its loop "
-        "crossover, and doublets the lower of the two fitted doublets over f_un. A step column reads no where "
-        "an edge did not settle, and a column reads failed where a run failed.",
+        f"({', '.join(corners)}){sampled}. {design.text} A step column reads no where an edge did not settle, "
+        "and a column reads failed where a run failed.",
         100,
     )
     lines += ["", "Worst corner of each figure (power at tt)", ""]
@@ -643,28 +698,30 @@ def attempts_record(options):
         by_point = {}
         for run in attempt.runs:
             if run.changes:
-                raise RecordError(f"{attempt.name}: run {run.bench} at {run.corner} changes {sorted(run.changes)}")
+                if design.offset or set(run.changes) != {"vdd"}:
+                    raise RecordError(f"{attempt.name}: run {run.bench} at {run.corner} changes {sorted(run.changes)}")
+                continue
             by_point[(run.bench, run.corner)] = run
         tables[attempt.name] = by_point
         if attempt.problem:
             failed.append(f"{attempt.name}: {attempt.problem}")
             continue
-        for bench, _, _, _, _ in ATTEMPT_COLUMNS:
+        for bench, _, _, _, _ in design.columns:
             for corner in corners:
                 run = by_point.get((bench, corner))
                 if run is None:
-                    if bench != "quiescent" or corner == "tt":
+                    if bench != design.typical_bench or corner == "tt":
                         failed.append(f"{attempt.name}: no run of {bench} at {corner}")
                 elif run.fault:
                     failed.append(f"{attempt.name}: {bench} at {corner}: {run.fault}")
-        if "tt" not in attempt.offset:
+        if design.offset and "tt" not in attempt.offset:
             failed.append(f"{attempt.name}: no offset samples at tt")
         for corner, values in attempt.offset.items():
             if len(values) < 2:
                 failed.append(f"{attempt.name}: {len(values)} offset sample at {corner} is too few for a sigma")
     failed = list(dict.fromkeys(failed))
 
-    header = ["attempt", *(label for _, _, label, _, _ in ATTEMPT_COLUMNS), "offset mV"]
+    header = ["attempt", *(label for _, _, label, _, _ in design.columns)] + (["offset mV"] if design.offset else [])
     rows = []
     for attempt in attempts:
         if attempt.problem:
@@ -672,34 +729,38 @@ def attempts_record(options):
             continue
         by_point = tables[attempt.name]
         cells = []
-        for bench, figure, _, form, highest in ATTEMPT_COLUMNS:
-            if bench == "quiescent":
-                cells.append(attempt_cell(by_point.get((bench, "tt")), bench, figure, form))
+        for bench, figure, _, form, worst in design.columns:
+            if bench == design.typical_bench:
+                cells.append(attempt_cell(by_point.get((bench, "tt")), design, figure, form))
             else:
-                cells.append(attempt_worst(by_point, corners, bench, figure, form, highest))
-        offset = attempt.offset.get("tt", [])
-        cells.append(f"{sample_sigma(offset):.2f}" if len(offset) > 1 else "failed")
+                cells.append(attempt_worst(by_point, corners, design, bench, figure, form, worst))
+        if design.offset:
+            offset = attempt.offset.get("tt", [])
+            cells.append(f"{sample_sigma(offset):.2f}" if len(offset) > 1 else "failed")
         rows.append([attempt.name, *cells])
     lines += table(header, rows) + [""]
 
     for attempt in attempts:
-        description = VARIANTS[attempt.name][0] if attempt.name in VARIANTS else "not a variant of railamp.variants"
+        try:
+            description = variants.description(attempt.name)
+        except variants.VariantError:
+            description = "not a variant of railamp.variants"
         lines += textwrap.wrap(f"{attempt.name}: {description}", 100) + [""]
         if attempt.problem:
             lines += [f"runs failed: {attempt.problem}", ""]
             continue
         by_point = tables[attempt.name]
         rows = [
-            [corner, *(attempt_cell(by_point.get((bench, corner)), bench, figure, form)
-                       for bench, figure, _, form, _ in ATTEMPT_COLUMNS)]
+            [corner, *(attempt_cell(by_point.get((bench, corner)), design, figure, form)
+                       for bench, figure, _, form, _ in design.columns)]
             for corner in corners
         ]
-        lines += table(["corner", *(label for _, _, label, _, _ in ATTEMPT_COLUMNS)], rows) + [""]
+        lines += table(["corner", *(label for _, _, label, _, _ in design.columns)], rows) + [""]
         for corner, values in sorted(attempt.offset.items()):
             if len(values) > 1:
                 lines.append(f"offset sigma, {len(values)} mismatch samples at {corner}: {sample_sigma(values):.2f} mV")
         for corner in SHARE_CORNERS:
-            run = by_point.get(("noise", corner))
+            run = by_point.get((design.noise_bench, corner))
             if run is None or run.fault:
                 continue
             shares = sorted(
@@ -734,6 +795,7 @@ def parser():
     result.add_argument("--limits", help="crossings: the locked limits")
     result.add_argument("--project", help="crossings: the configuration with the project's own rows")
     result.add_argument("--by-corner", action="store_true", help="points: one bench's figures by corner")
+    result.add_argument("--design", choices=sorted(DESIGNS), default="railamp", help="attempts: the amplifier varied")
     return result
 
 

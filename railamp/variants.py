@@ -6,6 +6,10 @@ from pathlib import Path
 
 LEAVES = ("railamp_bias", "railamp_stage1", "railamp_stage2", "railamp_stage3", "railamp_comp")
 
+# the fully differential variant's leaf cells and top level; its benches
+# include the committed top level, so its variants edit leaf cells only
+FD_LEAVES = ("railamp_bias", "railamp_stage1_fd", "railamp_stage2", "railamp_stage3", "railamp_comp", "railamp_cmfb")
+
 CLAMP_DEVICE = (
     "sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"
 )
@@ -173,6 +177,124 @@ VARIANTS = {
 }
 
 
+# variants of the fully differential variant's committed cells, each written
+# for signoff/railamp_fd.toml
+
+
+def sized(cell, instance, old, new):
+    """An instance's L and W, as xschem writes them."""
+    return (cell, rf"^({instance} .*) {old} ", rf"\1 {new} ")
+
+
+CMFB = "railamp_cmfb"
+STAGE1 = "railamp_stage1_fd"
+
+# the slow path of the cmfb before this work: one tail, no degeneration, no
+# cascodes at ctl, an svt mc and cz to vss
+CMFB_PLAIN_SLOW = [
+    (CMFB, r"^XMea da sense sta vss ", "XMea da sense st vss "),
+    (CMFB, r"^XMeb db vocm stb vss ", "XMeb db vocm st vss "),
+    (CMFB, r"^XMta sta vbn vss vss (.*) L=2 W=1 ", r"XMt st vbn vss vss \1 L=2 W=2 "),
+    removed(CMFB, "XMtb"),
+    removed(CMFB, "XRe"),
+    (CMFB, r"^XMob yb db ", "XMob ya db "),
+    (CMFB, r"^XMnb xb ya ", "XMnb ctl ya "),
+    removed(CMFB, "XMnac"),
+    removed(CMFB, "XMnbc"),
+    (CMFB, r"^XCz ctl vdd ", "XCz ctl vss "),
+]
+CMFB_SVT_MC = [(CMFB, r"^XMc dj ctl sj vss sky130_fd_pr__nfet_01v8_lvt ", "XMc dj ctl sj vss sky130_fd_pr__nfet_01v8 ")]
+
+FD_VARIANTS = {
+    "fd_adopted": (
+        "the committed cells: stage 2 on out1p - out1n with the stage-1 network halved, split-node sinks and "
+        "sources degenerated, and the cmfb with a 5 / 20 fast mirror, a slow pair halved by re, cascodes at ctl, "
+        "its copies into gp at 1 / 4 and cz from vdd",
+        [],
+    ),
+    "fd_cmfb_main": (
+        "the adopted stage 1 and top level with the cmfb sized as before this work: fast mirror 20 / 20, slow "
+        "copies 1 / 1 (Mja W 40), sinks Mka W 21, one slow tail without re or cascodes, an svt mc and cz to vss",
+        [
+            sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=20"),
+            sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=20"),
+            sized(CMFB, "XMja", "L=4 W=10", "L=4 W=40"),
+            sized(CMFB, "XMjb", "L=4 W=10", "L=4 W=40"),
+            sized(CMFB, "XMka", "L=4 W=5", "L=4 W=21"),
+            sized(CMFB, "XMkb", "L=4 W=5", "L=4 W=21"),
+            *CMFB_PLAIN_SLOW,
+            *CMFB_SVT_MC,
+        ],
+    ),
+    "fd_cmfb_narrow": (
+        "the committed cells with a slower cmfb: fast mirror 1.75 / 20 with Mfta W 8, slow copies at 1 / 8 "
+        "(Mja W 5), re four times the slow pair's 2 / gm (L 430), no sinks, an svt mc",
+        [
+            sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=1.75"),
+            sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=1.75"),
+            sized(CMFB, "XMfta", "L=2 W=6", "L=2 W=8"),
+            sized(CMFB, "XMja", "L=4 W=10", "L=4 W=5"),
+            sized(CMFB, "XMjb", "L=4 W=10", "L=4 W=5"),
+            (CMFB, r"^(XRe .*) L=145 ", r"\1 L=430 "),
+            removed(CMFB, "XMka"),
+            removed(CMFB, "XMkb"),
+            *CMFB_SVT_MC,
+        ],
+    ),
+    "fd_cmfb_wide": (
+        "the committed cells with a faster cmfb of wider range: fast mirror 10 / 20, slow copies at 1 / 2 "
+        "(Mja W 20), sinks Mka W 10.5, re at its least (W 5.73, L 0.5), an svt mc",
+        [
+            sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=10"),
+            sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=10"),
+            sized(CMFB, "XMja", "L=4 W=10", "L=4 W=20"),
+            sized(CMFB, "XMjb", "L=4 W=10", "L=4 W=20"),
+            sized(CMFB, "XMka", "L=4 W=5", "L=4 W=10.5"),
+            sized(CMFB, "XMkb", "L=4 W=5", "L=4 W=10.5"),
+            (CMFB, r"^(XRe .*) W=0.35 L=145 ", r"\1 W=5.73 L=0.5 "),
+            *CMFB_SVT_MC,
+        ],
+    ),
+    "fd_rc2_long": (
+        "the committed cells with Rc2 at L 10 in place of 0.51 (about 2.5 kOhm), which spreads the kick that "
+        "the input step gives gp through cc2",
+        [("railamp_comp", r"^(XRc2 .* W=1\.41) L=0\.51 ", r"\1 L=10 ")],
+    ),
+    "fd_split_current": (
+        "the committed cells with three times the standing current at the split nodes of cc1 (fb_p1, fb_n1): "
+        "sinks Mbn1 and Mbp1 W 51 over Rbn1 and Rbp1 L 7.4, and sources Msn and Msp W 205 over Rsn and Rsp L 5.5",
+        [
+            sized(STAGE1, "XMbn1", "L=1 W=17", "L=1 W=51"),
+            sized(STAGE1, "XMbp1", "L=1 W=17", "L=1 W=51"),
+            (STAGE1, r"^(XRbn1 .* W=1\.41) L=24\.6 ", r"\1 L=7.4 "),
+            (STAGE1, r"^(XRbp1 .* W=1\.41) L=24\.6 ", r"\1 L=7.4 "),
+            sized(STAGE1, "XMsn", "L=2 W=96", "L=2 W=205"),
+            sized(STAGE1, "XMsp", "L=2 W=96", "L=2 W=205"),
+            (STAGE1, r"^(XRsn .* W=1\.41) L=13\.2 ", r"\1 L=5.5 "),
+            (STAGE1, r"^(XRsp .* W=1\.41) L=13\.2 ", r"\1 L=5.5 "),
+        ],
+    ),
+    "fd_rc_2k4": (
+        "the committed cells with Rc1 and Rc2 near 2.4 kOhm (W 1.41, L 9.2), the resistors recalculated for "
+        "the half circuit's split nodes",
+        [
+            ("railamp_comp", r"^(XRc1 .* W=1\.41) L=1\.15 ", r"\1 L=9.2 "),
+            ("railamp_comp", r"^(XRc2 .* W=1\.41) L=0\.51 ", r"\1 L=9.2 "),
+        ],
+    ),
+    "fd_rc_short": (
+        "the committed cells with Rc1 at L 0.51 in place of 1.15, the shortest that the kit's generator draws, "
+        "which puts the zero of the cc1 branch as high as a series resistor allows",
+        [("railamp_comp", r"^(XRc1 .* W=1\.41) L=1\.15 ", r"\1 L=0.51 ")],
+    ),
+    "fd_top_wide": (
+        "the committed cells with the four stage-1 top halves at W 45 in place of 30, which raises g_top / gm1 "
+        "and with it the zeros of both branches",
+        [sized(STAGE1, instance, "L=0.35 W=30", "L=0.35 W=45") for instance in ("XM1nt1", "XM1nt2", "XM1pt1", "XM1pt2")],
+    ),
+}
+
+
 class VariantError(ValueError):
     pass
 
@@ -188,11 +310,24 @@ def edit(text, pattern, replacement):
     return result
 
 
-def write_variant(name, source, target, top_level="spice/railamp.spice"):
-    if name not in VARIANTS:
+def description(name):
+    for table in (VARIANTS, FD_VARIANTS):
+        if name in table:
+            return table[name][0]
+    raise VariantError(f"unknown variant {name}")
+
+
+def write_variant(name, source, target, top_level=None):
+    if name in FD_VARIANTS:
+        leaves, top_cell, edits = FD_LEAVES, "railamp_fd", FD_VARIANTS[name][1]
+    elif name in VARIANTS:
+        leaves, top_cell, edits = LEAVES, "railamp", VARIANTS[name][1]
+    else:
         raise VariantError(f"unknown variant {name}")
+    if top_level is None:
+        top_level = f"spice/{top_cell}.spice"
     texts = {}
-    for cell in LEAVES:
+    for cell in leaves:
         path = Path(source) / f"{cell}.spice"
         if not path.is_file():
             raise VariantError(f"missing netlist {path}")
@@ -200,20 +335,24 @@ def write_variant(name, source, target, top_level="spice/railamp.spice"):
     top = Path(top_level)
     if not top.is_file():
         raise VariantError(f"missing netlist {top}")
-    texts["railamp"] = top.read_text()
-    for cell, pattern, replacement in VARIANTS[name][1]:
+    texts[top_cell] = top.read_text()
+    for cell, pattern, replacement in edits:
+        if cell not in texts:
+            raise VariantError(f"variant {name} edits {cell}, which is not one of its cells")
         texts[cell] = edit(texts[cell], pattern, replacement)
     target = Path(target)
     if target.exists():
         shutil.rmtree(target)
     target.mkdir(parents=True)
-    for cell in LEAVES:
+    for cell in leaves:
         header = f"* generated by python3 -m railamp.variants from {source}/{cell}.spice, variant {name}\n"
         (target / f"{cell}.spice").write_text(header + texts[cell])
 
-    # the whole amplifier, as make writes it for LVS; the benches and the model run this one
+    # the whole amplifier, as make writes it for LVS; the single-ended benches
+    # and the model run this one, while the variant's benches include their
+    # own top level and take the leaf cells above
     header = f"* generated by python3 -m railamp.variants from the leaf netlists above and {top}, variant {name}\n"
-    (target / "railamp.spice").write_text(header + "".join(texts[cell] for cell in LEAVES) + texts["railamp"])
+    (target / f"{top_cell}.spice").write_text(header + "".join(texts[cell] for cell in leaves) + texts[top_cell])
 
 
 def main(argv=None):
@@ -231,11 +370,9 @@ def main(argv=None):
         if options.command == "write":
             write_variant(options.name, options.source, options.out)
         elif options.command == "describe":
-            if options.name not in VARIANTS:
-                raise VariantError(f"unknown variant {options.name}")
-            print(f"{options.name}: {VARIANTS[options.name][0]}")
+            print(f"{options.name}: {description(options.name)}")
         else:
-            print(" ".join(VARIANTS))
+            print(" ".join([*VARIANTS, *FD_VARIANTS]))
     except VariantError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -555,3 +555,114 @@ def test_points_by_corner_takes_one_bench(tmp_path, capsys):
     run.joinpath("run.log").write_text("ugf_mhz = 20\n")
     assert records.main(["points", "--by-corner", *arguments]) == 1
     assert "takes one bench" in capsys.readouterr().err
+
+
+# attempts on the fully differential variant
+
+FD_ATTEMPT_FIGURES = {
+    "fd_step": {"rise_overshoot_pct": 1.5, "settle_ns": 300.0, "unsettled_edges": 0},
+    "fd_step20": {"rise_overshoot_pct": 1.0, "settle_ns": 320.0, "unsettled_edges": 0},
+    "fd_step_full": {"rise_overshoot_pct": 15.0, "settle_ns": 400.0, "unsettled_edges": 0},
+    "fd_cmloop": {"crossover_over_pole": 5.0, "crossover_khz": 250.0, "pm_deg_20p": 80.0, "pm_deg": 75.0,
+                  "pm_deg_200p": 68.0},
+    "fd_vocm_step": {"cm_settle_ns": 2000.0},
+    "fd_cm_error": {"cm_error_abs_mv": 1.0},
+    "fd_powerup": {"cm_error_mv": -2.0},
+    "fd_ac": {"dc_gain_db": 95.0, "doublet_split_max": 1.4, "doublet_over_ugf_min": 0.3},
+    "fd_loop": {"pm_deg": 90.0, "gm_boost_min_db": 9.0},
+    "fd_noise": {"vn_nv": 25.0, "share_xs1_xmbp1_pct": 20.0},
+    "fd_quiescent": {"power_mw": 1.9},
+}
+
+
+def fd_attempt_case(root, name, changes=None, corners=("tt", "ff_hot")):
+    """A variant's runs of signoff/railamp_fd.toml, with a point of fd_ac at another supply."""
+    changes = changes or {}
+    folder = root / name
+    lines = []
+    for bench, figures in FD_ATTEMPT_FIGURES.items():
+        for corner in corners:
+            if bench == "fd_quiescent" and corner != "tt":
+                continue
+            values = figures | changes.get((bench, corner), {})
+            run = folder / "runs" / "spec" / bench / corner
+            run.mkdir(parents=True)
+            run.joinpath("run.log").write_text("")
+            run.joinpath("post.log").write_text("".join(f"{key} = {value:.6g}\n" for key, value in values.items()))
+            lines.append(f"{bench} {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in values.items()))
+    supply = folder / "runs" / "spec" / "fd_ac" / "tt_vdd_1.62"
+    supply.mkdir(parents=True)
+    supply.joinpath("run.log").write_text("dc_gain_db = 70\n")
+    lines.append("fd_ac tt vdd=1.62: dc_gain_db=70")
+    folder.joinpath("runs.log").write_text("\n".join(lines) + "\n")
+
+
+def fd_attempts(root, names, capsys):
+    config = root / "fd.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ff_hot"\n')
+    status = records.main([
+        "attempts", "--design", "railamp_fd", "--config", str(config), "--runs", str(root),
+        "--variants", " ".join(names), "--seconds", "61", "--command", "signoff sim signoff/railamp_fd.toml -j 3",
+    ])
+    return status, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("worse", ["tt", "ff_hot"])
+def test_fd_attempts_take_the_worst_corner_either_way(tmp_path, capsys, worse):
+    changes = {
+        ("fd_step", worse): {"rise_overshoot_pct": 2.3},
+        ("fd_cmloop", worse): {"crossover_over_pole": 8.1, "pm_deg": 60.0},
+        ("fd_powerup", worse): {"cm_error_mv": 3.0},
+        ("fd_ac", worse): {"doublet_over_ugf_min": 0.27},
+    }
+    fd_attempt_case(tmp_path, "fd_cmfb_main", changes)
+    fd_attempt_case(tmp_path, "fd_adopted")
+    status, text = fd_attempts(tmp_path, ["fd_cmfb_main", "fd_adopted"], capsys)
+    assert status == 0
+    row = summary_row(text, "fd_cmfb_main")
+    assert row[1] == "2.30" and row[6] == "8.10" and row[9] == "60.0"
+    assert row[13] == "3.0" and row[18] == "0.27" and row[-1] == "1.900"
+    assert summary_row(text, "fd_adopted")[1] == "1.50"
+    assert "70.0" not in text and "offset mV" not in text
+    assert "largest shares of the noise power at tt: xs1_xmbp1 20.0 %" in text
+    assert "fd_cmfb_main: the adopted stage 1 and top level with the cmfb sized as before" in text
+    assert "Failed runs" not in text
+
+
+def test_fd_attempts_take_the_largest_magnitude_of_a_signed_figure(tmp_path, capsys):
+    fd_attempt_case(tmp_path, "fd_adopted", {("fd_powerup", "ff_hot"): {"cm_error_mv": 1.5}})
+    status, text = fd_attempts(tmp_path, ["fd_adopted"], capsys)
+    assert status == 0 and summary_row(text, "fd_adopted")[13] == "-2.0"
+    fd_attempt_case(tmp_path / "again", "fd_adopted", {("fd_powerup", "ff_hot"): {"cm_error_mv": -1.5}})
+    status, text = fd_attempts(tmp_path / "again", ["fd_adopted"], capsys)
+    assert status == 0 and summary_row(text, "fd_adopted")[13] == "-2.0"
+
+
+def test_fd_attempts_fail_on_a_missing_bench(tmp_path, capsys):
+    fd_attempt_case(tmp_path, "fd_adopted")
+    log = tmp_path / "fd_adopted" / "runs.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("fd_cmloop ff_hot")) + "\n")
+    status, text = fd_attempts(tmp_path, ["fd_adopted"], capsys)
+    assert status == 1
+    assert summary_row(text, "fd_adopted")[6] == "failed"
+    assert "fd_adopted: no run of fd_cmloop at ff_hot" in text
+
+
+def test_fd_attempts_refuse_a_point_other_than_the_supply(tmp_path, capsys):
+    fd_attempt_case(tmp_path, "fd_adopted")
+    log = tmp_path / "fd_adopted" / "runs.log"
+    log.write_text(log.read_text() + "fd_step tt cload=20p: rise_overshoot_pct=1\n")
+    run = tmp_path / "fd_adopted" / "runs" / "spec" / "fd_step" / "tt_cload_20p"
+    run.mkdir(parents=True)
+    run.joinpath("run.log").write_text("rise_overshoot_pct = 1\n")
+    assert records.main([
+        "attempts", "--design", "railamp_fd", "--config", str(tmp_path / "none.toml"), "--runs", str(tmp_path),
+        "--variants", "fd_adopted", "--seconds", "1", "--command", "x",
+    ]) == 1
+    (tmp_path / "fd.toml").write_text('[[corner]]\nname = "tt"\n')
+    status = records.main([
+        "attempts", "--design", "railamp_fd", "--config", str(tmp_path / "fd.toml"), "--runs", str(tmp_path),
+        "--variants", "fd_adopted", "--seconds", "1", "--command", "x",
+    ])
+    assert status == 1
+    assert "changes ['cload']" in capsys.readouterr().err

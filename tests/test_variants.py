@@ -60,3 +60,36 @@ def test_top_level_edit_reaches_the_whole_amplifier(tmp_path):
     assert "\n.subckt railamp_comp vss out gp fb_p fb_n gn\n" in whole
     assert "\nXRc2 gn n2 " in whole
     assert "xcomp" not in (tmp_path / "railamp_comp.spice").read_text()
+
+
+FD_TOP_LEVEL = Path(__file__).resolve().parent.parent / "spice" / "railamp_fd.spice"
+
+
+@pytest.mark.parametrize("name", sorted(variants.FD_VARIANTS))
+def test_every_fd_variant_writes_its_cells(name, tmp_path):
+    variants.write_variant(name, NETLISTS, tmp_path / name, FD_TOP_LEVEL)
+    for cell in variants.FD_LEAVES:
+        assert (tmp_path / name / f"{cell}.spice").read_text().count(".ends") == 1
+    assert ".subckt railamp_fd " in (tmp_path / name / "railamp_fd.spice").read_text()
+    assert not (tmp_path / name / "railamp_stage1.spice").exists()
+    changed = [
+        cell for cell in variants.FD_LEAVES
+        if (tmp_path / name / f"{cell}.spice").read_text().split("\n", 1)[1] != (NETLISTS / f"{cell}.spice").read_text()
+    ]
+    assert bool(changed) == bool(variants.FD_VARIANTS[name][1])
+
+
+def test_fd_cmfb_main_restores_the_plain_slow_path(tmp_path):
+    variants.write_variant("fd_cmfb_main", NETLISTS, tmp_path, FD_TOP_LEVEL)
+    cmfb = (tmp_path / "railamp_cmfb.spice").read_text()
+    for instance in ("XRe", "XMtb", "XMnac", "XMnbc"):
+        assert f"\n{instance} " not in cmfb
+    assert "\nXMt st vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 " in cmfb
+    assert "\nXMnb ctl ya vss vss " in cmfb and "\nXCz ctl vss " in cmfb
+    assert "\nXMja gpa dj vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=40 " in cmfb
+
+
+def test_fd_variant_of_a_cell_it_lacks_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(variants.FD_VARIANTS, "fd_wrong", ("edits the single-ended stage 1", [("railamp_stage1", None, "R1 a b 1")]))
+    with pytest.raises(variants.VariantError):
+        variants.write_variant("fd_wrong", NETLISTS, tmp_path, FD_TOP_LEVEL)
