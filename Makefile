@@ -287,8 +287,8 @@ variants: venv netlists
 # cannot run the variants that give the comp cell a port of gn, so the supply
 # record holds failed model runs and its target fails
 ATTEMPT_SIM = signoff sim sim/variants.toml ac loop kick step step20 step_full noise psrr quiescent model offset -j 2
-NOISE_ATTEMPTS := before sink_long standing_15 sink_degenerated sources_degenerated adopted
-PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted
+NOISE_ATTEMPTS := before sink_long standing_15 sink_degenerated sources_degenerated adopted committed
+PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted committed
 
 define attempts
 	@rm -rf $(RECORDS)/$(1); mkdir -p $(RECORDS)/$(1)

@@ -96,20 +96,19 @@ C {lab_pin.sym} 1000 -150 0 1 {name=l24 lab=nc2}
 C {lab_pin.sym} 940 -100 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 1000 -50 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1080 -100 0 1 {name=l27 lab=vss}
-N 1000 -470 1000 -450 {lab=np2}
+N 1000 -470 1000 -450 {lab=vdd}
 N 940 -420 960 -420 {lab=vbs}
 N 1000 -390 1000 -370 {lab=vbs}
 N 1000 -420 1080 -420 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 0 {name=Mp2 W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 -470 0 1 {name=l28 lab=np2}
+C {lab_pin.sym} 1000 -470 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 940 -420 0 0 {name=l29 lab=vbs}
 C {lab_pin.sym} 1000 -370 0 1 {name=l30 lab=vbs}
 C {lab_pin.sym} 1080 -420 0 1 {name=l31 lab=vdd}
 T {cascoded copy feeding
 the split-node source diode} 1150 -285 0 0 0.25 0.25 {}
 T {diode of the stage-1 sources,
-same l and twice the resistance
-of rsp, so they copy twice} 1150 -445 0 0 0.25 0.25 {}
+same l, so they copy twice} 1150 -445 0 0 0.25 0.25 {}
 C {opin.sym} 1260 -380 0 0 {name=p6 lab=vbs}
 N 1600 -310 1600 -290 {lab=vbpl}
 N 1540 -260 1560 -260 {lab=ibias}
@@ -146,10 +145,3 @@ bank matches the gn sinks and
 stage 2 supplies no current
 at balance} 1750 -445 0 0 0.25 0.25 {}
 C {opin.sym} 1260 -420 0 0 {name=p7 lab=vbpl}
-N 1000 -620 1000 -590 {lab=vdd}
-N 1000 -530 1000 -500 {lab=np2}
-N 1020 -560 1040 -560 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -560 2 0 {name=Rp2 W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -620 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 1000 -500 0 1 {name=l45 lab=np2}
-C {lab_pin.sym} 1040 -560 0 1 {name=l46 lab=vss}

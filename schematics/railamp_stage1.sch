@@ -146,21 +146,21 @@ C {lab_pin.sym} 1300 -150 0 1 {name=l35 lab=fb_n}
 C {lab_pin.sym} 1240 -100 0 0 {name=l36 lab=vbd}
 C {lab_pin.sym} 1300 -50 0 1 {name=l37 lab=nbn}
 C {lab_pin.sym} 1380 -100 0 1 {name=l38 lab=vss}
-N 1620 -630 1620 -610 {lab=nsp}
+N 1620 -630 1620 -610 {lab=vdd}
 N 1560 -580 1580 -580 {lab=vbs}
 N 1620 -550 1620 -530 {lab=out1d}
 N 1620 -580 1700 -580 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -580 0 0 {name=Msp W=64 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -630 0 1 {name=l39 lab=nsp}
+C {lab_pin.sym} 1620 -630 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1560 -580 0 0 {name=l40 lab=vbs}
 C {lab_pin.sym} 1620 -530 0 1 {name=l41 lab=out1d}
 C {lab_pin.sym} 1700 -580 0 1 {name=l42 lab=vdd}
-N 1920 -630 1920 -610 {lab=nsn}
+N 1920 -630 1920 -610 {lab=vdd}
 N 1860 -580 1880 -580 {lab=vbs}
 N 1920 -550 1920 -530 {lab=out1}
 N 1920 -580 2000 -580 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -580 0 0 {name=Msn W=64 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1920 -630 0 1 {name=l43 lab=nsn}
+C {lab_pin.sym} 1920 -630 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1860 -580 0 0 {name=l44 lab=vbs}
 C {lab_pin.sym} 1920 -530 0 1 {name=l45 lab=out1}
 C {lab_pin.sym} 2000 -580 0 1 {name=l46 lab=vdd}
@@ -171,50 +171,29 @@ which keeps the out1d pole five
 times above the crossover at ff,
 vdsat near 0.2 v fits the 0.37 v
 that the diode leaves at ff and
-105 c, rsp takes 0.1 v of it} 1650 -445 0 0 0.25 0.25 {}
+105 c} 1650 -445 0 0 0.25 0.25 {}
 T {same for out1} 1950 -445 0 0 0.25 0.25 {}
 C {ipin.sym} -240 -60 0 0 {name=p10 lab=vbs}
 N 1000 -20 1000 10 {lab=nbp}
 N 1000 70 1000 100 {lab=vss}
 N 1020 40 1040 40 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 40 2 0 {name=Rbp W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 40 2 0 {name=Rbp W=0.69 L=7.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -20 0 1 {name=l47 lab=nbp}
 C {lab_pin.sym} 1000 100 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1040 40 0 1 {name=l49 lab=vss}
 N 1300 -20 1300 10 {lab=nbn}
 N 1300 70 1300 100 {lab=vss}
 N 1320 40 1340 40 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 40 2 0 {name=Rbn W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 40 2 0 {name=Rbn W=0.69 L=7.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -20 0 1 {name=l50 lab=nbn}
 C {lab_pin.sym} 1300 100 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1340 40 0 1 {name=l52 lab=vss}
-N 1620 -780 1620 -750 {lab=vdd}
-N 1620 -690 1620 -660 {lab=nsp}
-N 1640 -720 1660 -720 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -720 2 0 {name=Rsp W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -780 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1620 -660 0 1 {name=l54 lab=nsp}
-C {lab_pin.sym} 1660 -720 0 1 {name=l55 lab=vss}
-N 1920 -780 1920 -750 {lab=vdd}
-N 1920 -690 1920 -660 {lab=nsn}
-N 1940 -720 1960 -720 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 -720 2 0 {name=Rsn W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 -780 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 1920 -660 0 1 {name=l57 lab=nsn}
-C {lab_pin.sym} 1960 -720 0 1 {name=l58 lab=vss}
-N 2220 -780 2220 -750 {lab=vdd}
-N 2220 -690 2220 -660 {lab=nsd}
-N 2240 -720 2260 -720 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 -720 2 0 {name=Rsd W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2220 -780 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 2220 -660 0 1 {name=l60 lab=nsd}
-C {lab_pin.sym} 2260 -720 0 1 {name=l61 lab=vss}
-N 2220 -630 2220 -610 {lab=nsd}
+N 2220 -630 2220 -610 {lab=vdd}
 N 2160 -580 2180 -580 {lab=vbs}
 N 2220 -550 2220 -530 {lab=vbd}
 N 2220 -580 2300 -580 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -580 0 0 {name=Msd W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 -630 0 1 {name=l62 lab=nsd}
+C {lab_pin.sym} 2220 -630 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 2160 -580 0 0 {name=l63 lab=vbs}
 C {lab_pin.sym} 2220 -530 0 1 {name=l64 lab=vbd}
 C {lab_pin.sym} 2300 -580 0 1 {name=l65 lab=vdd}
@@ -230,7 +209,7 @@ C {lab_pin.sym} 2300 -100 0 1 {name=l69 lab=vss}
 N 2220 -20 2220 10 {lab=nbd}
 N 2220 70 2220 100 {lab=vss}
 N 2240 40 2260 40 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 40 2 0 {name=Rbd W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2220 40 2 0 {name=Rbd W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2220 -20 0 1 {name=l70 lab=nbd}
 C {lab_pin.sym} 2220 100 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2260 40 0 1 {name=l72 lab=vss}
@@ -255,10 +234,10 @@ the sink noise power falls about
 four times, with 80 mv of vds
 left at ss and -40 c} 1050 110 0 0 0.25 0.25 {}
 T {10 ua copy of the diode current
-of vbs, rsd as rp2 in the bias} 2250 -680 0 0 0.25 0.25 {}
-T {diode of the sinks, w 10 with
-10 kohm carries 10 ua at the
-sinks' current density} 2250 -40 0 0 0.25 0.25 {}
+of vbs} 2250 -680 0 0 0.25 0.25 {}
+T {diode of the sinks, w 10 over
+2.5 times rbp carries 10 ua at
+the sinks' current density} 2250 -40 0 0 0.25 0.25 {}
 T {gate capacitor from vdd, about
 3.4 pf, injects into fb_p the supply
 current that cc2 injects into fb_n
