@@ -10,8 +10,11 @@ set device_table {
     M1t2  nfet_01v8      10   1    1
     Mbp   nfet_01v8      25   1    4
     Mbn   nfet_01v8      25   1    4
-    Msp   pfet_01v8_lvt  80   2    4
-    Msn   pfet_01v8_lvt  80   2    4
+    Msp   pfet_01v8_lvt  64   2    4
+    Msn   pfet_01v8_lvt  64   2    4
+    Msd   pfet_01v8_lvt  32   2    2
+    Mbd   nfet_01v8      10   1    1
+    Mcp   pfet_01v8_lvt  24   20   1
     M1ld  pfet_01v8_lvt  24   1.5  8
     M1lo  pfet_01v8_lvt  24   1.5  8
     M2a   nfet_01v8_lvt  20   0.5  4
@@ -97,6 +100,12 @@ set cfs_w 30
 set cfs_l 30
 set cfs_nx 1
 set cfs_ny 2
+set rbp_w 0.69
+set rbp_l 7.3
+set rbd_l 20
+set rbd_segments 3
+set rcp_w 0.69
+set rcp_l 3
 
 # spacing of the upper PMOS stack and floating-source wells from every gate
 set well_gate_distance 2.5
@@ -312,7 +321,7 @@ set gate_bias_b [gate_bias_row {vdd {dummy vdd 4} vdd} {{dummy vdd 4} vdd}]
 # split-node sources in ABBA pairs, and their diode
 set sources [list vdd {dummy vdd 2} vdd {Msp vbs} out1d {Msp vbs} vdd {Msn vbs} out1 {Msn vbs} \
     vdd {Msn vbs} out1 {Msn vbs} vdd {Msp vbs} out1d {Msp vbs} vdd {dummy vdd 2} vdd]
-set source_diode [list vdd {dummy vdd 2} vdd {Mp2 vbs} vbs {Mp2 vbs} vdd {dummy vdd 2} vdd]
+set source_diode [list vbs {dummy vbs 2} vbs {Mp2 vbs} vdd {Msd vbs} vbd {Msd vbs} vdd {Mp2 vbs} vbs {dummy vbs 2} vbs]
 
 set op_left [expr {[fingers Mop] / 4 * 2}]
 set output_p [chain \
@@ -370,9 +379,11 @@ set pair2 [chain \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] [run M2b out1 [fingers M2b] tail2 gp] \
     [run M2a out1d [expr {[fingers M2a] / 2}] tail2 x2] \
     [list vss [list dummy vss 0.5] vss]]
-set tail1 [list tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss]
-set bleed1 [list vss {dummy vss 1} vss {Mbp vbn} fb_p {Mbp vbn} vss {Mbn vbn} fb_n {Mbn vbn} \
-    vss {Mbn vbn} fb_n {Mbn vbn} vss {Mbp vbn} fb_p {Mbp vbn} vss {dummy vss 1} vss]
+set tail1 [list tail {M1t0 vbn} vss {M1t1 vbn} tail {M1t2 vbn} vss | nbd {Mbd vbd} vbd]
+
+# the degenerated sinks keep their ABBA order, each pair of fingers on a diffusion of its own source
+set bleed1 [list nbp {dummy nbp 1} nbp {Mbp vbd} fb_p {Mbp vbd} nbp | nbn {Mbn vbd} fb_n {Mbn vbd} \
+    nbn {Mbn vbd} fb_n {Mbn vbd} nbn | nbp {Mbp vbd} fb_p {Mbp vbd} nbp {dummy nbp 1} nbp]
 set bias_n [list vbn {Mc0 ibias} nc0 {Mb0 vbn} vss {Mb1 vbn} nc1 {Mc1 ibias} vbp | vss {Mb2 vbn} nc2 {Mc2 ibias} vbs \
     | vbpl {Mc3 ibias} nc3 {Mb3 vbn} vss]
 set sink_n [list vpcas {Mps vbn} vss]
@@ -417,16 +428,19 @@ foreach group $groups {
         }
     }
 }
-foreach net {ibias vbn out gp gn fb_p fb_n vss} {dict incr uses $net}
+foreach net {ibias vbn out gp gn fb_p fb_n vss nbp nbn nbd ncp ncp vdd} {dict incr uses $net}
 proc routed {net} {
     global uses ports
     if {[lsearch -exact $ports $net] >= 0} {return 1}
     return [expr {[dict exists $uses $net] && [dict get $uses $net] > 1}]
 }
 
+# the gate capacitor of the supply branch sits in the passive column below the bias resistor
+set supply_branch [list vdd {Mcp ncp} vdd]
+
 # check every device against its drawn fingers
 set drawn [dict create]
-foreach group $groups {
+foreach group [concat $groups [list [list supply_branch passive vdd ring [list $supply_branch]]]] {
     foreach tokens [lindex $group 4] {
         set width [row_width_of $tokens]
         set model [row_model_of $tokens]
@@ -454,7 +468,7 @@ box values 0 0 0 0
 
 # channel of vertical third-metal trunks, one for each routed net
 # the nets of the passives come first, so that their links from the left cross no other trunk
-set passive_nets {vss ibias vbn out fb_p gp fb_n gn}
+set passive_nets {nbp nbn nbd ncp fb_p vss ibias vbn out gp fb_n gn}
 set trunk_nets {}
 foreach net [lsort [dict keys $uses]] {
     if {[routed $net] && $net ni $ports && $net ni $passive_nets} {lappend trunk_nets $net}
@@ -478,7 +492,8 @@ proc track_to_trunk {net y x_end} {
     global trunk_x trunk_y track_width lift_x
     set half [expr {$track_width / 2.0}]
     if {$lift_x eq ""} {
-        wire m2 $net [expr {$trunk_x($net) - 0.2}] [expr {$y - $half}] $x_end [expr {$y + $half}]
+        set side [expr {$x_end > $trunk_x($net) ? 1 : -1}]
+        wire m2 $net [expr {$trunk_x($net) - 0.2 * $side}] [expr {$y - $half}] $x_end [expr {$y + $half}]
         via2 $net $trunk_x($net) $y
         lappend trunk_y($net) $y
         return
@@ -515,7 +530,7 @@ proc guard {x1 y1 x2 y2 type side} {
 
 # draw one row of fingers whose first column sits at x0 and whose diffusion is centred on yc
 proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
-    global contact_pitch break_gap
+    global contact_pitch break_gap trunk_x
     set width [row_width_of $tokens]
     set model [row_model_of $tokens]
     set kit sky130_fd_pr__$model
@@ -558,14 +573,19 @@ proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
     }
     dict for {key x_end} $reach {
         lassign [split $key ,] net ty
-        track_to_trunk $net $ty [expr {$x_end + 0.2}]
+        track_to_trunk $net $ty [expr {$x_end + ($x_end > $trunk_x($net) ? 0.2 : -0.2)}]
     }
     return [list $columns $gates $top $pad]
 }
 
+# a track runs from its trunk to the column farthest from it
 proc extend {name key x} {
+    global trunk_x
     upvar $name reach
-    if {![dict exists $reach $key] || [dict get $reach $key] < $x} {dict set reach $key $x}
+    set net [lindex [split $key ,] 0]
+    if {![dict exists $reach $key] || abs($x - $trunk_x($net)) > abs([dict get $reach $key] - $trunk_x($net))} {
+        dict set reach $key $x
+    }
 }
 
 proc row_nets {tokens} {
@@ -921,6 +941,64 @@ passive_link gn $rx $ry_low
 set inner_left [expr {min($inner_left, $left)}]
 set passive_bottom [lindex $ring 1]
 
+# sink resistors and Rcp in one row with their bottom contacts in line, Rbd as segments in series
+proc resistor_row {lengths width x_left y_bottom} {
+    set pitch 2.3
+    set x [expr {$x_left + 1.2 + $width / 2.0}]
+    set segments {}
+    set top -1e9
+    foreach length $lengths {
+        lassign [resistor_ends $length] end_offset half_height
+        set yc [expr {$y_bottom + 1.2 + $half_height}]
+        place sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]] \
+            [list w $width l $length nx 1 guard 0] $x $yc
+        lappend segments [list $x [expr {$yc - $end_offset}] [expr {$yc + $end_offset}]]
+        set top [expr {max($top, $yc + $half_height)}]
+        set x [expr {$x + $pitch}]
+    }
+    set ring [list [expr {round($x_left * 100) / 100.0}] [expr {round($y_bottom * 100) / 100.0}] \
+        [expr {round(($x - $pitch + $width / 2.0 + 1.2) * 100) / 100.0}] [expr {round(($top + 1.2) * 100) / 100.0}]]
+    guard {*}$ring p gl
+    return [list $segments $ring]
+}
+
+# a link that leaves a resistor end along the body to a height of its own, so that links do not share a jog
+proc resistor_link {net x y_end y_link} {
+    wire m1 $net [expr {$x - 0.2}] [expr {min($y_end, $y_link) - 0.2}] [expr {$x + 0.2}] [expr {max($y_end, $y_link) + 0.2}]
+    passive_link $net $x $y_link
+}
+
+set rbd_segment [expr {$rbd_l / double($rbd_segments)}]
+set lengths [concat [list $rbp_l $rbp_l] [lrepeat $rbd_segments $rbd_segment] [list $rcp_l]]
+lassign [resistor_row $lengths $rbp_w [expr {$inner_left + 1.0}] [expr {$passive_bottom - $group_gap - 14.0}]] \
+    segments ring
+lassign [lindex $segments 0] rbp_x low_y rbp_top
+lassign [lindex $segments 1] rbn_x - rbn_top
+lassign [lindex $segments end] rcp_x rcp_low rcp_top
+
+# the vss ends and the ring on one strap
+lassign [lindex $segments 2] rbd_x
+wire m1 vss [expr {[lindex $ring 0] - 0.2}] [expr {$low_y - 0.3}] [expr {$rbd_x + 0.3}] [expr {$low_y + 0.3}]
+passive_link vss [expr {($rbp_x + $rbn_x) / 2.0}] $low_y
+
+# Rbd joined alternately at the top and the bottom
+set chain [lrange $segments 2 end-1]
+for {set k 0} {$k < $rbd_segments - 1} {incr k} {
+    lassign [lindex $chain $k] x1 low1 high1
+    lassign [lindex $chain [expr {$k + 1}]] x2 low2 high2
+    set y [expr {$k % 2 ? $low1 : $high1}]
+    wire m1 rbd$k [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+}
+lassign [lindex $chain end] rbd_x rbd_low rbd_high
+set rbd_end [expr {$rbd_segments % 2 ? $rbd_high : $rbd_low}]
+
+resistor_link nbp $rbp_x $rbp_top $rbp_top
+resistor_link nbn $rbn_x $rbn_top [expr {$rbp_top - 1.5}]
+resistor_link nbd $rbd_x $rbd_end [expr {$rbp_top - 3.0}]
+resistor_link fb_p $rcp_x $rcp_top [expr {$rcp_top - 0.7}]
+resistor_link ncp $rcp_x $rcp_low [expr {$rcp_low + 1.5}]
+set passive_bottom [lindex $ring 1]
+
 # outer column from below Rc2, so that its links pass under capacitors only: Rc1 and Cc1, then the
 # bias resistor in series segments joined alternately at the top and the bottom
 set passive_layer m2
@@ -940,6 +1018,28 @@ set y [expr {$rb_segments % 2 ? $high : $low}]
 passive_link vbn $x $y
 set passive_left [expr {min($passive_left, [lindex $ring 0])}]
 set passive_bottom [expr {min($passive_bottom, [lindex $ring 1])}]
+
+# Mcp below the bias resistor in an n-well ring of its own, its tracks east to the trunks in second metal
+set mcp_right [expr {$outer_right - 0.4}]
+set span [row_span $supply_branch]
+set width [row_width_of $supply_branch]
+set x0 [expr {$mcp_right - $ring_gap - 0.145 - $span}]
+set top [expr {[lindex $ring 1] - $group_gap - 0.4 - $ring_gap}]
+set yc [expr {$top - $width / 2.0}]
+set pad [expr {$yc - $width / 2.0 - [gate_to_contact pfet_01v8_lvt]}]
+draw_row $supply_branch $x0 $yc [dict create vdd [expr {$top + 0.6}]] [dict create ncp [expr {$pad - 0.6}]]
+set ring_x1 [expr {round(($x0 - 0.145 - $ring_gap) * 100) / 100.0}]
+set ring_x2 [expr {round(($x0 + $span + 0.145 + $ring_gap) * 100) / 100.0}]
+set ring_y2 [expr {round(($top + $ring_gap) * 100) / 100.0}]
+set ring_y1 [expr {round(($pad - 0.165 - $ring_gap) * 100) / 100.0}]
+guard $ring_x1 $ring_y1 $ring_x2 $ring_y2 n gr
+rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+set tie_y [expr {$top - 1.0}]
+wire m1 vdd [expr {$ring_x2 - 0.13}] [expr {$tie_y - 0.2}] [expr {$ring_x2 + 0.13}] [expr {$tie_y + 0.2}]
+via1 vdd $ring_x2 $tie_y
+track_to_trunk vdd $tie_y [expr {$ring_x2 - 0.2}]
+set passive_left [expr {min($passive_left, $ring_x1 - 0.4)}]
+set passive_bottom [expr {min($passive_bottom, $ring_y1 - 0.4)}]
 
 # trunks, with the ports run up to the top edge
 set y_top 1.0
