@@ -7,7 +7,8 @@ fault that was shown in the plan, with the change made and the bench or run
 that covers it. Benches are those of ``signoff/railamp.toml``; recorded runs
 are in ``runs/``. A second reading of the plan added case S1, the review
 of the first circuit added N1 to N14, and the review of the drawn core and
-of its repair added N15 to N23. Benches of ``sim/schematic.toml`` run on
+of its repair added N15 to N23, the review of the repaired core N24 to N27,
+and the review of the plan of the fully differential variant N28 to N32. Benches of ``sim/schematic.toml`` run on
 the schematic only, because they read device parameters. The rows of the
 model bench are those of ``signoff/railamp.toml``.
 
@@ -88,8 +89,8 @@ model bench are those of ``signoff/railamp.toml``.
      - The model puts R_A in series with each branch through the split
        node; the zeros are judged on the poles and zeros fitted to the
        extracted open-loop gain.
-     - rows ``doublet_split`` and ``doublets_beyond_ugf`` of the model bench
-       (missed, pending)
+     - row ``doublet_split``, and ``doublets_beyond_ugf`` (missed, pending)
+       of the model bench
    * - R10
      - With an LVT load of 20 um2, offset sigma reaches 3.4 mV to 3.95 mV.
      - moderate
@@ -144,7 +145,7 @@ model bench are those of ``signoff/railamp.toml``.
      - A drive guard on ``gn`` with its onset at 2.4 mA to 3.4 mA, and
        larger Cc1 and Cc2. The worst excursion is 7.3 % on the schematic and
        20.6 % on the extracted core.
-     - row ``step_excursion`` (pending); ``runs/stability_attempts.txt``
+     - row ``step_excursion``; ``runs/stability_attempts.txt``
    * - N2
      - The failures note said a stronger-inversion pair cannot fit.
      - moderate
@@ -198,7 +199,7 @@ model bench are those of ``signoff/railamp.toml``.
      - serious
      - Bleed sinks on both split nodes; the 800 mV step settles at five
        corners. The boosted loop gain peak is still missed.
-     - rows ``step800_settled`` and ``hf_peak_boost`` (pending);
+     - rows ``step800_settled`` and ``hf_peak_boost``;
        ``runs/large_step.txt``
    * - N10
      - A positive series resistor cannot put the zeros on p2 and p3.
@@ -206,7 +207,7 @@ model bench are those of ``signoff/railamp.toml``.
      - The recorded sizings did not lift the zeros onto p2 and p3. The fit
        puts p2 and p3 as a complex pair 1.6 to 2.5 times above the lower
        zero.
-     - rows ``doublet_split`` and ``doublets_beyond_ugf`` (missed, pending);
+     - row ``doublet_split``, and ``doublets_beyond_ugf`` (missed, pending);
        ``split`` of ``sim/schematic.toml``
    * - N11
      - Fixed zeros cannot follow p2 and p3 over the load range.
@@ -236,15 +237,16 @@ model bench are those of ``signoff/railamp.toml``.
      - serious
      - ``loop`` prints ``hf_peak_db`` at the quiescent point and with either
        output device at 1.2 mA, at 50 pF and 20 pF.
-     - row ``hf_peak_boost`` (pending)
+     - row ``hf_peak_boost``
    * - N15
      - A full-swing step leaves a sustained oscillation at tt, because the
        Cc1 current of the step pumps ``fb_p`` and turns the ``inp`` top
        device off.
      - serious
      - A 25 uA standing current through each top device, sunk at ``fb_p``
-       and ``fb_n`` (matched nfet_01v8 sinks) and returned into ``out1d``
-       and ``out1`` (matched pfet_01v8_lvt sources from ``vbs``).
+       and ``fb_n`` (matched nfet_01v8 sinks, degenerated since N24) and
+       20 uA of it returned into ``out1d`` and ``out1`` (matched
+       pfet_01v8_lvt sources from ``vbs``).
      - rows ``step_full_settled`` and ``step20_settled``; ``powerup``;
        ``offset`` and ``runs/offset_300.txt``
    * - N16
@@ -256,7 +258,7 @@ model bench are those of ``signoff/railamp.toml``.
        (two 30 um units) with Rfs from ``gp`` to ``gn`` bypasses the floating
        source at high frequency. Rc2 is at its shortest drawable length.
      - rows ``boost_gain_margin`` and ``boost_ring`` (six boosted points);
-       ``hf_peak_boost`` (pending); ``runs/variants.txt``
+       ``hf_peak_boost``; ``runs/variants.txt``
    * - N17
      - The split node changes character across the corners.
      - serious
@@ -264,7 +266,7 @@ model bench are those of ``signoff/railamp.toml``.
        every corner.
      - ``runs/split.txt``, ``split`` of ``sim/schematic.toml`` (``gtop_over_gm1``,
        ``bottom_vds_over_vdsat``, ``split_ratio_a``, R_A); rows
-       ``doublet_split`` and ``doublets_beyond_ugf`` (pending);
+       ``doublet_split`` and ``doublets_beyond_ugf`` (missed, pending);
        ``inn_pole_margin``
    * - N18
      - The drive guard and the output drive are not what the datasheet
@@ -284,7 +286,8 @@ model bench are those of ``signoff/railamp.toml``.
    * - N20
      - The PMOS sources have no headroom when hot.
      - serious
-     - Sources W 80 / L 2 um, biased from their own diode on ``vbs``.
+     - Sources W 64 / L 2 um at 20 uA (W 80 at 25 uA before N25), biased
+       from their own diode on ``vbs``.
      - row ``dc_gain_supply``; ``headroom`` of ``sim/schematic.toml``
        (``margin_split_source_v``, ``margin_split_source_d_v``)
    * - N21
@@ -297,10 +300,11 @@ model bench are those of ``signoff/railamp.toml``.
    * - N22
      - The standing current alone does not bring the zeros far enough.
      - serious
-     - As N17. The boosted loop peak is judged by the boosted gain margin
-       and the kicks, and ``hf_peak_boost`` stays pending.
-     - rows ``hf_peak_boost`` (pending), ``boost_gain_margin``,
-       ``doublet_split`` and ``doublets_beyond_ugf`` (pending)
+     - As N17. The boosted loop peak was judged by the boosted gain margin
+       and the kicks until the changes of N24 and N25 brought it to -8.2 dB
+       at worst on the extracted core.
+     - rows ``hf_peak_boost``, ``boost_gain_margin``,
+       ``doublet_split`` and ``doublets_beyond_ugf`` (missed, pending)
    * - N23
      - Cutting Cc1 makes the boost and the undershoot worse.
      - serious
@@ -309,3 +313,47 @@ model bench are those of ``signoff/railamp.toml``.
        units.
      - variants ``cc1_six`` and ``bypass`` of ``runs/variants.txt``;
        ``unity_gain_frequency`` at ss_hot
+   * - N24
+     - The split-node sinks and sources dominate the noise: 32.7 nV/rtHz at
+       ff_hot on the schematic.
+     - serious for the stretch row
+     - Sinks degenerated by Rbp and Rbn (0.1 V) and biased from a diode of
+       their own (Mbd over Rbd, fed by Msd from ``vbs``). The sources stay
+       undegenerated, because their degeneration gained 1.3 nV/rtHz and the
+       drawn core had no room for it.
+     - row ``input_noise`` at the five corners; ``runs/noise_attempts.txt``
+   * - N25
+     - The supply rejection is 22 dB at ss_hot, because ``gp`` follows
+       ``vdd`` and Cc2 carries its supply current into ``fb_n``.
+     - moderate
+     - Gate capacitor Mcp through Rcp from ``vdd`` to ``fb_p``, which
+       cancels that current at ``out1``. Sources at 20 uA to keep the mirror
+       pole margin.
+     - row ``psrr`` at the five corners; ``psrr_paths`` of
+       ``sim/schematic.toml``; ``runs/psrr_paths.txt`` and
+       ``runs/psrr_attempts.txt``
+   * - N26
+     - The full-swing falling edge undershoots by 13 % to 14 %, and no row
+       holds any edge but those of the 400 mV step.
+     - moderate
+     - Removed with the stage-3 balance (N30) and the stage-2 tail at six
+       units. Rows on the falling edge of the full-swing step (10 %) and on
+       the rising edge of every step bench (2 %, a laser overcurrent).
+     - rows ``step_full_fall``, ``step_rise``, ``step800_rise``,
+       ``step20_rise`` and ``step_full_rise`` at the five corners
+   * - N27
+     - The model cannot run the variants without the bypass.
+     - minor
+     - None needed for the product. The record says so.
+     - ``runs/variants.txt``
+   * - N30
+     - Stage 2 supplies 6 uA to 13 uA into ``gp`` at balance, which the
+       common-mode feedback of the variant would have to take over.
+     - serious
+     - The ``gp`` source bank has a diode of its own W 40 um, L 4 um unit on
+       ``vbpl``. The stage-2 tail went from four to six units, because the
+       balanced stage 2 could no longer stop the falling edge of the 400 mV
+       step at ff_cold (13.2 %).
+     - row ``stage3_balance`` (``out1`` - ``out1d`` within 8 mV at the five
+       corners); ``headroom`` of ``sim/schematic.toml`` (``stage2_gp_ua``);
+       row ``step_excursion``
