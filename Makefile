@@ -60,7 +60,7 @@ test: venv netlists
 # a missed row and for a failed run alike, so its report is read instead: a
 # failed run prints its reason where the figures go, and a row whose figure
 # was never printed is not measured
-BENCHES := ac loop kick step step20 step800 step_full drive linearity quiescent offset psrr noise powerup
+BENCHES := ac loop kick step step20 step800 step_full drive linearity quiescent offset psrr noise powerup model
 FD_BENCHES := fd_ac fd_loop fd_cmloop fd_headroom fd_step fd_step20 fd_step_full fd_kick fd_linearity \
   fd_cm_error fd_vocm_step fd_quiescent fd_offset fd_psrr fd_noise fd_powerup
 TYPICAL_BENCHES := $(BENCHES:%=signoff/railamp.toml:%) $(FD_BENCHES:%=signoff/railamp_fd.toml:%)
