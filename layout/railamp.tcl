@@ -485,8 +485,10 @@ foreach net $trunk_nets {
 set channel_right $x
 set column_left [expr {$channel_right + 2.0}]
 
-# a far group's tracks rise at lift_x and cross the near column in fourth metal
+# a far group's tracks rise at lift_x and cross the near column in fourth metal, and a row on the
+# passive side takes the passive links' jog to its trunks
 set lift_x {}
+set passive_row 0
 
 proc track_to_trunk {net y x_end} {
     global trunk_x trunk_y track_width lift_x
@@ -530,7 +532,7 @@ proc guard {x1 y1 x2 y2 type side} {
 
 # draw one row of fingers whose first column sits at x0 and whose diffusion is centred on yc
 proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
-    global contact_pitch break_gap trunk_x
+    global contact_pitch break_gap trunk_x passive_row
     set width [row_width_of $tokens]
     set model [row_model_of $tokens]
     set kit sky130_fd_pr__$model
@@ -573,7 +575,11 @@ proc draw_row {tokens x0 yc sd_tracks gate_tracks} {
     }
     dict for {key x_end} $reach {
         lassign [split $key ,] net ty
-        track_to_trunk $net $ty [expr {$x_end + ($x_end > $trunk_x($net) ? 0.2 : -0.2)}]
+        if {$passive_row} {
+            passive_route $net [expr {$x_end - 0.2}] $ty
+        } else {
+            track_to_trunk $net $ty [expr {$x_end + ($x_end > $trunk_x($net) ? 0.2 : -0.2)}]
+        }
     }
     return [list $columns $gates $top $pad]
 }
@@ -1027,7 +1033,9 @@ set x0 [expr {$mcp_right - $ring_gap - 0.145 - $span}]
 set top [expr {[lindex $ring 1] - $group_gap - 0.4 - $ring_gap}]
 set yc [expr {$top - $width / 2.0}]
 set pad [expr {$yc - $width / 2.0 - [gate_to_contact pfet_01v8_lvt]}]
+set passive_row 1
 draw_row $supply_branch $x0 $yc [dict create vdd [expr {$top + 0.6}]] [dict create ncp [expr {$pad - 0.6}]]
+set passive_row 0
 set ring_x1 [expr {round(($x0 - 0.145 - $ring_gap) * 100) / 100.0}]
 set ring_x2 [expr {round(($x0 + $span + 0.145 + $ring_gap) * 100) / 100.0}]
 set ring_y2 [expr {round(($top + $ring_gap) * 100) / 100.0}]
@@ -1037,7 +1045,7 @@ rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4
 set tie_y [expr {$top - 1.0}]
 wire m1 vdd [expr {$ring_x2 - 0.13}] [expr {$tie_y - 0.2}] [expr {$ring_x2 + 0.13}] [expr {$tie_y + 0.2}]
 via1 vdd $ring_x2 $tie_y
-track_to_trunk vdd $tie_y [expr {$ring_x2 - 0.2}]
+passive_route vdd [expr {$ring_x2 - 0.2}] $tie_y
 set passive_left [expr {min($passive_left, $ring_x1 - 0.4)}]
 set passive_bottom [expr {min($passive_bottom, $ring_y1 - 0.4)}]
 
