@@ -347,7 +347,7 @@ model bench are those of ``signoff/railamp.toml``.
      - None needed for the product. The record says so.
      - ``runs/variants.txt``
    * - N30
-     - Stage 2 supplies 6 uA to 13 uA into ``gp`` at balance, which the
+     - Stage 2 supplies 5 uA to 14 uA into ``gp`` at balance, which the
        common-mode feedback of the variant would have to take over.
      - serious
      - The ``gp`` source bank has a diode of its own W 40 um, L 4 um unit on

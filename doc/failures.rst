@@ -319,7 +319,7 @@ Oscillation at 20 pF with a standing load current
 
 At 20 pF the loop oscillates at every corner once the output carries a
 standing current of a few mA. The kicks at the boosted points ring at
-199 mV to 356 mV peak-to-peak at worst (``runs/kick_load_ends.txt``), although the 400 mV step at 20 pF
+172 mV to 262 mV peak-to-peak at worst (``runs/kick_load_ends.txt``), although the 400 mV step at 20 pF
 settles at every corner on the extracted core. Not fixed. The load range for
 a standing load current stays 50 pF to 200 pF, and the row is on the pending
 list.
@@ -415,8 +415,10 @@ project's records, gave at ff_cold: the bank at 50 uA 7.1 % and at 43 uA
 11.7 %, the guard replica at W 0.63 um 6.0 %, the stage-2 tail at 50 uA
 5.1 % and at 60 uA 0.0 %. The guard change lowers the DC sink drive, and an
 unbalanced bank was the fault to be removed, so the stage-2 tail has six
-units (60 uA). Every excursion on the extracted core is now below 0.1 %
-(``signoff sim`` on commit c62b53e), and the full-swing step's falling edge
+units (60 uA). Every excursion that a row holds is now below 0.1 % on the
+extracted core, the 800 mV step's falling edge, which no row bounds, reaches
+2.2 % at tt (``signoff run`` on commit 91b0cea), and the full-swing step's
+falling edge
 (13 % at tt and 14 % at ff_cold before, design review N26) no longer passes
 its final value. The output now drops fast, at up to 6.3 mA, to between
 0.37 V and 0.8 V, and then approaches 0.3 V from above (``step_full`` at tt,
