@@ -27,13 +27,13 @@ left at ss and -40 c} 1040 60 0 0 0.25 0.25 {}
 T {returns 30 ua of the 34 ua of both
 halves into the drain, vdsat near 0.2 v
 as the 0.37 v left at ff and 105 c
-needs. rsn drops 0.1 v, as rp2 does
-under the diode of vbs in the bias} 1040 -860 0 0 0.25 0.25 {}
+needs. rsn drops 0.1 v of it and
+cuts the source noise about four times} 1040 -860 0 0 0.25 0.25 {}
 T {10 ua copy of the diode current
-of vbs, rsd as rp2 in the bias} 1640 -860 0 0 0.25 0.25 {}
-T {diode of the sinks, w 10 with
-10 kohm carries 10 ua at the
-sinks' current density} 2240 -40 0 0 0.25 0.25 {}
+of vbs} 1640 -860 0 0 0.25 0.25 {}
+T {diode of the sinks, w 10 over
+1.7 times rbn1 carries 10 ua at
+the sinks' current density} 2240 -40 0 0 0.25 0.25 {}
 T {0.5 mohm a side. each stage-2 pair
 takes out1p - out1n, so the load and
 the network beside it are half the
@@ -74,12 +74,12 @@ C {lab_pin.sym} 400 -630 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 400 -600 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -600 0 0 {name=Msn W=96 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -570 0 1 {name=l9 lab=out1p}
-C {lab_pin.sym} 960 -600 0 0 {name=l10 lab=vbs}
+C {lab_pin.sym} 960 -600 0 0 {name=l10 lab=vbr}
 C {lab_pin.sym} 1000 -630 0 1 {name=l11 lab=nsn}
 C {lab_pin.sym} 1000 -600 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -600 0 0 {name=Msp W=96 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -570 0 1 {name=l13 lab=out1n}
-C {lab_pin.sym} 1260 -600 0 0 {name=l14 lab=vbs}
+C {lab_pin.sym} 1260 -600 0 0 {name=l14 lab=vbr}
 C {lab_pin.sym} 1300 -630 0 1 {name=l15 lab=nsp}
 C {lab_pin.sym} 1300 -600 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -420 0 0 {name=M1nt1 W=30 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -179,45 +179,33 @@ C {sky130_fd_pr/res_high_po.sym} 2800 -260 0 0 {name=Rbn W=0.69 L=2.5 model=res_
 C {lab_pin.sym} 2800 -290 0 1 {name=l90 lab=xbn}
 C {lab_pin.sym} 2800 -230 0 1 {name=l91 lab=cm1}
 C {lab_pin.sym} 2780 -260 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -690 2 0 {name=Rsn W=1.41 L=13.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -720 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1000 -660 0 1 {name=l94 lab=nsn}
-C {lab_pin.sym} 1020 -690 0 1 {name=l95 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -690 2 0 {name=Rsp W=1.41 L=13.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -720 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 1300 -660 0 1 {name=l97 lab=nsp}
-C {lab_pin.sym} 1320 -690 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -10 2 0 {name=Rbn1 W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -10 2 0 {name=Rbn1 W=0.69 L=11.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -40 0 1 {name=l99 lab=nbn1}
 C {lab_pin.sym} 1000 20 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 1020 -10 0 1 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -10 2 0 {name=Rbn2 W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -10 2 0 {name=Rbn2 W=0.69 L=11.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -40 0 1 {name=l102 lab=nbn2}
 C {lab_pin.sym} 1300 20 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1320 -10 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -10 2 0 {name=Rbp1 W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -10 2 0 {name=Rbp1 W=0.69 L=11.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -40 0 1 {name=l105 lab=nbp1}
 C {lab_pin.sym} 1600 20 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1620 -10 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 -10 2 0 {name=Rbp2 W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 -10 2 0 {name=Rbp2 W=0.69 L=11.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -40 0 1 {name=l108 lab=nbp2}
 C {lab_pin.sym} 1900 20 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1920 -10 0 1 {name=l110 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -600 0 0 {name=Msd W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -570 0 1 {name=l111 lab=vbd}
 C {lab_pin.sym} 1560 -600 0 0 {name=l112 lab=vbs}
-C {lab_pin.sym} 1600 -630 0 1 {name=l113 lab=nsd}
+C {lab_pin.sym} 1600 -630 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1600 -600 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1600 -690 2 0 {name=Rsd W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -720 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 1600 -660 0 1 {name=l116 lab=nsd}
-C {lab_pin.sym} 1620 -690 0 1 {name=l117 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -100 0 0 {name=Mbd W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 -130 0 1 {name=l118 lab=vbd}
 C {lab_pin.sym} 2160 -100 0 0 {name=l119 lab=vbd}
 C {lab_pin.sym} 2200 -70 0 1 {name=l120 lab=nbd}
 C {lab_pin.sym} 2200 -100 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 -10 2 0 {name=Rbd W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -10 2 0 {name=Rbd W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -40 0 1 {name=l122 lab=nbd}
 C {lab_pin.sym} 2200 20 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2220 -10 0 1 {name=l124 lab=vss}
@@ -227,3 +215,29 @@ moved beyond the fitted band} 3040 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -420 0 0 {name=Cd model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -450 0 1 {name=l125 lab=out1p}
 C {lab_pin.sym} 3000 -390 0 1 {name=l126 lab=out1n}
+C {sky130_fd_pr/res_high_po.sym} 1000 -690 2 0 {name=Rsn W=0.69 L=5.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -720 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1000 -660 0 1 {name=l128 lab=nsn}
+C {lab_pin.sym} 1020 -690 0 1 {name=l129 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1300 -690 2 0 {name=Rsp W=0.69 L=5.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 -720 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 1300 -660 0 1 {name=l131 lab=nsp}
+C {lab_pin.sym} 1320 -690 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -600 0 0 {name=Mrd W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 -570 0 1 {name=l133 lab=vbr}
+C {lab_pin.sym} 1860 -600 0 0 {name=l134 lab=vbr}
+C {lab_pin.sym} 1900 -630 0 1 {name=l135 lab=nrd}
+C {lab_pin.sym} 1900 -600 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1900 -690 2 0 {name=Rrd W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -720 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1900 -660 0 1 {name=l138 lab=nrd}
+C {lab_pin.sym} 1920 -690 0 1 {name=l139 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -420 0 0 {name=Mrn W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 -450 0 1 {name=l140 lab=vbr}
+C {lab_pin.sym} 1860 -420 0 0 {name=l141 lab=vbn}
+C {lab_pin.sym} 1900 -390 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1900 -420 0 1 {name=l143 lab=vss}
+T {diode of the sources, 10 ua from
+vbn through w 32 over 10 kohm. its
+noise reaches both outputs alike and
+stage 2 rejects it} 1940 -560 0 0 0.25 0.25 {}
