@@ -279,16 +279,16 @@ FD_VARIANTS = {
     ),
     "fd_split_current": (
         "the committed cells with three times the standing current at the split nodes of cc1 (fb_p1, fb_n1): "
-        "sinks Mbn1 and Mbp1 W 51 over Rbn1 and Rbp1 L 7.4, and sources Msn and Msp W 205 over Rsn and Rsp L 5.5",
+        "sinks Mbn1 and Mbp1 W 51 over Rbn1 and Rbp1 L 3, and sources Msn and Msp W 205 over Rsn and Rsp L 2.2",
         [
             sized(STAGE1, "XMbn1", "L=1 W=17", "L=1 W=51"),
             sized(STAGE1, "XMbp1", "L=1 W=17", "L=1 W=51"),
-            (STAGE1, r"^(XRbn1 .* W=1\.41) L=24\.6 ", r"\1 L=7.4 "),
-            (STAGE1, r"^(XRbp1 .* W=1\.41) L=24\.6 ", r"\1 L=7.4 "),
+            (STAGE1, r"^(XRbn1 .* W=0\.69) L=11\.3 ", r"\1 L=3 "),
+            (STAGE1, r"^(XRbp1 .* W=0\.69) L=11\.3 ", r"\1 L=3 "),
             sized(STAGE1, "XMsn", "L=2 W=96", "L=2 W=205"),
             sized(STAGE1, "XMsp", "L=2 W=96", "L=2 W=205"),
-            (STAGE1, r"^(XRsn .* W=1\.41) L=13\.2 ", r"\1 L=5.5 "),
-            (STAGE1, r"^(XRsp .* W=1\.41) L=13\.2 ", r"\1 L=5.5 "),
+            (STAGE1, r"^(XRsn .* W=0\.69) L=5\.9 ", r"\1 L=2.2 "),
+            (STAGE1, r"^(XRsp .* W=0\.69) L=5\.9 ", r"\1 L=2.2 "),
         ],
     ),
     "fd_rc_2k4": (
