@@ -74,6 +74,8 @@ let m = abs(@m.xdut.xcm.xmfoa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x
 echo "margin_cmfb_fast_a_v = $&m"
 let m = abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_cmfb_slow_a_v = $&m"
+let m = abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_cmfb_sink_a_v = $&m"
 let m = abs(@m.xdut.xcm.xmta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmta.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_cmfb_tail_v = $&m"
 let m = abs(@m.xdut.xcm.xmfta.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm.xmfta.msky130_fd_pr__nfet_01v8[vdsat])
@@ -96,12 +98,14 @@ let stage2a_ua = 1e6 * (abs(@m.xdut.xs2a.xm2o.msky130_fd_pr__pfet_01v8_lvt[id]) 
 let stage2b_ua = 1e6 * (abs(@m.xdut.xs2b.xm2o.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xs2b.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]))
 let fast_ua = 1e6 * abs(@m.xdut.xcm.xmfoa.msky130_fd_pr__pfet_01v8_lvt[id])
 let slow_ua = 1e6 * abs(@m.xdut.xcm.xmja.msky130_fd_pr__pfet_01v8_lvt[id])
-let cmfb_a_ua = fast_ua + slow_ua
-let cmfb_b_ua = 1e6 * (abs(@m.xdut.xcm.xmfob.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmjb.msky130_fd_pr__pfet_01v8_lvt[id]))
+let sink_ua = 1e6 * abs(@m.xdut.xcm.xmka.msky130_fd_pr__nfet_01v8[id])
+let cmfb_a_ua = fast_ua + slow_ua - sink_ua
+let cmfb_b_ua = 1e6 * (abs(@m.xdut.xcm.xmfob.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmjb.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xcm.xmkb.msky130_fd_pr__nfet_01v8[id]))
 echo "stage2a_ua = $&stage2a_ua"
 echo "stage2b_ua = $&stage2b_ua"
 echo "cmfb_fast_ua = $&fast_ua"
 echo "cmfb_slow_ua = $&slow_ua"
+echo "cmfb_sink_ua = $&sink_ua"
 echo "cmfb_a_ua = $&cmfb_a_ua"
 echo "cmfb_b_ua = $&cmfb_b_ua"
 
