@@ -576,17 +576,18 @@ class Design(NamedTuple):
     typical_bench: str
     noise_bench: str
     offset: bool
+    shares_required: bool
     text: str
 
 
 DESIGNS = {
     "railamp": Design(
-        ATTEMPT_COLUMNS, ("step", "step20", "step_full"), "quiescent", "noise", True,
+        ATTEMPT_COLUMNS, ("step", "step20", "step_full"), "quiescent", "noise", True, True,
         "The noise is the amplifier's own, input-referred at 1 MHz. mirror, inn and gn are the model's poles of "
         "out1d, inn and gn over its loop crossover, and doublets the lower of the two fitted doublets over f_un.",
     ),
     "railamp_fd": Design(
-        FD_ATTEMPT_COLUMNS, ("fd_step", "fd_step20", "fd_step_full"), "fd_quiescent", "fd_noise", False,
+        FD_ATTEMPT_COLUMNS, ("fd_step", "fd_step20", "fd_step_full"), "fd_quiescent", "fd_noise", False, False,
         "rise is the overshoot of the rising output of the 400 mV step (at 50 pF and 20 pF a side) and of the "
         "full-swing step, cm ratio the common-mode crossover over the lower of its gp and out poles, cm PM its "
         "phase margin at 20 pF, 50 pF and 200 pF a side, vocm ns the settling of the output common mode after "
@@ -751,7 +752,8 @@ def attempts_record(options):
             continue
         by_point = tables[attempt.name]
         rows = [
-            [corner, *(attempt_cell(by_point.get((bench, corner)), design, figure, form)
+            [corner, *("-" if bench == design.typical_bench and (bench, corner) not in by_point and corner != "tt"
+                       else attempt_cell(by_point.get((bench, corner)), design, figure, form)
                        for bench, figure, _, form, _ in design.columns)]
             for corner in corners
         ]
@@ -768,7 +770,8 @@ def attempts_record(options):
                 key=lambda item: -item[1],
             )
             if not shares:
-                failed.append(f"{attempt.name}: noise at {corner} printed no shares")
+                if design.shares_required:
+                    failed.append(f"{attempt.name}: noise at {corner} printed no shares")
                 continue
             text = ", ".join(f"{name} {value:.1f} %" for name, value in shares[:SHARES_SHOWN])
             lines.append(f"largest shares of the noise power at {corner}: {text}")

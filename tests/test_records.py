@@ -666,3 +666,17 @@ def test_fd_attempts_refuse_a_point_other_than_the_supply(tmp_path, capsys):
     ])
     assert status == 1
     assert "changes ['cload']" in capsys.readouterr().err
+
+
+def test_fd_attempts_go_without_noise_shares(tmp_path, capsys):
+    fd_attempt_case(tmp_path, "fd_adopted", {("fd_noise", corner): {} for corner in ("tt", "ff_hot")})
+    for corner in ("tt", "ff_hot"):
+        post = tmp_path / "fd_adopted" / "runs" / "spec" / "fd_noise" / corner / "post.log"
+        post.write_text("vn_nv = 25\n")
+    log = tmp_path / "fd_adopted" / "runs.log"
+    log.write_text(log.read_text().replace(", share_xs1_xmbp1_pct=20", ""))
+    status, text = fd_attempts(tmp_path, ["fd_adopted"], capsys)
+    assert status == 0
+    assert "largest shares" not in text and "Failed runs" not in text
+    ff_hot = next(line.split() for line in text.splitlines() if line.startswith("ff_hot "))
+    assert ff_hot[-1] == "-"
