@@ -225,20 +225,21 @@ CMFB_SVT_MC = [(CMFB, r"^XMc dj ctl sj vss sky130_fd_pr__nfet_01v8_lvt ", "XMc d
 FD_VARIANTS = {
     "fd_adopted": (
         "the committed cells: stage 2 on out1p - out1n with the stage-1 network halved, split-node sinks and "
-        "sources degenerated, and the cmfb with a 5 / 20 fast mirror, a slow pair cut to 0.3 by re (L 360), "
-        "cascodes at ctl, its copies into gp at 5 / 8 over sinks Mka W 7.5, and cz from vdd",
+        "sources degenerated, and the cmfb with a 5 / 20 fast mirror, a slow pair cut to 0.27 by re (L 400), "
+        "cascodes at ctl, its copies into gp at 3 / 4 over sinks Mka W 9, and cz from vdd",
         [],
     ),
     "fd_cmfb_quarter": (
-        "the committed cells with the cmfb's slow copies at 1 / 4 (Mja W 10), sinks Mka W 5 and re L 145, "
+        "the committed cells with the cmfb's slow copies at 1 / 4 (Mja W 10), sinks Mka W 5, re L 145 and Mnac W 1, "
         "where ctl sits 0.2 V from the top of its window at ss and the cmfb takes up 0.5 uA of test current "
         "one way",
         [
-            sized(CMFB, "XMja", "L=4 W=25", "L=4 W=10"),
-            sized(CMFB, "XMjb", "L=4 W=25", "L=4 W=10"),
-            sized(CMFB, "XMka", "L=4 W=7.5", "L=4 W=5"),
-            sized(CMFB, "XMkb", "L=4 W=7.5", "L=4 W=5"),
-            (CMFB, r"^(XRe .*) L=360 ", r"\1 L=145 "),
+            sized(CMFB, "XMja", "L=4 W=30", "L=4 W=10"),
+            sized(CMFB, "XMjb", "L=4 W=30", "L=4 W=10"),
+            sized(CMFB, "XMka", "L=4 W=9", "L=4 W=5"),
+            sized(CMFB, "XMkb", "L=4 W=9", "L=4 W=5"),
+            (CMFB, r"^(XRe .*) L=400 ", r"\1 L=145 "),
+            sized(CMFB, "XMnac", "L=4 W=4", "L=4 W=1"),
         ],
     ),
     "fd_cmfb_main": (
@@ -247,10 +248,10 @@ FD_VARIANTS = {
         [
             sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=20"),
             sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=20"),
-            sized(CMFB, "XMja", "L=4 W=25", "L=4 W=40"),
-            sized(CMFB, "XMjb", "L=4 W=25", "L=4 W=40"),
-            sized(CMFB, "XMka", "L=4 W=7.5", "L=4 W=21"),
-            sized(CMFB, "XMkb", "L=4 W=7.5", "L=4 W=21"),
+            sized(CMFB, "XMja", "L=4 W=30", "L=4 W=40"),
+            sized(CMFB, "XMjb", "L=4 W=30", "L=4 W=40"),
+            sized(CMFB, "XMka", "L=4 W=9", "L=4 W=21"),
+            sized(CMFB, "XMkb", "L=4 W=9", "L=4 W=21"),
             *CMFB_PLAIN_SLOW,
             *CMFB_SVT_MC,
         ],
@@ -262,9 +263,9 @@ FD_VARIANTS = {
             sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=1.75"),
             sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=1.75"),
             sized(CMFB, "XMfta", "L=2 W=6", "L=2 W=8"),
-            sized(CMFB, "XMja", "L=4 W=25", "L=4 W=5"),
-            sized(CMFB, "XMjb", "L=4 W=25", "L=4 W=5"),
-            (CMFB, r"^(XRe .*) L=360 ", r"\1 L=430 "),
+            sized(CMFB, "XMja", "L=4 W=30", "L=4 W=5"),
+            sized(CMFB, "XMjb", "L=4 W=30", "L=4 W=5"),
+            (CMFB, r"^(XRe .*) L=400 ", r"\1 L=430 "),
             removed(CMFB, "XMka"),
             removed(CMFB, "XMkb"),
             *CMFB_SVT_MC,
@@ -276,11 +277,11 @@ FD_VARIANTS = {
         [
             sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=10"),
             sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=10"),
-            sized(CMFB, "XMja", "L=4 W=25", "L=4 W=20"),
-            sized(CMFB, "XMjb", "L=4 W=25", "L=4 W=20"),
-            sized(CMFB, "XMka", "L=4 W=7.5", "L=4 W=10.5"),
-            sized(CMFB, "XMkb", "L=4 W=7.5", "L=4 W=10.5"),
-            (CMFB, r"^(XRe .*) W=0.35 L=360 ", r"\1 W=5.73 L=0.5 "),
+            sized(CMFB, "XMja", "L=4 W=30", "L=4 W=20"),
+            sized(CMFB, "XMjb", "L=4 W=30", "L=4 W=20"),
+            sized(CMFB, "XMka", "L=4 W=9", "L=4 W=10.5"),
+            sized(CMFB, "XMkb", "L=4 W=9", "L=4 W=10.5"),
+            (CMFB, r"^(XRe .*) W=0.35 L=400 ", r"\1 W=5.73 L=0.5 "),
             *CMFB_SVT_MC,
         ],
     ),

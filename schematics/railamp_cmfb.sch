@@ -16,19 +16,22 @@ T {slow path: the pair current divided
 by 16 into ctl and held on cz, so
 that it takes up the stage-3
 remainder and the fast path's offset.
-re (about 330 kohm) cuts its gain to
-0.3, which keeps its zero well below
-the crossover with the 5 / 8 copies,
-and mnac and mnbc hold xb at the vds
-of ya, which keeps its offset small} 1240 -800 0 0 0.25 0.25 {}
+re (about 360 kohm) cuts its gain to
+0.27, which keeps its zero well below
+the crossover with the 3 / 4 copies,
+and mnac and mnbc hold xb near the vds
+of ya, which keeps its offset small.
+mnac is w 4, so that yb, and with it
+the floor of ctl, sits lower} 1240 -800 0 0 0.25 0.25 {}
 T {ctl sets the current that mj copies
-at 5 / 8 into gpa and gpb. mc is lvt,
+at 3 / 4 into gpa and gpb. mc is lvt,
 so that ctl keeps its range at 1.62 v.
 at 1 / 4 ctl sat 0.2 v from its top
 at ss and took up only 0.5 ua out of
-gp; at 5 / 8 it sits mid-window and
+gp; at 3 / 4 it sits mid-window and
 the range is at least twice the
-stage-3 remainder each way. the
+current that the cmfb supplies at
+balance, each way. the
 copies on gp run at the density of
 the mip bank, since gp is 0.37 v
 below vdd at ff and 105 c} 2140 -800 0 0 0.25 0.25 {}
@@ -143,12 +146,12 @@ C {lab_pin.sym} 2500 -570 0 1 {name=l76 lab=dj}
 C {lab_pin.sym} 2460 -600 0 0 {name=l77 lab=dj}
 C {lab_pin.sym} 2500 -630 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 2500 -600 0 1 {name=l79 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=Mja W=25 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -600 0 0 {name=Mja W=30 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2800 -570 0 1 {name=l80 lab=gpa}
 C {lab_pin.sym} 2760 -600 0 0 {name=l81 lab=dj}
 C {lab_pin.sym} 2800 -630 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 2800 -600 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -600 0 0 {name=Mjb W=25 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3080 -600 0 0 {name=Mjb W=30 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 -570 0 1 {name=l84 lab=gpb}
 C {lab_pin.sym} 3060 -600 0 0 {name=l85 lab=dj}
 C {lab_pin.sym} 3100 -630 0 1 {name=l86 lab=vdd}
@@ -167,11 +170,11 @@ C {lab_pin.sym} 1600 -130 0 1 {name=l103 lab=stb}
 C {lab_pin.sym} 1560 -100 0 0 {name=l104 lab=vbn}
 C {lab_pin.sym} 1600 -70 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1600 -100 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -260 0 0 {name=Re W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 -260 0 0 {name=Re W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 -290 0 1 {name=l107 lab=sta}
 C {lab_pin.sym} 1440 -230 0 1 {name=l108 lab=stb}
 C {lab_pin.sym} 1420 -260 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 -420 0 0 {name=Mnac W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 -420 0 0 {name=Mnac W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 -450 0 1 {name=l110 lab=yb}
 C {lab_pin.sym} 2160 -420 0 0 {name=l111 lab=yb}
 C {lab_pin.sym} 2200 -390 0 1 {name=l112 lab=ya}
@@ -181,17 +184,18 @@ C {lab_pin.sym} 1900 -450 0 1 {name=l114 lab=ctl}
 C {lab_pin.sym} 1860 -420 0 0 {name=l115 lab=yb}
 C {lab_pin.sym} 1900 -390 0 1 {name=l116 lab=xb}
 C {lab_pin.sym} 1900 -420 0 1 {name=l117 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=7.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=Mka W=9 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2800 -130 0 1 {name=l118 lab=gpa}
 C {lab_pin.sym} 2760 -100 0 0 {name=l119 lab=vbn}
 C {lab_pin.sym} 2800 -70 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 2800 -100 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=7.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -100 0 0 {name=Mkb W=9 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 -130 0 1 {name=l122 lab=gpb}
 C {lab_pin.sym} 3060 -100 0 0 {name=l123 lab=vbn}
 C {lab_pin.sym} 3100 -70 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 3100 -100 0 1 {name=l125 lab=vss}
 T {standing sink of both paths, about
-3.7 ua at tt, so that the slow path
-sits inside its range with the
-remainder of any sample} 2740 -40 0 0 0.25 0.25 {}
+4.4 ua at tt, so that the slow path
+carries more than twice the cmfb's
+current at balance and can give it
+up when a sample needs less} 2740 -40 0 0 0.25 0.25 {}
