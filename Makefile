@@ -294,8 +294,8 @@ PSRR_ATTEMPTS := before cc2_gn cc2_split supply_cap_mim supply_cap adopted commi
 # edges, common-mode crossover), the full-swing edge and the doublets, each a
 # variant of its committed leaf cells under its own configuration
 FD_ATTEMPT_SIM = signoff sim signoff/railamp_fd.toml fd_ac fd_loop fd_cmloop fd_step fd_step20 fd_step_full \
-  fd_cm_error fd_vocm_step fd_powerup fd_noise fd_quiescent -j 3
-FD_ATTEMPTS := fd_adopted fd_cmfb_quarter fd_cmfb_main fd_cmfb_narrow fd_cmfb_wide fd_rc2_long fd_split_current fd_rc_2k4 fd_rc_short fd_top_wide
+  fd_cm_error fd_vocm_step fd_powerup fd_noise fd_quiescent -j 6
+FD_ATTEMPTS := fd_adopted fd_cmfb_quarter fd_cm_scaled fd_cm_clamp fd_cmfb_main fd_cmfb_narrow fd_cmfb_wide fd_rc2_long fd_split_current fd_rc_2k4 fd_rc_short fd_top_wide
 
 # the arguments are the record's stem, the variants, the simulation, its
 # configuration and further record options

@@ -222,6 +222,38 @@ CMFB_PLAIN_SLOW = [
 ]
 CMFB_SVT_MC = [(CMFB, r"^XMc dj ctl sj vss sky130_fd_pr__nfet_01v8_lvt ", "XMc dj ctl sj vss sky130_fd_pr__nfet_01v8 ")]
 
+# a dead-zone clamp on the output common mode, added to the cmfb: kb is a
+# pfet bias of its own, and each pair branch feeds its diode only what
+# exceeds the 2.6 uA source beside it
+def _card(name, nodes, model, length, width):
+    return (
+        f"X{name} {nodes} sky130_fd_pr__{model} L={length} W={width} nf=1 ad='int((nf+1)/2) * W/nf * 0.29' "
+        "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+        "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1"
+    )
+
+
+CM_CLAMP = [
+    (CMFB, None, card)
+    for card in (
+        _card("Mk1", "k1 sense sk vss", "nfet_01v8_lvt", 1, 4),
+        _card("Mk2", "k2 vocm sk vss", "nfet_01v8_lvt", 1, 4),
+        _card("Mkt", "sk vbn vss vss", "nfet_01v8", 1, 4),
+        _card("Mkr", "kb vbn vss vss", "nfet_01v8", 1, 2),
+        _card("Mkrp", "kb kb vdd vdd", "pfet_01v8_lvt", 1, 2),
+        _card("Mks1", "k1 kb vdd vdd", "pfet_01v8_lvt", 1, 2.6),
+        _card("Mks2", "k2 kb vdd vdd", "pfet_01v8_lvt", 1, 2.6),
+        _card("Mkd1", "k1 k1 vdd vdd", "pfet_01v8_lvt", 1, 1),
+        _card("Mkoa", "gpa k1 vdd vdd", "pfet_01v8_lvt", 1, 20),
+        _card("Mkob", "gpb k1 vdd vdd", "pfet_01v8_lvt", 1, 20),
+        _card("Mkd2", "k2 k2 vdd vdd", "pfet_01v8_lvt", 1, 1),
+        _card("Mko2", "k3 k2 vdd vdd", "pfet_01v8_lvt", 1, 1),
+        _card("Mkn", "k3 k3 vss vss", "nfet_01v8", 1, 0.5),
+        _card("Mkna", "gpa k3 vss vss", "nfet_01v8", 1, 10),
+        _card("Mknb", "gpb k3 vss vss", "nfet_01v8", 1, 10),
+    )
+]
+
 FD_VARIANTS = {
     "fd_adopted": (
         "the committed cells: stage 2 on out1p - out1n with the stage-1 network halved, split-node sinks and "
@@ -241,6 +273,22 @@ FD_VARIANTS = {
             (CMFB, r"^(XRe .*) L=400 ", r"\1 L=145 "),
             sized(CMFB, "XMnac", "L=4 W=4", "L=4 W=1"),
         ],
+    ),
+    "fd_cm_scaled": (
+        "the committed cells with both cmfb paths scaled down alike: fast mirror 1.75 / 20 and the slow pair's "
+        "diodes Mda and Mdb W 46, so that ctl receives 1 / 46 of the pair current in place of 1 / 16",
+        [
+            sized(CMFB, "XMfoa", "L=4 W=5", "L=4 W=1.75"),
+            sized(CMFB, "XMfob", "L=4 W=5", "L=4 W=1.75"),
+            sized(CMFB, "XMda", "L=4 W=16", "L=4 W=46"),
+            sized(CMFB, "XMdb", "L=4 W=16", "L=4 W=46"),
+        ],
+    ),
+    "fd_cm_clamp": (
+        "the committed cells with a common-mode clamp in the cmfb: a 4 uA pair on sense and vocm whose branches "
+        "each meet a 2.6 uA source, so that only the excess beyond about 20 mV of error reaches a diode, and "
+        "copies at 20 to 1 into gpa and gpb, pushing when the outputs sit high and pulling when they sit low",
+        CM_CLAMP,
     ),
     "fd_cmfb_main": (
         "the adopted stage 1 and top level with the cmfb sized as before this work: fast mirror 20 / 20, slow "
