@@ -346,6 +346,36 @@ model bench are those of ``signoff/railamp.toml``.
      - minor
      - None needed for the product. The record says so.
      - ``runs/variants.txt``
+   * - N28
+     - The common-mode loop of the variant has no compensation: ``gp`` and
+       ``out`` are two low poles for the common mode.
+     - serious
+     - The cmfb has a degenerated fast path into ``gpa`` and ``gpb`` and an
+       integrating slow path on ``ctl``. The ``gp`` common-mode pole lies at
+       34 kHz to 64 kHz (``fd_cmloop``, commit 4d18672), not at 0.3 MHz to 0.5 MHz as the
+       plan took it, so the loop takes that pole as its dominant one and
+       crosses at 180 kHz to 330 kHz with 63 to 72 degrees at 50 pF a side.
+       The crossover stays above a third of the lower pole (row
+       ``cm_crossover_ratio``, pending).
+     - rows ``phase_margin_cm``, ``loop_sign_cm`` and ``cm_crossover_ratio``
+       at the five corners (printed at 20 pF and 200 pF); ``fd_vocm_step``
+       and rows ``powerup_output``, ``powerup_cm`` and ``powerup_supply``;
+       ``runs/fd_attempts.txt``
+   * - N29
+     - The differential half circuit is not the single-ended amplifier.
+     - serious
+     - Each input device is two parallel split-length halves, so that Cc1
+       and Cc2 each have a split node, with 17 uA of standing current a
+       node. The stage-1 load and the network beside it are half the
+       single-ended impedance, which gives each stage-2 pair on ``out1p`` -
+       ``out1n`` the single-ended Cc2 loop gain. Rc1 and Rc2 calculated for
+       the half circuit (1.9 kOhm to 3.9 kOhm, ``runs/fd_compensation.txt``)
+       lowered the boosted gain margin to 2.3 dB (attempt ``fd_rc_2k4``), so
+       they stay as drawn for the single-ended amplifier.
+     - rows ``hf_peak_boost``, ``boost_gain_margin``, ``boost_ring``,
+       ``doublet_split``, ``doublets_beyond_ugf``, ``step20_settled`` and
+       ``step_full_settled``; ``runs/fd_compensation.txt`` and
+       ``runs/fd_attempts.txt``
    * - N30
      - Stage 2 supplies 5 uA to 14 uA into ``gp`` at balance, which the
        common-mode feedback of the variant would have to take over.
@@ -353,7 +383,30 @@ model bench are those of ``signoff/railamp.toml``.
      - The ``gp`` source bank has a diode of its own W 40 um, L 4 um unit on
        ``vbpl``. The stage-2 tail went from four to six units, because the
        balanced stage 2 could no longer stop the falling edge of the 400 mV
-       step at ff_cold (13.2 %).
+       step at ff_cold (13.2 %). In the variant the cmfb supplies 1.9 uA to
+       2.6 uA into each ``gp`` at balance and takes up 4.5 uA to 12.5 uA of
+       test current each way (``fd_headroom``, commit 4d18672).
      - row ``stage3_balance`` (``out1`` - ``out1d`` within 8 mV at the five
        corners); ``headroom`` of ``sim/schematic.toml`` (``stage2_gp_ua``);
-       row ``step_excursion``
+       row ``step_excursion``; ``fd_headroom`` of ``signoff/railamp_fd.toml``
+       (``cmfb_range_into_gp_ua``, ``cmfb_range_out_of_gp_ua``) and rows
+       ``cm_error`` and ``powerup_cm``
+   * - N31
+     - Asymmetric class-AB edges knock the loop-free stage-1 common mode.
+     - moderate
+     - MIM (7.2 pF) with 1.25 kOhm from each stage-1 output to ``cm1``, and
+       0.2 pF across the outputs. The stage-2 tail margin still dips to
+       -0.06 V for about 10 ns in the full-swing step at ss_cold, and every
+       edge settles. The rising-edge overshoot of that step comes from the
+       output common mode, not from this dip (``doc/failures.rst``).
+     - the step benches print ``out1_cm_min_v``, ``out1_cm_max_v`` and
+       ``tail2_margin_min_v``; rows ``step_full_settled`` and
+       ``step_full_rise``
+   * - N32
+     - A cross-coupled stage-1 load has no safe ratio.
+     - moderate
+     - The resistor-midpoint load: PMOS loads whose gates take ``cm1``, the
+       midpoint of two res_high_po of about 0.5 MOhm across the outputs,
+       with no cross-coupled device.
+     - rows ``stage1_cm`` and ``stage1_cm_samples`` (30 samples) and
+       ``dc_gain``, ``dc_gain_supply``

@@ -423,3 +423,73 @@ falling edge
 its final value. The output now drops fast, at up to 6.3 mA, to between
 0.37 V and 0.8 V, and then approaches 0.3 V from above (``step_full`` at tt,
 ff_cold and ss_hot in the same run).
+
+Common-mode loop of the variant on the gp pole
+----------------------------------------------
+
+The plan put the common-mode poles of the variant at ``gp`` (0.3 MHz to 0.5
+MHz) and ``out`` (about 0.4 MHz at 50 pF), with the cmfb's own pole below
+both. In common mode Cc2 splits no pole, and ``gp`` sees the output
+resistance of its stage-2 pair, its source bank and the cmfb's copies, so
+``fd_cmloop`` reads the ``gp`` pole at 34 kHz to 64 kHz and the ``out`` pole
+at 0.41 MHz to 0.56 MHz (``signoff run signoff/railamp_fd.toml`` on commit
+4d18672). The loop takes the ``gp`` pole as its dominant pole and crosses at
+180 kHz to 330 kHz with 63 to 72 degrees at 50 pF and at least 55 degrees at
+200 pF a side. A crossover at a third of the ``gp`` pole, as the row
+``cm_crossover_ratio`` asks, would leave the common mode settling over tens
+of microseconds. The cmfb sizes of ``runs/fd_attempts.txt`` (fast mirrors
+from 1.75 / 20 to 20 / 20) move the ratio between 3.3 and 29, and the row
+stays pending.
+
+Range of the cmfb at the ss corners
+-----------------------------------
+
+With the slow path's copies at 1 / 4 of ``dj`` (Mja W 10 um), sinks Mka W 5
+um and Re L 145 um, ``ctl`` sat 0.20 V below the top of its window at
+ss_cold, and the cmfb took up only 0.5 uA of test current at ss_cold and
+ss_hot in one direction, against the 1.9 uA that it supplies at balance
+(``fd_headroom`` at the five corners, commit 7343b4a). Copies at 5 / 8
+with sinks W 7.5 um still took up only 4.5 uA at ff_hot against twice its
+2.6 uA there, copies at 3 / 4 with Re L 145 um lost the common-mode margin
+(47 degrees at ff_cold), and three times Cz held ``ctl`` back so long that
+the power-up runs ended 0.46 V to 0.87 V off (runs on copies of the netlist
+of commit 7343b4a with the sizes changed, outside the project's records). The cell now has
+copies at 3 / 4 (Mja W 30 um), sinks W 9 um, Re L 400 um, which keeps the
+slow path's zero under the crossover, and Mnac W 4 um, which lowers the
+floor of ``ctl``. It takes up 4.5 uA to 5.5 uA of test current into ``gp``
+and 5 uA to 12.5 uA out of it, against 1.9 uA to 2.6 uA that it supplies at
+balance, and draws 29 uA to 33 uA (``fd_headroom`` at the five corners,
+commit 4d18672). The attempt ``fd_cmfb_quarter`` of ``runs/fd_attempts.txt``
+is the former cell.
+
+Rising edges of the variant
+---------------------------
+
+The variant's steps settle, but their rising edges pass the final value:
+2.38 % (400 mV step) and 2.33 % (20 pF a side) at ff_hot, and 12.5 % to
+19.3 % for the full-swing step at every corner (``signoff run
+signoff/railamp_fd.toml`` on commit 4d18672). Both come from the output
+common mode. In the 400 mV step at ff_hot the falling output moves first,
+the common mode dips 120 mV for about 40 ns, and the cmfb's correction,
+held on ``gp``, returns it about 10 mV high, so the rising output overshoots while
+the differential output does not. With both cmfb paths held by large
+capacitors on ``fda`` and ``ctl`` the rise is 0.52 % (a run on a copy of
+the netlist of commit d17a809, outside the project's records). In the full-swing step at ss_cold the falling output
+drops 0.65 V in about 14 ns, Cc1 pulls far more than the 17 uA of
+standing current out of ``fb_p1``, which falls to -0.18 V, stage 1's
+differential output reverses, and the falling output stalls near 0.7 V for
+about 90 ns while the rising one runs on. The differential loop completes
+the difference with the rising output alone, so the common mode rises 250
+mV and returns only with the common-mode loop.
+Recorded attempts (``runs/fd_attempts.txt``): a slower cmfb
+(``fd_cmfb_narrow``, no sinks, so no range one way) and both paths scaled
+down alike (``fd_cm_scaled``, whose power-up ends 0.79 V off and whose
+common-mode margin falls to 46.7 degrees) meet the two 400 mV rows; the
+cmfb before this work (``fd_cmfb_main``) brings the full-swing rise to
+10.6 % with 8.6 % on the 400 mV step; three times the split-node current
+(``fd_split_current``) gives 21.9 %; and a dead-zone clamp on the common
+mode (``fd_cm_clamp``) limit-cycles. Stage-1 loads of W 96 um, which keep the
+stage-2 tails in saturation through the edge (-0.06 V of margin before),
+left 19.0 % at ss_cold (a run on a copy of the netlist of commit 7343b4a,
+outside the project's records). The three rows stay
+pending.
