@@ -108,6 +108,7 @@ echo "cmfb_slow_ua = $&slow_ua"
 echo "cmfb_sink_ua = $&sink_ua"
 echo "cmfb_a_ua = $&cmfb_a_ua"
 echo "cmfb_b_ua = $&cmfb_b_ua"
+set balance_ua = "$&cmfb_a_ua"
 
 * supply current of the cmfb, every device that it draws from vdd
 let cmfb_supply = abs(@m.xdut.xcm.xmfd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcm.xmfb.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -151,9 +152,20 @@ foreach sign 1 -1
   end
   if $sign = 1
     echo "cmfb_range_into_gp_ua = $reached"
+    set range_in = "$reached"
   else
     echo "cmfb_range_out_of_gp_ua = $reached"
+    set range_out = "$reached"
   end
 end
+
+* the lower of the two ranges over the current that the cmfb supplies into
+* each gp at balance, which the cmfb must cover twice each way
+let range_low = $range_in
+if $range_out < $range_in
+  let range_low = $range_out
+end
+let cmfb_range_over_balance = range_low / abs($balance_ua)
+echo "cmfb_range_over_balance = $&cmfb_range_over_balance"
 .endc
 .end

@@ -385,12 +385,13 @@ model bench are those of ``signoff/railamp.toml``.
        balanced stage 2 could no longer stop the falling edge of the 400 mV
        step at ff_cold (13.2 %). In the variant the cmfb supplies 1.9 uA to
        2.6 uA into each ``gp`` at balance and takes up 4.5 uA to 12.5 uA of
-       test current each way (``fd_headroom``, commit 4d18672).
+       test current each way (``fd_headroom``, commit 4d18672), which row
+       ``cmfb_range`` holds.
      - row ``stage3_balance`` (``out1`` - ``out1d`` within 8 mV at the five
        corners); ``headroom`` of ``sim/schematic.toml`` (``stage2_gp_ua``);
-       row ``step_excursion``; ``fd_headroom`` of ``signoff/railamp_fd.toml``
-       (``cmfb_range_into_gp_ua``, ``cmfb_range_out_of_gp_ua``) and rows
-       ``cm_error`` and ``powerup_cm``
+       row ``step_excursion``; rows ``cmfb_range`` (the cmfb's range each
+       way at least twice its current at balance), ``cm_error`` and
+       ``powerup_cm`` of ``signoff/railamp_fd.toml``
    * - N31
      - Asymmetric class-AB edges knock the loop-free stage-1 common mode.
      - moderate

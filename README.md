@@ -192,6 +192,7 @@ every row that fails is on `signoff/pending`).
 | Rising edge of the full-swing step | <= 2 % | 17.1 % | 19.3 %, ss_cold | missed, pending |
 | Incremental gain error, each output 0.2 V to vdd - 0.2 V | <= 0.5 % | 0.004 % | 0.020 %, ff_hot | met |
 | Output common mode against `vocm` over the swing | within 10 mV | 4.6 mV | 6.1 mV, ss_cold | met |
+| Range of the cmfb each way over its current at balance | >= 2 | 2.64 | 2.08, ff_hot | met |
 | Quiescent power (tt only) | <= 2.2 mW | 1.887 mW | | met |
 | Offset sigma, 30 mismatch samples (tt only) | <= 4 mV | 2.39 mV | | met |
 | Stage-2 tail margin at rest, five corners | >= 0 V | 0.41 V | 0.068 V, ss_cold | met |
@@ -201,8 +202,7 @@ every row that fails is on `signoff/pending`).
 | Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 22.3 nV/rtHz | 28.7 nV/rtHz, ff_hot | met |
 
 The cmfb supplies 1.9 uA to 2.6 uA into each `gp` at balance and takes up
-4.5 uA to 12.5 uA of test current each way (`signoff sim
-signoff/railamp_fd.toml fd_headroom`, commit 4d18672). The half circuit's
+4.5 uA to 12.5 uA of test current each way (`fd_headroom`, same run). The half circuit's
 compensation is recorded in `runs/fd_compensation.txt`, and twelve attempts
 on the common-mode loop, the rising edges and the doublets, each at the five
 corners, in `runs/fd_attempts.txt`. The common-mode loop crosses on the `gp`
