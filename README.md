@@ -167,7 +167,7 @@ side, and moves both output stages alike through a degenerated fast pair
 The rows are the project's own, judged on the schematic with estimated wire
 loads at the five corners, in a gain of -1 on each side (Rin = Rf = 20 kOhm
 res_high_po, 50 pF from each output to ground, inputs and `vocm` at 0.9 V),
-by `signoff run signoff/railamp_fd.toml` on commit 4d18672 (SIGNOFF OPEN:
+by `signoff run signoff/railamp_fd.toml` on commit 123de87 (SIGNOFF OPEN:
 every row that fails is on `signoff/pending`).
 
 | Row | Limit | tt | Worst corner | Status |
