@@ -232,6 +232,8 @@ netlisted 11.5 um long instead of 1.15 um, which roughly doubles the loop
 crossover and which the model's `inn_pole_margin` row must catch, and a via
 left out at the `ibias` end of the bias resistor, which LVS must catch.
 `.ci/run` installs what it needs and runs `make check` on a clean clone.
+On 8 cores, with an empty HOME, it took 486 s on commit 6e20dda, the three
+sign-off runs included.
 `signoff run signoff/railamp.toml --release` applies the release bars and
 names what still stands between the IP and a release
 (`make release-check`, `runs/release_check.txt`).
