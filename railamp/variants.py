@@ -222,6 +222,7 @@ CMFB_PLAIN_SLOW = [
 ]
 CMFB_SVT_MC = [(CMFB, r"^XMc dj ctl sj vss sky130_fd_pr__nfet_01v8_lvt ", "XMc dj ctl sj vss sky130_fd_pr__nfet_01v8 ")]
 
+
 # a dead-zone clamp on the output common mode, added to the cmfb: kb is a
 # pfet bias of its own, and each pair branch feeds its diode only what
 # exceeds the 2.6 uA source beside it

@@ -451,11 +451,12 @@ def attempt_case(root, name, changes=None, offsets=(1.0, 3.0, 2.0), corners=("tt
     folder.joinpath("runs.log").write_text("\n".join(lines) + "\n")
 
 
-def attempts(root, names, capsys):
+def attempts(root, names, capsys, design=()):
+    """The attempts record over the corners tt and ff_hot; design adds --design NAME."""
     config = root / "attempts.toml"
     config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ff_hot"\n')
     status = records.main([
-        "attempts", "--config", str(config), "--runs", str(root), "--variants", " ".join(names),
+        "attempts", *design, "--config", str(config), "--runs", str(root), "--variants", " ".join(names),
         "--seconds", "125", "--command", "signoff sim sim/variants.toml -j 2",
     ])
     return status, capsys.readouterr().out
@@ -598,13 +599,7 @@ def fd_attempt_case(root, name, changes=None, corners=("tt", "ff_hot")):
 
 
 def fd_attempts(root, names, capsys):
-    config = root / "fd.toml"
-    config.write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ff_hot"\n')
-    status = records.main([
-        "attempts", "--design", "railamp_fd", "--config", str(config), "--runs", str(root),
-        "--variants", " ".join(names), "--seconds", "61", "--command", "signoff sim signoff/railamp_fd.toml -j 3",
-    ])
-    return status, capsys.readouterr().out
+    return attempts(root, names, capsys, design=("--design", "railamp_fd"))
 
 
 @pytest.mark.parametrize("worse", ["tt", "ff_hot"])

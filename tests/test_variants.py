@@ -8,21 +8,36 @@ NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
 TOP_LEVEL = Path(__file__).resolve().parent.parent / "spice" / "railamp.spice"
 
 
-@pytest.mark.parametrize("name", sorted(variants.VARIANTS))
-def test_every_variant_writes_its_cells(name, tmp_path):
-    variants.write_variant(name, NETLISTS, tmp_path / name, TOP_LEVEL)
-    for cell in variants.LEAVES:
+FD_TOP_LEVEL = Path(__file__).resolve().parent.parent / "spice" / "railamp_fd.spice"
+
+# each design: its table of variants, its leaf cells, its top level and the
+# name of its top cell
+DESIGNS = {
+    "railamp": (variants.VARIANTS, variants.LEAVES, TOP_LEVEL, "railamp"),
+    "railamp_fd": (variants.FD_VARIANTS, variants.FD_LEAVES, FD_TOP_LEVEL, "railamp_fd"),
+}
+
+
+@pytest.mark.parametrize(
+    "design, name", [(design, name) for design, (table, _, _, _) in DESIGNS.items() for name in sorted(table)]
+)
+def test_every_variant_writes_its_cells(design, name, tmp_path):
+    table, leaves, top_level, top_cell = DESIGNS[design]
+    variants.write_variant(name, NETLISTS, tmp_path / name, top_level)
+    for cell in leaves:
         assert (tmp_path / name / f"{cell}.spice").read_text().count(".ends") == 1
-    top = (tmp_path / name / "railamp.spice").read_text()
-    assert ".subckt railamp " in top
+    top = (tmp_path / name / f"{top_cell}.spice").read_text()
+    assert f".subckt {top_cell} " in top
+    other_stage1 = "railamp_stage1_fd" if design == "railamp" else "railamp_stage1"
+    assert not (tmp_path / name / f"{other_stage1}.spice").exists()
     changed = [
-        cell for cell in variants.LEAVES
+        cell for cell in leaves
         if (tmp_path / name / f"{cell}.spice").read_text().split("\n", 1)[1] != (NETLISTS / f"{cell}.spice").read_text()
     ]
-    assert bool(changed) == bool(variants.VARIANTS[name][1])
+    assert bool(changed) == bool(table[name][1])
 
     # a removed transistor leaves none of its continuation lines behind
-    for cell in variants.LEAVES:
+    for cell in leaves:
         lines = (tmp_path / name / f"{cell}.spice").read_text().splitlines()
         assert all(not line.startswith("+") or previous.strip() for previous, line in zip(lines, lines[1:]))
 
@@ -60,23 +75,6 @@ def test_top_level_edit_reaches_the_whole_amplifier(tmp_path):
     assert "\n.subckt railamp_comp vss out gp fb_p fb_n gn\n" in whole
     assert "\nXRc2 gn n2 " in whole
     assert "xcomp" not in (tmp_path / "railamp_comp.spice").read_text()
-
-
-FD_TOP_LEVEL = Path(__file__).resolve().parent.parent / "spice" / "railamp_fd.spice"
-
-
-@pytest.mark.parametrize("name", sorted(variants.FD_VARIANTS))
-def test_every_fd_variant_writes_its_cells(name, tmp_path):
-    variants.write_variant(name, NETLISTS, tmp_path / name, FD_TOP_LEVEL)
-    for cell in variants.FD_LEAVES:
-        assert (tmp_path / name / f"{cell}.spice").read_text().count(".ends") == 1
-    assert ".subckt railamp_fd " in (tmp_path / name / "railamp_fd.spice").read_text()
-    assert not (tmp_path / name / "railamp_stage1.spice").exists()
-    changed = [
-        cell for cell in variants.FD_LEAVES
-        if (tmp_path / name / f"{cell}.spice").read_text().split("\n", 1)[1] != (NETLISTS / f"{cell}.spice").read_text()
-    ]
-    assert bool(changed) == bool(variants.FD_VARIANTS[name][1])
 
 
 def test_fd_cmfb_main_restores_the_plain_slow_path(tmp_path):
