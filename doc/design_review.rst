@@ -8,8 +8,9 @@ that covers it. Benches are those of ``signoff/railamp.toml``; recorded runs
 are in ``runs/``. A second reading of the plan added case S1, the review
 of the first circuit added N1 to N14, and the review of the drawn core and
 of its repair added N15 to N23, the review of the repaired core N24 to N27,
-and the review of the plan of the fully differential variant N28 to N32. Benches of ``sim/schematic.toml`` run on
-the schematic only, because they read device parameters. The rows of the
+the review of the plan of the fully differential variant N28 to N32, and N33
+is a case on the datasheet's load range. Benches of ``sim/schematic.toml`` run
+on the schematic only, because they read device parameters. The rows of the
 model bench are those of ``signoff/railamp.toml``.
 
 .. list-table::
@@ -411,3 +412,9 @@ model bench are those of ``signoff/railamp.toml``.
        with no cross-coupled device.
      - rows ``stage1_cm`` and ``stage1_cm_samples`` (30 samples) and
        ``dc_gain``, ``dc_gain_supply``
+   * - N33
+     - At 200 pF a standing sink current leaves the loop oscillating at ff,
+       1.62 V and -40 C in some mismatch samples.
+     - serious
+     - A standing load current is allowed at 50 pF only.
+     - pending row ``load-20p-standing-current``

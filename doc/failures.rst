@@ -320,9 +320,9 @@ Oscillation at 20 pF with a standing load current
 At 20 pF the loop oscillates at every corner once the output carries a
 standing current of a few mA. The kicks at the boosted points ring at
 172 mV to 262 mV peak-to-peak at worst (``runs/kick_load_ends.txt``), although the 400 mV step at 20 pF
-settles at every corner on the extracted core. Not fixed. The load range for
-a standing load current stays 50 pF to 200 pF, and the row is on the pending
-list.
+settles at every corner on the extracted core. Not fixed. A standing load
+current is allowed at 50 pF only, because at 200 pF the loop fails as well
+(datasheet, Operating conditions), and the row is on the pending list.
 
 Input noise of the split-node sinks and sources
 -----------------------------------------------

@@ -118,10 +118,10 @@ there is met (`runs/crossings.txt`), and the DC gain at ff, 105 C, 1.62 V is
 least 2.25 mA of DC sink current (ff_hot) and 4.92 mA of source current
 (ss_hot) with the output within 10 mV of 0.9 V (`runs/drive.txt`). With a
 standing load current of a few mA at 20 pF the loop oscillates at every
-corner, and at 200 pF the kicks at 1.2 mA of sink ring down slowly at ff_cold
-and ff_hot, from about 4.5 mV peak-to-peak 0.5 us after the step to 1.0 mV
-at 1.5 us (`runs/kick_load_ends.txt`). The load range is therefore 50 pF to
-200 pF for a standing load current and 20 pF to 200 pF for steps without one.
+corner (`runs/kick_load_ends.txt`). At 200 pF with a standing sink current
+the loop fails, and at ff, 1.62 V and -40 C with 0.9 mA of sink it is left
+oscillating in some mismatch samples. The load range is therefore 50 pF for
+a standing load current and 20 pF to 200 pF for steps without one.
 The noise and supply-rejection attempts are recorded in
 `runs/noise_attempts.txt`, `runs/psrr_attempts.txt` and `runs/psrr_paths.txt`.
 
@@ -184,14 +184,14 @@ every row that fails is on `signoff/pending`).
 | Ringing after a kick at the boosted points | <= 1 mV | 0.0002 mV | 0.0012 mV, ss_hot | met |
 | Lower doublet within 1.5 times its pole | <= 1.5 | 1.38 | 1.48, ss_cold | met |
 | Both doublets above the unity-gain frequency | >= 1 | 0.34 | 0.27, ss_cold | missed, pending |
-| Settling of the 400 mV step (each output, in antiphase) to 0.1 % | <= 500 ns | 278 ns | 364 ns, ss_hot | met |
+| Settling of the differential output (outp - outn) of the 800 mV differential step to 0.1 % | <= 500 ns | 278 ns | 364 ns, ss_hot | met |
 | Edges that do not settle: 400 mV, 20 pF a side, full swing | 0 | 0 | 0, every corner | met |
 | Excursion of the 400 mV step | <= 10 % | 0.0 % | 0.0 %, every corner | met |
 | Rising edge of the 400 mV step | <= 2 % | 0.0 % | 2.38 %, ff_hot | missed, pending |
 | Rising edge of the 400 mV step at 20 pF a side | <= 2 % | 0.0 % | 2.33 %, ff_hot | missed, pending |
 | Rising edge of the full-swing step | <= 2 % | 17.1 % | 19.3 %, ss_cold | missed, pending |
 | Incremental gain error, each output 0.2 V to vdd - 0.2 V | <= 0.5 % | 0.004 % | 0.020 %, ff_hot | met |
-| Output common mode against `vocm` over the swing | within 10 mV | 4.6 mV | 6.1 mV, ss_cold | met |
+| Output common mode against `vocm` over the swing, without mismatch | within 10 mV | 4.6 mV | 6.1 mV, ss_cold | met |
 | Range of the cmfb each way over its current at balance | >= 2 | 2.64 | 2.08, ff_hot | met |
 | Quiescent power (tt only) | <= 2.2 mW | 1.887 mW | | met |
 | Offset sigma, 30 mismatch samples (tt only) | <= 4 mV | 2.39 mV | | met |
@@ -200,6 +200,11 @@ every row that fails is on `signoff/pending`).
 | Outputs, common mode and supply current after power-up | 5 mV, 10 mV, 2 % | 0.03 mV, -4.4 mV, 0.0004 % | 0.05 mV, -6.1 mV, 0.0015 %, ss_cold | met |
 | PSRR at 1 MHz, 30 samples (stretch) | >= 30 dB | 48.3 dB worst | | met |
 | Input noise at 1 MHz (stretch) | <= 30 nV/rtHz | 22.3 nV/rtHz | 28.7 nV/rtHz, ff_hot | met |
+
+Each output on its own does not settle to 0.1 % of its 400 mV step within
+500 ns, because the output common mode returns with the common-mode loop.
+With mismatch the offset of the cmfb moves the output common mode more than
+10 mV from `vocm`.
 
 The cmfb supplies 1.9 uA to 2.6 uA into each `gp` at balance and takes up
 4.5 uA to 12.5 uA of test current each way (`fd_headroom`, same run). The half circuit's
